@@ -1,0 +1,2 @@
+KIND = "tap"
+SITES = 2

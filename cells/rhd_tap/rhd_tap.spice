@@ -1,0 +1,3 @@
+* rhd_tap
+.subckt rhd_tap VDD VSS
+.ends

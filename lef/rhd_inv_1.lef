@@ -1,0 +1,54 @@
+VERSION 5.8 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+
+MACRO rhd_inv_1
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN rhd_inv_1 0 0 ;
+  SIZE 1.44 BY 5.04 ;
+  SYMMETRY X Y ;
+  SITE rhdSite ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.47 1.45 0.63 3.23 ;
+    END
+  END A
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.81 0.55 0.97 4.41 ;
+    END
+  END Y
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 2.6 0.25 4.82 ;
+        RECT 0.25 3.47 0.46 4.82 ;
+        RECT 0 4.82 1.44 5.26 ;
+        RECT 1.19 2.6 1.44 4.82 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 0.22 0.46 1.15 ;
+        RECT 0 1.15 0.25 2.08 ;
+        RECT 1.19 -0.22 1.44 2.08 ;
+        RECT 0 -0.22 1.19 0.22 ;
+    END
+  END VSS
+END rhd_inv_1
+
+END LIBRARY

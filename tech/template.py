@@ -1,0 +1,42 @@
+"""Template of the rhd row cells, in um, y from the centre of the VSS rail."""
+
+# SITE
+SITE_NAME = "rhdSite"
+SITE_WIDTH = 0.48
+CELL_HEIGHT = 5.04                # 12 Metal1 pitches of 0.42
+PADDING = SITE_WIDTH / 2          # strap zone at each side edge
+
+# RAILS
+RAIL_WIDTH = 0.44
+VSS_Y = 0.0
+VDD_Y = CELL_HEIGHT
+
+# RAIL TIES
+TIE_HEIGHT = 0.30                 # Activ, centred on the rail
+TIE_CONT_PITCH = 0.48
+
+# GUARD BAND
+PSTRIPE = (1.80, 2.10)            # P+ Activ with pSD
+NSTRIPE = (2.58, 2.88)            # N+ Activ in NWell
+NWELL = (2.34, 5.43)
+
+# DEVICE ZONES
+NMOS_ZONE = (0.48, 1.36)
+NMOS_PAD = (1.43, 1.73)           # GatPoly contact pads of NMOS gates
+PMOS_PAD = (2.95, 3.25)
+PMOS_ZONE = (3.32, 4.56)
+
+# STRAPS
+MAX_CONTACT_GAP = 11.04           # RH.GR.d
+
+# EDGE KEEP-OUT, half the kit spacing
+EDGE_KEEP = {"Activ": 0.105, "GatPoly": 0.09, "Metal1": 0.09}
+
+# PINS AND BOUNDARY
+PIN_LAYER = "Metal1"
+ROUTING_PITCH = 0.48              # Metal2 tracks that reach the pins
+BOUNDARY_LAYER = "prBoundary"
+
+# EDGE STRAPS
+STRAP_WIDTH = 0.25                # Metal1 from the side edge; its contact keeps Cnt.b/2 from the edge
+STRAP_CLEARANCE = 0.22            # signal Metal1 to a strap, M1.e, as abutted straps merge into wide metal

@@ -1,0 +1,5 @@
+* the kit has no sg13_lv_nfet
+.subckt unknown_model A Y VDD VSS
+XN0 Y A VSS VSS sg13_lv_nfet w=0.74u l=0.13u ng=1
+XP0 Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1
+.ends
