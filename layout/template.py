@@ -170,6 +170,42 @@ def draw_tap(layout, name, sites):
     return cell
 
 
+CORE_LAYERS = ("Activ", "GatPoly", "Cont", "Metal1", "Via1", "Metal2")
+
+
+def lclayout_core(layout, gds, name):
+    """Core cell NAME_core from lclayout's raw GDS: its devices and wiring, without its wells,
+    implants and supply labels, which the template draws again."""
+    if not Path(gds).is_file():
+        raise TemplateError(f"{name}: lclayout result {gds} is missing")
+    raw = kdb.Layout()
+    raw.read(str(gds))
+    source = raw.cell(name)
+    if source is None:
+        raise TemplateError(f"{name}: {gds} holds no cell {name}")
+    core = layout.create_cell(f"{name}_core")
+    scale = raw.dbu / layout.dbu
+    for layer_name in CORE_LAYERS:
+        shapes = kdb.Region(source.begin_shapes_rec(layer(raw, layer_name)))
+        core.shapes(layer(layout, layer_name)).insert(shapes.transformed(kdb.ICplxTrans(scale)))
+    texts = source.begin_shapes_rec(layer(raw, "Metal1.text"))
+    while not texts.at_end():
+        shape = texts.shape()
+        if shape.is_text() and shape.text.string not in ("VDD", "VSS"):
+            text = shape.text.transformed(texts.trans())
+            add_label(layout, core, text.string, text.x * raw.dbu, text.y * raw.dbu)
+        texts.next()
+    return core
+
+
+def run_lclayout_template(raw_gds, out_gds, name, sites):
+    """Template pass on a kept lclayout result; SITES includes the padding."""
+    layout = new_layout()
+    core = lclayout_core(layout, raw_gds, name)
+    cell = apply_template(layout, core, name, sites)
+    _write_top(layout, cell, out_gds)
+
+
 def run_template(core_gds, out_gds, name, sites, inner_straps=()):
     """Rerun the template pass alone on a kept core."""
     layout = new_layout()
@@ -199,6 +235,7 @@ def main(argv=None):
     parser.add_argument("cell")
     parser.add_argument("--core", help="core GDS (default build/core/CELL.gds)")
     parser.add_argument("--out", default="build/gds")
+    parser.add_argument("--lclayout", action="store_true", help="take the core from build/lclayout/CELL/CELL.gds")
     args = parser.parse_args(argv)
     from layout.cells import load_cell
     spec = load_cell(args.cell)
@@ -209,6 +246,9 @@ def main(argv=None):
             _write_top(layout, draw_tap(layout, args.cell, spec.sites), Path(args.out) / f"{args.cell}.gds")
         elif spec.kind == "fill":
             run_template(None, Path(args.out) / f"{args.cell}.gds", args.cell, spec.sites)
+        elif spec.kind == "lclayout" or args.lclayout:
+            raw = Path("build/lclayout") / args.cell / f"{args.cell}.gds"
+            run_lclayout_template(raw, Path(args.out) / f"{args.cell}.gds", args.cell, spec.sites)
         else:
             run_template(core, Path(args.out) / f"{args.cell}.gds", args.cell, spec.sites, spec.inner_straps)
     except TemplateError as error:

@@ -257,12 +257,7 @@ minimum_notch = {
     lc.l_nwell: nm("NW.b"),
 }
 
-# lclayout's minimum area repair may move cuts and stretch Activ with
-# them, which changed a PMOS width from 1.12 to 1.24 um without failing its
-# LVS. It is turned off by an empty table, small pads are left to the
-# template pass and DRC, whose limits are these.
-min_area = {}
-kit_min_area = {
+min_area = {
     lc.l_ndiffusion: nm2("Act.d"),
     lc.l_pdiffusion: nm2("Act.d"),
     lc.l_poly: nm2("Gat.e"),

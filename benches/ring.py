@@ -1,0 +1,106 @@
+"""Worst resistance from a point on each guard stripe to its rail, read from a cell's GDS."""
+
+import argparse
+import sys
+from pathlib import Path
+
+import klayout.db as kdb
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from tech import template as T  # noqa: E402
+from tech.sg13g2_rhd import LAYERS  # noqa: E402
+
+# PROCESS VALUES, maxima of "SG13G2 Process Specification", sections 2.7, 2.13 and 2.14
+ACTIV_OHM_SQ = 7.8       # salicided Activ, taken as the Rsil sheet
+CONT_OHM = 22.0          # Metal1 to silicide, per contact
+METAL1_OHM_SQ = 0.135
+
+STRIPES = {"pstripe": (T.PSTRIPE, T.VSS_Y), "nstripe": (T.NSTRIPE, T.VDD_Y)}
+
+
+class RingError(Exception):
+    pass
+
+
+def stripe_resistance(length, contacts, width):
+    """Worst stripe path to the nearest contact, in squares times ohm, and how many contacts share it.
+
+    CONTACTS are contact centres along a stripe of LENGTH, open at both ends. A point between two
+    contacts has two paths in parallel; a point past the last one has a single path.
+    """
+    if not contacts:
+        raise RingError("stripe has no contact")
+    xs = sorted(contacts)
+    cases = [(xs[0] * ACTIV_OHM_SQ / width, 1), ((length - xs[-1]) * ACTIV_OHM_SQ / width, 1)]
+    for left, right in zip(xs, xs[1:]):
+        cases.append(((right - left) / 2 * ACTIV_OHM_SQ / width / 2, 2))
+    return max(cases, key=lambda case: case[0] + CONT_OHM / case[1])
+
+
+def _region(layout, cell, name):
+    number, datatype = LAYERS[name]
+    return kdb.Region(cell.begin_shapes_rec(layout.layer(number, datatype)))
+
+
+def cell_figures(gds, cell_name):
+    gds = Path(gds)
+    if not gds.is_file():
+        raise RingError(f"layout {gds} is missing")
+    layout = kdb.Layout()
+    layout.read(str(gds))
+    cell = layout.cell(cell_name)
+    if cell is None:
+        raise RingError(f"{gds} holds no cell {cell_name}")
+    dbu = layout.dbu
+    boundary = _region(layout, cell, "prBoundary").bbox()
+    if boundary.empty():
+        raise RingError(f"{cell_name} has no prBoundary")
+    metal = _region(layout, cell, "Metal1").merged()
+    contacts = _region(layout, cell, "Cont")
+    activ = _region(layout, cell, "Activ")
+
+    figures = {}
+    for name, ((low, high), rail_y) in STRIPES.items():
+        band = kdb.Region(kdb.Box(boundary.left, int(round(low / dbu)), boundary.right, int(round(high / dbu))))
+        stripe = activ & band
+        if stripe.is_empty():
+            raise RingError(f"{cell_name}: no {name} Activ between y {low} and {high}")
+        stripe_box = stripe.bbox()
+        width = stripe_box.height() * dbu
+        on_stripe = contacts.inside(stripe)
+        rail = kdb.Region(kdb.Box(boundary.left, int(round(rail_y / dbu)) - 1, boundary.right, int(round(rail_y / dbu)) + 1))
+        centres = []
+        worst_strap = 0.0
+        for contact in on_stripe.each():
+            box = contact.bbox()
+            piece = metal.interacting(kdb.Region(box))
+            if piece.interacting(rail).is_empty():
+                raise RingError(f"{cell_name}: {name} contact at x {box.center().x * dbu:.3f} is not strapped to its rail")
+            row = piece & kdb.Region(kdb.Box(boundary.left, box.bottom, boundary.right, box.top))
+            strap = [part for part in row.each() if part.bbox().contains(box.center())][0].bbox()
+            length = abs(rail_y - box.center().y * dbu)
+            worst_strap = max(worst_strap, METAL1_OHM_SQ * length / (strap.width() * dbu))
+            centres.append((box.center().x - stripe_box.left) * dbu)
+        path, shared = stripe_resistance(stripe_box.width() * dbu, centres, width)
+        figures[f"{cell_name}_{name}_ohm"] = path + CONT_OHM / shared + worst_strap
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="guard stripe resistance to the rails")
+    parser.add_argument("gds")
+    parser.add_argument("cell")
+    args = parser.parse_args(argv)
+    try:
+        figures = cell_figures(args.gds, args.cell)
+    except RingError as error:
+        print(f"ring: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
