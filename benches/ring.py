@@ -1,6 +1,8 @@
-"""Worst resistance from a point on each guard stripe to its rail, read from a cell's GDS."""
+"""Lift of each guard stripe at 1 mA of collected current, from the layout's worst stripe point."""
 
 import argparse
+import os
+import subprocess
 import sys
 from pathlib import Path
 
@@ -87,13 +89,91 @@ def cell_figures(gds, cell_name):
     return figures
 
 
+def ports(netlist, cell):
+    """Port names of CELL's subckt in the extracted netlist."""
+    netlist = Path(netlist)
+    if not netlist.is_file():
+        raise RingError(f"netlist {netlist} is missing")
+    for line in netlist.read_text().splitlines():
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == cell:
+            return words[2:]
+    raise RingError(f"{netlist} has no .subckt {cell}")
+
+
+def lift_deck(header, netlist, cell, names, resistances, vdd, current):
+    """ngspice deck: CURRENT driven into the worst point of each stripe of the extracted cell."""
+    nodes = {"VDD": "vdd", "VSS": "0"}
+    missing = [supply for supply in nodes if supply not in names]
+    if missing:
+        raise RingError(f"{cell} has no port {', '.join(missing)}")
+    connections = " ".join(nodes.get(name, f"float_{name}") for name in names)
+    p_name, n_name = f"{cell}_pstripe_lift_mv", f"{cell}_nstripe_lift_mv"
+    return "\n".join([
+        f"* ring lift of {cell}",
+        f".include {header}",
+        f".include {netlist}",
+        f"vsupply vdd 0 {vdd}",
+        f"xdut {connections} {cell}",
+        f"rpstripe pstripe 0 {resistances[f'{cell}_pstripe_ohm']:.4f}",
+        f"ipstripe 0 pstripe {current}",
+        f"rnstripe nstripe vdd {resistances[f'{cell}_nstripe_ohm']:.4f}",
+        f"instripe nstripe 0 {current}",
+        ".control",
+        "set num_threads=1",
+        "op",
+        "let plift = abs(v(pstripe)) * 1000",
+        "let nlift = abs(v(vdd) - v(nstripe)) * 1000",
+        f'echo "{p_name} = $&plift"',
+        f'echo "{n_name} = $&nlift"',
+        "quit",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def parse_figures(text, names):
+    figures = {}
+    for line in text.splitlines():
+        words = line.split("=")
+        if len(words) == 2 and words[0].strip() in names:
+            try:
+                figures[words[0].strip()] = float(words[1])
+            except ValueError:
+                raise RingError(f"unreadable ngspice line: {line.strip()}") from None
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise RingError(f"ngspice printed no {', '.join(missing)}")
+    return figures
+
+
+def lift_figures(gds, cell, netlist, header, vdd, workdir, current=1e-3):
+    resistances = cell_figures(gds, cell)
+    deck = Path(workdir) / f"ring_{cell}.sp"
+    deck.write_text(lift_deck(header, netlist, cell, ports(netlist, cell), resistances, vdd, current))
+    try:
+        run = subprocess.run(["ngspice", deck.name], cwd=workdir, stdin=subprocess.DEVNULL,
+                             capture_output=True, text=True, timeout=120)
+    except (OSError, subprocess.TimeoutExpired) as error:
+        raise RingError(f"ngspice did not run: {error}") from None
+    if run.returncode != 0:
+        raise RingError(f"ngspice failed on {deck}: {run.stderr.strip()[-400:]}")
+    return parse_figures(run.stdout, [f"{cell}_pstripe_lift_mv", f"{cell}_nstripe_lift_mv"])
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="guard stripe resistance to the rails")
-    parser.add_argument("gds")
+    parser = argparse.ArgumentParser(description="guard stripe lift at 1 mA, from the layout and the extracted cell")
+    parser.add_argument("gds_dir")
     parser.add_argument("cell")
     args = parser.parse_args(argv)
     try:
-        figures = cell_figures(args.gds, args.cell)
+        environment = {key: os.environ.get(f"SIGNOFF_{key}") for key in ("NETLIST", "HEADER", "VDD", "DIR")}
+        unset = [f"SIGNOFF_{key}" for key, value in environment.items() if not value]
+        if unset:
+            raise RingError(f"{', '.join(unset)} not set; the bench runs under signoff")
+        figures = lift_figures(Path(args.gds_dir).resolve() / f"{args.cell}.gds", args.cell, environment["NETLIST"],
+                               environment["HEADER"], environment["VDD"], environment["DIR"])
     except RingError as error:
         print(f"ring: {error}", file=sys.stderr)
         return 1

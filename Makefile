@@ -1,0 +1,59 @@
+# Layouts, views and checks of the rhd library. `make library` builds, `make test` checks.
+
+PYTHON_BASE ?= python3
+VENV := .venv
+PY := $(VENV)/bin/python
+export PYTHONPATH := $(CURDIR)
+
+# CELLS, central cells first
+DRAWN := rhd_inv_1
+NO_DEVICE := rhd_tap rhd_fill_1
+CELLS := $(DRAWN) $(NO_DEVICE)
+
+.PHONY: all setup library layouts templates lef extract test unit signoff lclayout-trial clean
+
+all: library
+
+# ENVIRONMENT
+setup: $(VENV)/.installed
+
+$(VENV)/.installed: pyproject.toml
+	$(PYTHON_BASE) -m venv $(VENV)
+	$(PY) -m pip install -q --upgrade pip
+	$(PY) -m pip install -q -e '.[test]'
+	touch $@
+
+# BUILD
+library: layouts lef extract
+
+layouts: setup
+	$(PY) -m layout.draw $(CELLS)
+
+# the template pass alone, on the kept cores in build/core
+templates: setup
+	for cell in $(CELLS); do $(PY) -m layout.template $$cell || exit 1; done
+
+lef: layouts
+	$(PY) -m layout.lef $(CELLS)
+
+extract: layouts
+	signoff extract signoff/rhd.toml $(CELLS)
+
+# CHECKS
+test: unit signoff
+
+unit: library
+	$(PY) -m pytest -q tests
+
+signoff: library
+	signoff run signoff/rhd.toml
+
+# lclayout on rhd_inv_1, the template pass on its result and the kit's deck on that
+lclayout-trial: layouts
+	$(PY) -m layout.lclayout_run rhd_inv_1
+	$(PY) -m layout.template rhd_inv_1 --lclayout --out build/trial/gds
+	cp build/gds/rhd_tap.gds build/gds/rhd_fill_1.gds build/trial/gds/
+	signoff run signoff/rhd.toml --only drc,lvs -D layouts=build/trial/gds
+
+clean:
+	rm -rf build

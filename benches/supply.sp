@@ -1,0 +1,16 @@
+* supply current of the cells with no devices
+vtap vdd_tap 0 {vdd}
+xtap vdd_tap 0 rhd_tap
+vfill vdd_fill 0 {vdd}
+xfill vdd_fill 0 rhd_fill_1
+
+.control
+set num_threads=1
+op
+let tap_pa = abs(i(vtap)) * 1e12
+let fill_pa = abs(i(vfill)) * 1e12
+echo "rhd_tap_leak_pa = $&tap_pa"
+echo "rhd_fill_1_leak_pa = $&fill_pa"
+quit
+.endc
+.end
