@@ -10,7 +10,7 @@ DRAWN := rhd_inv_1
 NO_DEVICE := rhd_tap rhd_fill_1
 CELLS := $(DRAWN) $(NO_DEVICE)
 
-.PHONY: all setup library layouts templates lef extract test unit signoff lclayout-trial clean
+.PHONY: all setup library layouts templates lef extract test unit signoff lclayout-trial sizing-inv clean
 
 all: library
 
@@ -57,3 +57,10 @@ lclayout-trial: layouts
 
 clean:
 	rm -rf build
+
+# sizing of rhd_inv_1 at a fanout of four
+sizing-inv:
+	mkdir -p build/sizing
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/sizing/
+	cp cells/rhd_inv_1/fo4.sp build/sizing/
+	cd build/sizing && PDK=ihp-sg13g2 ngspice fo4.sp </dev/null 2>&1 | grep '^wp ='

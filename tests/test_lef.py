@@ -6,21 +6,11 @@ import klayout.db as kdb
 import pytest
 
 from layout.cells import load_cell
-from layout.draw import build
 from layout.geometry import layer, nm
 from layout.lef import LefError, macro_lef, schematic_ports
 
 REPOSITORY = Path(__file__).resolve().parent.parent
-CELLS = ("rhd_inv_1", "rhd_tap", "rhd_fill_1")
 INV = "rhd_inv_1"
-
-
-@pytest.fixture(scope="module")
-def gds_dir(tmp_path_factory):
-    root = tmp_path_factory.mktemp("built")
-    for name in CELLS:
-        build(name, core_dir=root / "core", gds_dir=root / "gds")
-    return root / "gds"
 
 
 def inv_lef(gds):
@@ -49,6 +39,20 @@ def test_inverter_abstract(gds_dir):
     assert "SIZE 1.44 BY 5.04 ;" in text
     for pin in ("A", "Y", "VDD", "VSS"):
         assert f"  PIN {pin}\n" in text and f"  END {pin}\n" in text
+
+
+@pytest.mark.parametrize("name, size, kind", [
+    ("rhd_tap", "0.96", "CORE WELLTAP"),
+    ("rhd_fill_1", "0.48", "CORE SPACER"),
+])
+def test_supply_only_abstracts(gds_dir, name, size, kind):
+    spec = load_cell(name)
+    ports = schematic_ports(REPOSITORY / "cells" / name / f"{name}.spice", name)
+    text = macro_lef(gds_dir / f"{name}.gds", name, ports, spec.directions, spec.kind)
+
+    assert f"CLASS {kind} ;" in text
+    assert f"SIZE {size} BY 5.04 ;" in text
+    assert "  PIN VDD\n" in text and "  PIN VSS\n" in text
 
 
 def test_missing_gds(tmp_path):

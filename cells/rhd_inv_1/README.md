@@ -1,0 +1,46 @@
+# rhd_inv_1
+
+Inverter, Y = !A, three sites (1.44 um by 5.04 um, 7.26 um2).
+
+| port | direction |
+|---|---|
+| A | input |
+| Y | output |
+| VDD, VSS | supply |
+
+## Sizing
+
+| device | type | W (um) | L (um) |
+|---|---|---|---|
+| XN0 | sg13_lv_nmos | 0.74 | 0.13 |
+| XP0 | sg13_lv_pmos | 1.24 | 0.13 |
+
+The NMOS keeps the width of the kit's sg13g2_inv_1. The PMOS is widened to fill the template's PMOS zone (1.24 um), which brings rise and fall close together at a fanout of four. The deck `fo4.sp` drives the inverter under test from a shaping inverter and loads it with four copies, each loaded by four more, at tt and 1.2 V on schematic devices. `make sizing-inv` gave, on 2026-12-20 at commit 66d31c7:
+
+| PMOS W (um) | fall (ps) | rise (ps) |
+|---|---|---|
+| 0.74 | 41.9 | 54.5 |
+| 1.00 | 43.8 | 49.6 |
+| 1.12 (the kit's) | 44.9 | 48.3 |
+| 1.24 | 46.2 | 47.4 |
+
+## Area
+
+| cell | sites | height (um) | area (um2) |
+|---|---|---|---|
+| rhd_inv_1 | 3 | 5.04 | 7.26 |
+| sg13g2_inv_1 | 3 | 3.78 | 5.44 |
+
+Both cells are 1.44 um wide. The extra 1.26 um of height carries the guard band, so the hardened inverter costs 1.33 times the kit's area.
+
+## Generator
+
+The cell is drawn by our klayout.db generator (`layout/draw.py`) from `placement.py`, followed by the template pass.
+
+lclayout was tried first. With our technology file it places the NMOS and PMOS inside the template zones and keeps GatPoly out of the guard band (its gate contacts are joined by Metal1 across the band). Its result still fails the kit's deck after the template pass:
+- two Gat.b markers at the notch where lclayout joins a gate contact pad to its gate,
+- M1.b markers where its output and supply wires run 0.085 um from the edge straps, because its routing grid does not keep wires clear of the straps.
+
+`make lclayout-trial` shows this. It runs lclayout, the template pass on the kept result (`build/lclayout/rhd_inv_1/`), and signoff's drc and lvs on it. On 2026-12-20 at commit 66d31c7 it reported lvs passed and drc failed with `Gat.b` (2 markers) and `M1.b` (12 markers) in rhd_inv_1.
+
+In the drawn layout, both gate contact pads sit under one Metal1 wire for A that crosses the guard band, and the output wire Y runs from the NMOS drain to the PMOS drain at 0.22 um (M1.e) from the right strap.
