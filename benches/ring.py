@@ -33,7 +33,11 @@ def stripe_resistance(length, contacts, width):
     """
     if not contacts:
         raise RingError("stripe has no contact")
+    if width <= 0 or length <= 0:
+        raise RingError(f"stripe of {length} um by {width} um has no extent")
     xs = sorted(contacts)
+    if xs[0] < 0 or xs[-1] > length:
+        raise RingError(f"a contact at {xs[0] if xs[0] < 0 else xs[-1]} um lies off a stripe of {length} um")
     cases = [(xs[0] * ACTIV_OHM_SQ / width, 1), ((length - xs[-1]) * ACTIV_OHM_SQ / width, 1)]
     for left, right in zip(xs, xs[1:]):
         cases.append(((right - left) / 2 * ACTIV_OHM_SQ / width / 2, 2))
@@ -50,7 +54,10 @@ def cell_figures(gds, cell_name):
     if not gds.is_file():
         raise RingError(f"layout {gds} is missing")
     layout = kdb.Layout()
-    layout.read(str(gds))
+    try:
+        layout.read(str(gds))
+    except RuntimeError as error:
+        raise RingError(f"{gds} is no readable layout: {error}") from None
     cell = layout.cell(cell_name)
     if cell is None:
         raise RingError(f"{gds} holds no cell {cell_name}")

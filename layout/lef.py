@@ -48,7 +48,10 @@ def read_pins(gds, cell_name, ports):
     if not gds.is_file():
         raise LefError(f"layout {gds} is missing")
     layout = kdb.Layout()
-    layout.read(str(gds))
+    try:
+        layout.read(str(gds))
+    except RuntimeError as error:
+        raise LefError(f"{gds} is no readable layout: {error}") from None
     cell = layout.cell(cell_name)
     if cell is None:
         raise LefError(f"{gds} holds no cell {cell_name}")

@@ -64,7 +64,7 @@ def test_garbled_gds(tmp_path):
     gds = tmp_path / f"{INV}.gds"
     gds.write_text("not a layout\n")
 
-    with pytest.raises(RuntimeError, match="unknown format"):
+    with pytest.raises(LefError, match="no readable layout"):
         inv_lef(gds)
 
 

@@ -8,7 +8,7 @@ import pytest
 from benches.ring import CONT_OHM, RingError, cell_figures, stripe_resistance
 from layout.geometry import box, layer
 
-LIMIT = 70.0                      # ohm, the stripe row
+LIMIT = 70.0                      # ohm, the ring rows (70 mV at 1 mA)
 WIDTH = 0.39                      # 20 ohm per um of stripe with ACTIV_OHM_SQ 7.8
 
 
@@ -41,7 +41,7 @@ def test_longer_open_end_is_worst_at_either_end(contacts):
     assert stripe_resistance(1.5, contacts, WIDTH) == pytest.approx((20.0, 1))
 
 
-def test_single_path_end_outweighs_a_longer_shared_gap():
+def test_open_end_and_inner_gap_weigh_their_contact_share():
     assert stripe_resistance(5.0, [0.5, 4.5], WIDTH) == pytest.approx((10.0, 1))
     assert stripe_resistance(5.6, [0.5, 5.1], WIDTH) == pytest.approx((23.0, 2))
 
@@ -51,16 +51,12 @@ def test_no_contact():
         stripe_resistance(2.6, [], WIDTH)
 
 
-@pytest.mark.xfail(strict=True, reason="stripe_resistance takes a width of zero or less and returns a "
-                                       "negative path, or divides by zero, instead of raising RingError")
 @pytest.mark.parametrize("width", [-WIDTH, 0.0])
 def test_stripe_without_width(width):
     with pytest.raises(RingError):
         stripe_resistance(2.6, [1.3], width)
 
 
-@pytest.mark.xfail(strict=True, reason="stripe_resistance takes a contact beyond the stripe ends and "
-                                       "returns a figure instead of raising RingError")
 @pytest.mark.parametrize("contacts", [[3.0], [-0.5, 1.3]])
 def test_contact_off_the_stripe(contacts):
     with pytest.raises(RingError):
@@ -111,7 +107,7 @@ def test_garbled_gds(tmp_path):
     gds = tmp_path / "rhd_fill_1.gds"
     gds.write_text("not a layout\n")
 
-    with pytest.raises(RuntimeError, match="unknown format"):
+    with pytest.raises(RingError, match="no readable layout"):
         cell_figures(gds, "rhd_fill_1")
 
 

@@ -39,8 +39,8 @@ The cell is drawn by our klayout.db generator (`layout/draw.py`) from `placement
 
 lclayout was tried first. With our technology file it places the NMOS and PMOS inside the template zones and keeps GatPoly out of the guard band (its gate contacts are joined by Metal1 across the band). Its result still fails the kit's deck after the template pass:
 - two Gat.b markers at the notch where lclayout joins a gate contact pad to its gate,
-- M1.b markers where its output and supply wires run 0.085 um from the edge straps, because its routing grid does not keep wires clear of the straps.
+- M1.b markers where its wires come within 0.18 um of the edge straps (its output wire runs 0.085 um from the left strap), because its routing grid does not keep wires clear of the straps.
 
-`make lclayout-trial` shows this. It runs lclayout, the template pass on the kept result (`build/lclayout/rhd_inv_1/`), and signoff's drc and lvs on it. On 2026-12-20 at commit 66d31c7 it reported lvs passed and drc failed with `Gat.b` (2 markers) and `M1.b` (12 markers) in rhd_inv_1.
+`make lclayout-trial` shows this. It runs lclayout, the template pass on the kept result (`build/lclayout/rhd_inv_1/`), and signoff's drc and lvs on it. On 2026-12-20 at commit 403e811 it reported lvs passed and drc failed with `Gat.b` (2 markers) and `M1.b` (12 markers) in rhd_inv_1.
 
 In the drawn layout, both gate contact pads sit under one Metal1 wire for A that crosses the guard band, and the output wire Y runs from the NMOS drain to the PMOS drain at 0.22 um (M1.e) from the right strap.
