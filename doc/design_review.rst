@@ -1,0 +1,106 @@
+Design review
+=============
+
+The plan of the library was reviewed before any design work, and the project keeps the findings here with the test or run that covers each. A part that is not built yet names the part that will cover the finding, and its row in ``signoff/pending``. Later reviews of changes to the plan follow in their own tables.
+
+First review of the plan
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+   * - DR1
+     - Guard stripes contacted only in rhd_tap break the kit's LU.d and LU.d1 (tie Activ at most 6.00 from a contact) in any cell of 25 sites or more and in rows tapped every 28 um.
+     - high
+     - Every row cell and filler contacts both stripes and straps them to the rails in its side paddings. A cell wider than 11.04 um needs inner straps, and the template pass refuses it without them.
+     - signoff ``drc`` and ``abutment`` on every cell; the ring benches (``ring_tap``, ``ring_fill``, ``ring_inv``, at most 70 mV at 1 mA); ``tests/test_template.py`` (24 and 26 sites without an inner strap are refused). The test with one strap removed in the hardening deck waits for that deck (``plan:test:dr1_strap_removed``), and the routed block for the block (``rhd:routed``).
+   * - DR2
+     - lclayout leaves edge Activ 0.075 from the cell side, so two mirrored cells meet with 0.15 of Activ space against Act.b 0.21.
+     - high
+     - The template pass pads every core by half a site on each side and refuses a core whose Activ, GatPoly or Metal1 comes nearer than half its kit spacing to a side edge.
+     - ``tests/test_padding.py`` (a core with Activ 0.075 from its edge lands 0.315 from the padded edge; 0.005 nearer than 0.105 is refused); signoff ``abutment``.
+   * - DR3
+     - lclayout reads only M devices and takes the channel type from the model name's first letter, so the kit's ``XN0 ... sg13_lv_nmos`` gives no transistors or an all-PMOS layout.
+     - high
+     - lclayout is fed a generated copy with M devices and models ``nmos`` and ``pmos``; the committed schematic stays in the kit's form.
+     - ``tests/test_lclayout_copy.py`` (device count, types, nets and sizes kept; garbled, unknown and missing input refused); ``make lclayout-trial``, whose lvs passes on lclayout's rhd_inv_1. The committed rhd_inv_1 is drawn by klayout.db, so signoff ``lvs`` in CI does not exercise the copy.
+   * - DR4
+     - The cut-feedback patch renames a net in the schematic only, so the layout build aborts and signoff counts the crash as no catch.
+     - high
+     - The patch also renames the net in the committed placement.
+     - Not built: comes with rhd_div2_1 and its ratio bench (``release1:fault:cut_div2_feedback``).
+   * - DR5
+     - Committed Verilog outside ``[[rebuilt]]`` lets stale specify delays pass after a resize.
+     - medium
+     - ``[[rebuilt]]`` covers Verilog as well as LEF and Liberty.
+     - The Verilog of the first three cells is written by hand, without delays, so there is nothing to rebuild yet. The characteriser (issue 3) writes Verilog from Liberty and adds it to ``[[rebuilt]]``. LEF is in ``[[rebuilt]]`` now.
+   * - DR6
+     - A ratio figure that counts wrong output periods reads 0 for a stuck output.
+     - high
+     - Mid-cycle sampling against the expected sequence, with the lock time as its own figure.
+     - Not built: the ratio bench and its script tests (``rhd:spec:div2_ratio`` and the other ratio rows).
+   * - DR7
+     - A minimum frequency at 50% duty misses rhd_div2_1 clocked by rhd_presc23_1 in divide-by-3 mode.
+     - medium
+     - The longest clock high and low times at ff and 125 C, each found by stretching one phase.
+     - Not built: the leakage bench (``rhd:spec:div2_thigh``, ``div2_tlow``, ``presc23_thigh``, ``presc23_tlow``).
+   * - DR8
+     - The kit platform sets the tie cells after the design's file, and the flow deletes an unloaded rhd_tielo.
+     - high
+     - The assembled platform's ``config.mk`` names the rhd ties and buffer, and rhd_tielo drives a second prescaler.
+     - Not built: the block (``rhd:routed``).
+   * - DR9
+     - The qcrit bench as separate ngspice runs costs about 1.7 hours on 2 cores.
+     - high
+     - One ngspice process a cell, corners tt and ss, pairs committed in ``hardening.toml``.
+     - Not built: the qcrit bench (``rhd:spec:dfftg_qcrit`` and the other qcrit rows).
+   * - DR10
+     - Characterisation as one ngspice process a point takes about 32 minutes on 2 cores.
+     - high
+     - One process a cell and corner, looping in ``.control``.
+     - Not built: the characteriser (issue 3, ``rhd:liberty``, ``rhd:arcs``).
+   * - DR11
+     - The guard-ring fault regenerated every layout, and an energy deck with a 10 ps step costs about 100 CPU minutes.
+     - medium
+     - lclayout results and drawn cores are kept in ``build/``, so the template pass reruns alone; the energy deck lets its step grow.
+     - ``make templates`` reruns the template pass alone on ``build/core`` and ``build/lclayout``; the timed signoff run is in ``doc/budget.md``. The fault itself and the energy deck are not built (``release1:fault:narrow_guard_ring``, ``rhd:spec:dfftg_energy``).
+
+Second review of the plan
+-------------------------
+
+These cases were found by reading the plan and the specification. Each held for the plan as written, and each concerns a part that is not built yet, so none could be simulated. The rule that each part takes is in ``doc/plan_changes.md`` (Parts not built yet), and each case is a row of ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 46 20 26
+
+   * - case
+     - failing case
+     - status
+     - row
+   * - 1
+     - A strike on the inverted clock made inside rhd_dfftg_1 opens the master's input gate while CLK is high, and D overwrites the master. The qcrit bench strikes only storage nodes, so a small clock inverter passes every row.
+     - not built yet
+     - ``review2:case1:qcrit_clock_nodes``
+   * - 2
+     - In divide-by-3 mode a TSPC output stage gives a short false pulse at the edge where Q should stay low. Mid-cycle samples miss it, and the rhd_div2_1 that Q clocks in the block toggles twice.
+     - not built yet
+     - ``review2:case2:ratio_waveform``
+   * - 3
+     - With a slow CLK edge both clocked devices of a TSPC stage conduct, and Q can toggle twice on one edge. Every bench drives CLK with sharp edges and no slew limit is stated.
+     - not built yet
+     - ``review2:case3:clk_max_transition``
+   * - 4
+     - presc23_lock covers a change of MC, but the planned bench holds MC fixed, so a change of MC while CLK is high is never simulated.
+     - not built yet
+     - ``review2:case4:mc_change_lock``
+   * - 5
+     - A divider without reset modelled from Liberty starts at X and stays at X in a user's simulation, though signoff is given a start state of its own.
+     - not built yet
+     - ``review2:case5:divider_verilog_init``
