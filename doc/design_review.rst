@@ -104,3 +104,65 @@ These cases were found by reading the plan and the specification. Each held for 
      - A divider without reset modelled from Liberty starts at X and stays at X in a user's simulation, though signoff is given a start state of its own.
      - not built yet
      - ``review2:case5:divider_verilog_init``
+
+Review of the changes to the plan
+---------------------------------
+
+The changes in ``doc/plan_changes.md`` were reviewed by a reviewer who had only the plan, the locked specification and the change, and who reasoned from the rule values without simulation. The status column says what the project did with each finding.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 46
+
+   * - id
+     - failing case
+     - severity
+     - status
+   * - PC1
+     - In a three-site rhd_inv_1 the wires A and Y fill the 0.50 um between the strap keep-outs with no margin, so a Via1 pad (0.21 wide) on either pin comes nearer than M1.b to the other pin or to a strap at Metal2 tracks of 0.48 pitch, offset 0 or 0.24.
+     - high
+     - Open. A pad on Y below the A wire, off the track grid, keeps M1.b, but a pad on A does not. Whether the router reaches A is shown only by the block, which is not built (``review3:pc1:inv_pin_access``). A likely fix is one strap per stripe in cells narrower than 5.52 um, which RH.GR.d allows.
+   * - PC2
+     - In a 30-site flip-flop the inner straps cut every horizontal Metal1 wire in the NMOS and PMOS zones, leaving only the 0.52 um gap between the VSS and VDD strap ends, where a wire fits with M1.b on both sides and no more.
+     - medium
+     - Not built yet. The inner straps of the template are 0.16 wide, so M1.b and not M1.e applies beside them. The placement of rhd_dfftg_1 must show its crossings (issue 4).
+   * - PC3
+     - Two stripe contacts 0.09 from each edge of rhd_fill_1 overlap and form a contact bar.
+     - medium
+     - Already handled: a one-site cell has a single centred contact, and signoff ``drc`` and ``abutment`` pass. The change note now says so.
+   * - PC4
+     - A PMOS finger 0.23 from the edge with pSD drawn around it leaves pSD.b gaps between abutted cells.
+     - medium
+     - Already handled: the template draws the PMOS pSD from edge to edge, and signoff ``abutment`` passes in every flip. The change note now says so.
+   * - PC5
+     - Rows without taps at their ends would fail NW.c, NW.e and pSD.c1 at the open edges.
+     - medium
+     - Already handled for signoff: its ``abutment`` rows pass. The hardening deck is not built; its abutted row must end in rhd_tap (``rhd:spec:hardening_rules``).
+   * - PC6
+     - The tap's pSD, 0.03 past its edge over the whole NMOS height, would sit 0.075 from a neighbour's NMOS Activ at 0.105, under pSD.d.
+     - low
+     - Fixed: the overhang is limited to the P+ tie and stripe bands, with a test in ``tests/test_template.py``.
+   * - PC7
+     - A strike on an input inverter with CLK static never meets a capture edge and reads no flip up to 200 fC, and with CLK toggling every run flips at the floor. Folding clock nodes into CELL_qcrit_min_fc departs from the locked figure.
+     - medium
+     - Not built yet. The rule now holds CLK static for clock nodes, sweeps the strike across the capture edge for input nodes, and prints a figure of its own (``review2:case1:qcrit_clock_nodes``).
+   * - PC8
+     - Fixed windows fail a correct prescaler after a change of MC, a 0.35 to 0.75 V swing passes, and a 5 ps pulse is lost at a coarse print step.
+     - medium
+     - Not built yet. The rule now restarts the count after each MC lock window, defines a held level as within 10% of a rail, writes Q at every solver point with a 5 ps maximum step, and counts breaches as a figure of its own (``review2:case2:ratio_waveform``).
+   * - PC9
+     - A CLK slew limit found at 500 MHz would allow edges longer than half a period at 4 GHz, and a 0 to 100% ramp written as a 20 to 80% slew allows 1.67 times the tested ramp.
+     - medium
+     - Not built yet. The rule now searches at the corner's claimed fmax, in ``char/``, in 20 to 80% units (``review2:case3:clk_max_transition``).
+   * - PC10
+     - An MC sweep at 10 ps over a 2 ns cycle is about 4,800 runs, the whole signoff budget.
+     - medium
+     - Not built yet. The rule now takes eight offsets for the lock figure and a bisection of the window edges in ``char/`` (``review2:case4:mc_change_lock``).
+   * - PC11
+     - The initial state has no default when ``start`` lists several states, and a UDP's initial value cannot take a parameter.
+     - low
+     - Not built yet. The rule now takes a behavioural state, a default only for a single declared start state, and a test over the whole state space (``review2:case5:divider_verilog_init``).
+   * - PC12
+     - The new runs, about 3,200 transients, have no budget.
+     - medium
+     - Not built yet. Each bench is timed on 2 cores when built and entered in ``doc/budget.md``.

@@ -140,8 +140,8 @@ def apply_template(layout, core, name, sites, inner_straps=(), strap_contacts=Tr
 def draw_tap(layout, name, sites):
     """Row-end cell: full-width straps on vertical P+ and N+ strips, so both rings close in it.
 
-    NWell and pSD reach past the side edges by NW.e and pSD.c1, because a tap at a row end has
-    its stripes and ties ending at an edge with no neighbour.
+    NWell reaches past the side edges by NW.e, and pSD by pSD.c1 beside the P+ tie and stripe only,
+    because a tap at a row end has its stripes and ties ending at an edge with no neighbour.
     """
     cell = apply_template(layout, None, name, sites, strap_contacts=False)
     width = sites * T.SITE_WIDTH
@@ -153,7 +153,10 @@ def draw_tap(layout, name, sites):
     n_span = (T.NSTRIPE[0], T.VDD_Y + tie)
     add_box(layout, cell, "Activ", strip[0], p_span[0], strip[1], p_span[1])
     add_box(layout, cell, "Activ", strip[0], n_span[0], strip[1], n_span[1])
-    add_box(layout, cell, "pSD", -R["pSD.c1"], p_span[0] - R["pSD.c1"], width + R["pSD.c1"], p_span[1] + R["pSD.c1"])
+    add_box(layout, cell, "pSD", 0, p_span[0] - R["pSD.c1"], width, p_span[1] + R["pSD.c1"])
+    for low, high in ((-tie, tie), T.PSTRIPE):
+        for edge in (-R["pSD.c1"], width):
+            add_box(layout, cell, "pSD", edge, low - R["pSD.c1"], edge + R["pSD.c1"], high + R["pSD.c1"])
     add_box(layout, cell, "NWell", -R["NW.e"], T.NWELL[0], width + R["NW.e"], T.NWELL[1])
 
     # STRIP CONTACTS, clear of the rail tie contacts that rows sharing a rail line up

@@ -100,3 +100,26 @@ def test_one_site_cell_has_one_centred_contact():
     lefts = strap_contacts(template.SITE_WIDTH)
 
     assert lefts == [pytest.approx((template.SITE_WIDTH - RULES["Cnt.a"]) / 2)]
+
+
+# TAP OVERHANGS
+def test_tap_implant_reaches_past_its_edges_only_beside_the_p_ties(gds_dir):
+    import klayout.db as kdb
+    from layout.geometry import layer, nm, region
+
+    layout = kdb.Layout()
+    layout.read(str(gds_dir / "rhd_tap.gds"))
+    cell = layout.cell("rhd_tap")
+    T = template
+    width = nm(2 * T.SITE_WIDTH)
+    outside = kdb.Region(kdb.Box(-nm(1), -nm(1), 0, nm(6))) + kdb.Region(kdb.Box(width, -nm(1), width + nm(1), nm(6)))
+    bands = kdb.Region()
+    for low, high in ((-T.TIE_HEIGHT / 2, T.TIE_HEIGHT / 2), T.PSTRIPE):
+        bands += kdb.Region(kdb.Box(-nm(1), nm(low - RULES["pSD.c1"]), width + nm(1), nm(high + RULES["pSD.c1"])))
+
+    implant = region(layout, cell, "pSD") & outside
+    well = region(layout, cell, "NWell") & outside
+
+    assert not implant.is_empty()
+    assert (implant - bands).is_empty()
+    assert well.bbox().bottom >= nm(T.NWELL[0])

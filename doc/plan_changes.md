@@ -5,16 +5,19 @@ The plan of the library is the architecture note that the project started from. 
 ## Template
 
 - **Edge straps are 0.25 um wide.** Each strap is Metal1 from the side edge inwards, with its guard-stripe contact at 0.09 (half of Cnt.b) from the edge, so that the contacts of two abutted cells keep Cnt.b (0.18). This puts the strap 0.01 past the half-site padding. Two abutted straps merge into 0.50 um of Metal1, which is wide metal for M1.e, so every signal wire keeps 0.22 (M1.e) from a strap, that is at least 0.47 from a side edge.
+- **A one-site cell has one stripe contact.** Its two edge straps merge into one Metal1 column over the full width, with a single contact on each stripe at the centre, because two contacts 0.09 from each edge would overlap.
+- **The PMOS implant runs from edge to edge.** pSD covers the PMOS zone over the full cell width, from pSD.i below the PMOS zone to pSD.d1 short of the N+ rail tie, so that abutted cells never leave a pSD gap narrower than pSD.b.
 - **Rail tie contacts lie on one grid in every cell.** Their centres are at 0.24 + 0.48 k from the cell origin, in row cells, fillers and taps alike. Rows that share a rail overlap their tie contacts, and two contacts that overlap with an offset merge into a contact bar, which breaks the CntB rules.
-- **rhd_tap is two sites wide and the same from both sides.** It is a filler whose Metal1 runs over the full width from each rail to its stripe, on top of a vertical P+ strip (VSS tie to P+ stripe) and a vertical N+ strip (N+ stripe to VDD tie). The strips are 0.30 wide (RH.GR.a), centred, and contacted along their length between the rail tie contacts. Its NWell reaches 0.24 (NW.e) and its pSD 0.03 (pSD.c1) past both side edges, because at a row end its stripes and ties stop at an edge with no neighbour. A one-site tap cannot hold a 0.30 strip with 0.105 of Activ space to each edge. Being symmetric, the tap closes the rings in either flip at either row end.
+- **rhd_tap is two sites wide and the same from both sides.** It is a filler whose Metal1 runs over the full width from each rail to its stripe, on top of a vertical P+ strip (VSS tie to P+ stripe) and a vertical N+ strip (N+ stripe to VDD tie). The strips are 0.30 wide (RH.GR.a), centred, and contacted along their length between the rail tie contacts. Its NWell reaches 0.24 (NW.e) past both side edges, and its pSD 0.03 (pSD.c1) past them beside the P+ tie and the P+ stripe only, because at a row end its stripes and ties stop at an edge with no neighbour. Limiting the pSD overhang keeps it pSD.d from a neighbour's NMOS Activ. A one-site tap cannot hold a 0.30 strip with 0.105 of Activ space to each edge. Being symmetric, the tap closes the rings in either flip at either row end.
 - **Row cells take NW.c from their neighbours at the side edges.** A PMOS finger may start 0.23 from the side edge, where the cell's own NWell gives less than NW.c (0.31). In any row the NWell runs on through the neighbour, tap or filler, and signoff's drc places each row cell between two taps.
 
 ## Parts not built yet
 
 These rules come from the second review of the plan. Each part takes them when it is built, and each case stays on the open list (`signoff/pending`) until then.
 
-- **Critical charge covers the clock and input nodes.** The qcrit bench also injects into every internal clock node (the inverted clock made inside a cell, and any buffered clock) and into the output of every input inverter, in both clock phases, with D held at the opposite of the stored value. Those results count in CELL_qcrit_min_fc. `hardening.toml` lists such nodes apart from the storage nodes, with the clock phase in which each is struck.
-- **The ratio bench checks the whole output waveform.** Besides the mid-cycle samples, every expected output period must hold exactly one rise and one fall of Q through 50% of VDD, and Q must not move more than 20% of VDD from a level that it holds. Each breach counts as one error in the ratio figure. The ratio script has a test with a short false pulse that mid-cycle sampling misses.
-- **The dividers state a longest clock edge.** At every corner, a bench finds the longest CLK rise and fall time that keep the right ratio in every mode (CELL_clk_slew_max_ps). Liberty gives it as `max_transition` on CLK, and the slew tables of CLK stay within it.
-- **The prescaler's lock time covers a change of MC.** The ratio bench also steps MC both ways in every divider state, at offsets across the whole clock cycle, and the worst count goes into CELL_lock_periods. The MC setup and hold window that gives a clean change is found by the same sweep and stated in Liberty as setup and hold of MC to CLK.
-- **The divider models start in a defined state.** The Verilog written for a cell without reset has a parameter that sets the initial state, with the default from the cell's `start` declaration to signoff. A test simulates the shipped model from each state with no forced internal signal and checks the divide ratio.
+- **Critical charge covers the clock and input nodes.** The qcrit bench also strikes every internal clock node (the inverted clock made inside a cell, and any buffered clock) with CLK held static, and judges the stored state before the next clock edge. It strikes the output of every input inverter at times swept across the capturing clock edge, with D at the opposite of the stored value. These results are printed as a figure of their own, CELL_qcrit_clock_min_fc, held by a row of the project to the locked bound of the cell's CELL_qcrit_min_fc row, because the locked figure is defined over storage nodes. `hardening.toml` lists such nodes apart from the storage nodes, with the clock phase in which each is struck. The prescaler's MC inverter is struck across the MC setup and hold window.
+- **The ratio bench checks the whole output waveform.** Besides the mid-cycle samples, the bench writes Q at every solver point with a maximum step of 5 ps, and a script counts breaches as a figure of its own (CELL_glitches, at most 0): an expected output period without exactly one rise and one fall of Q through 50% of VDD, or a move of Q by more than 20% of VDD away from a level held within 10% of a rail. The count restarts after the lock window that follows each change of MC. The script has a test with a short false pulse that mid-cycle sampling misses.
+- **The dividers state a longest clock edge.** At every corner, `char/` finds the longest CLK ramp that keeps the right ratio in every mode at the corner's claimed fmax, and writes it to Liberty as `max_transition` on CLK in the library's 20% to 80% units. The slew tables of CLK stay within it.
+- **The prescaler's lock time covers a change of MC.** The ratio bench also steps MC both ways in every divider state, at eight offsets across the clock cycle, and the worst count goes into CELL_lock_periods. `char/` finds the MC setup and hold window by a bisection of both edges of the window, started from that coarse sweep, and writes it to Liberty as setup and hold of MC to CLK.
+- **The divider models start in a defined state.** The Verilog writer reads the cell's `start` declaration to signoff and gives the model a behavioural state with a parameter that sets its initial value. The default is the declared start state, and a cell that declares several start states has no default, so its user must choose. A test simulates the shipped model from every state of its state space, the unused ones included, with no forced internal signal, and checks the divide ratio.
+- **Each new bench is timed before it gates.** The added qcrit, slew and MC runs come to about 3,200 transients across the release 1 cells. Each is timed on 2 cores when it is built and entered in `doc/budget.md` against the signoff and characterisation budgets.
