@@ -11,7 +11,7 @@ import klayout.db as kdb
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from tech import template as T  # noqa: E402
-from tech.sg13g2_rhd import LAYERS  # noqa: E402
+from layout.geometry import read_cell, region  # noqa: E402
 
 # PROCESS VALUES, maxima of "SG13G2 Process Specification", sections 2.7, 2.13 and 2.14
 ACTIV_OHM_SQ = 7.8       # salicided Activ, taken as the Rsil sheet
@@ -44,30 +44,15 @@ def stripe_resistance(length, contacts, width):
     return max(cases, key=lambda case: case[0] + CONT_OHM / case[1])
 
 
-def _region(layout, cell, name):
-    number, datatype = LAYERS[name]
-    return kdb.Region(cell.begin_shapes_rec(layout.layer(number, datatype)))
-
-
 def cell_figures(gds, cell_name):
-    gds = Path(gds)
-    if not gds.is_file():
-        raise RingError(f"layout {gds} is missing")
-    layout = kdb.Layout()
-    try:
-        layout.read(str(gds))
-    except RuntimeError as error:
-        raise RingError(f"{gds} is no readable layout: {error}") from None
-    cell = layout.cell(cell_name)
-    if cell is None:
-        raise RingError(f"{gds} holds no cell {cell_name}")
+    layout, cell = read_cell(gds, cell_name, RingError)
     dbu = layout.dbu
-    boundary = _region(layout, cell, "prBoundary").bbox()
+    boundary = region(layout, cell, "prBoundary").bbox()
     if boundary.empty():
         raise RingError(f"{cell_name} has no prBoundary")
-    metal = _region(layout, cell, "Metal1").merged()
-    contacts = _region(layout, cell, "Cont")
-    activ = _region(layout, cell, "Activ")
+    metal = region(layout, cell, "Metal1").merged()
+    contacts = region(layout, cell, "Cont")
+    activ = region(layout, cell, "Activ")
 
     figures = {}
     for name, ((low, high), rail_y) in STRIPES.items():

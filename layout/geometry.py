@@ -1,5 +1,7 @@
 """Shared helpers for drawing on the kit layers with klayout.db."""
 
+from pathlib import Path
+
 import klayout.db as kdb
 
 from tech.sg13g2_rhd import LAYERS
@@ -37,3 +39,19 @@ def add_label(layout, cell, net, x, y):
 
 def region(layout, cell, name):
     return kdb.Region(cell.begin_shapes_rec(layer(layout, name)))
+
+
+def read_cell(gds, cell_name, error):
+    """Layout and cell CELL_NAME of a GDS file; a missing, unreadable or wrong file raises ERROR."""
+    gds = Path(gds)
+    if not gds.is_file():
+        raise error(f"layout {gds} is missing")
+    layout = kdb.Layout()
+    try:
+        layout.read(str(gds))
+    except RuntimeError as failure:
+        raise error(f"{gds} is no readable layout: {failure}") from None
+    cell = layout.cell(cell_name)
+    if cell is None:
+        raise error(f"{gds} holds no cell {cell_name}")
+    return layout, cell

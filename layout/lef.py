@@ -6,7 +6,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from layout.geometry import layer, nm, region
+from layout.geometry import layer, nm, read_cell, region
 from tech import template as T
 
 SUPPLIES = {"VDD": "POWER", "VSS": "GROUND"}
@@ -44,17 +44,7 @@ def _rects(polygon):
 
 def read_pins(gds, cell_name, ports):
     """Metal1 polygons by pin name, and the rest as obstruction."""
-    gds = Path(gds)
-    if not gds.is_file():
-        raise LefError(f"layout {gds} is missing")
-    layout = kdb.Layout()
-    try:
-        layout.read(str(gds))
-    except RuntimeError as error:
-        raise LefError(f"{gds} is no readable layout: {error}") from None
-    cell = layout.cell(cell_name)
-    if cell is None:
-        raise LefError(f"{gds} holds no cell {cell_name}")
+    layout, cell = read_cell(gds, cell_name, LefError)
     metal = region(layout, cell, "Metal1").merged()
     boundary = region(layout, cell, "prBoundary").bbox()
     if boundary.empty():

@@ -1,0 +1,3 @@
+# Liberty
+
+The Liberty files of the three corners are written by the characteriser, which is not built yet (`rhd:liberty` in `signoff/pending`).
