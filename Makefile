@@ -9,8 +9,10 @@ export PYTHONPATH := $(CURDIR)
 DRAWN := rhd_inv_1
 NO_DEVICE := rhd_tap rhd_fill_1
 CELLS := $(DRAWN) $(NO_DEVICE)
+KIT_CELLS := sg13g2_inv_1
+JOBS ?= 2
 
-.PHONY: all setup library layouts templates lef extract test unit signoff lclayout-trial sizing-inv clean
+.PHONY: all setup library layouts templates lef extract liberty verilog test unit signoff lclayout-trial sizing-inv clean
 
 all: library
 
@@ -24,7 +26,7 @@ $(VENV)/.installed: pyproject.toml
 	touch $@
 
 # BUILD
-library: layouts lef extract
+library: layouts lef extract liberty verilog
 
 layouts: setup
 	$(PY) -m layout.draw $(CELLS)
@@ -37,7 +39,14 @@ lef: layouts
 	$(PY) -m layout.lef $(CELLS)
 
 extract: layouts
-	signoff extract signoff/rhd.toml $(CELLS)
+	signoff extract signoff/rhd.toml $(CELLS) $(KIT_CELLS)
+
+# one ngspice process a cell and corner, JOBS at a time
+liberty: extract
+	$(PY) -m char.run $(CELLS) --jobs $(JOBS)
+
+verilog: liberty
+	$(PY) -m char.verilog $(CELLS)
 
 # CHECKS
 test: unit signoff

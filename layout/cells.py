@@ -1,6 +1,7 @@
 """Reads a cell's placement description, cells/CELL/placement.py."""
 
 import importlib.util
+import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -21,6 +22,8 @@ class CellSpec:
     wires: list = field(default_factory=list)
     pins: dict = field(default_factory=dict)
     directions: dict = field(default_factory=dict)
+    functions: dict = field(default_factory=dict)
+    description: str = ""
     inner_straps: tuple = ()
 
 
@@ -44,6 +47,28 @@ def load_cell(name, root=ROOT):
         stacks=list(getattr(module, "STACKS", [])),
         wires=list(getattr(module, "WIRES", [])),
         pins=dict(getattr(module, "PINS", {})),
-        directions=dict(getattr(module, "DIRECTIONS", {})),
+        **_logic(Path(root) / "cells" / name / "cell.toml"),
         inner_straps=tuple(getattr(module, "INNER_STRAPS", ())),
     )
+
+
+def _logic(path):
+    """Pin directions and output functions from cells/CELL/cell.toml."""
+    if not path.is_file():
+        raise CellError(f"no logic view at {path}")
+    try:
+        view = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise CellError(f"{path}: {error}") from None
+    directions = view.get("pins", {})
+    functions = view.get("functions", {})
+    for pin, direction in directions.items():
+        if direction not in ("input", "output"):
+            raise CellError(f"{path}: pin {pin} has direction {direction!r}")
+    for pin in functions:
+        if directions.get(pin) != "output":
+            raise CellError(f"{path}: function given for {pin}, which is no output")
+    description = view.get("description")
+    if not isinstance(description, str) or not description:
+        raise CellError(f"{path}: no description of the cell")
+    return {"directions": dict(directions), "functions": dict(functions), "description": description}

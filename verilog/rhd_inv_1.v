@@ -1,8 +1,13 @@
-// Inverter of the rhd library.
+// Inverter, written by char/verilog.py from the typical Liberty; do not edit.
 `timescale 1ns/1ps
 module rhd_inv_1 (A, Y);
   input A;
   output Y;
 
-  not (Y, A);
+  assign Y = ~A;
+
+  specify
+    // rise and fall at 0.03 ns input slew and 0.004 pF load
+    (A => Y) = (0.0343, 0.0329);
+  endspecify
 endmodule

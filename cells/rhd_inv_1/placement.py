@@ -17,4 +17,3 @@ WIRES = [
 ]
 
 PINS = {"A": (0.31, 2.34), "Y": (0.65, 2.34)}
-DIRECTIONS = {"A": "input", "Y": "output"}

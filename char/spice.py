@@ -1,0 +1,92 @@
+"""ngspice runs of the characteriser: netlists, decks, one process and one thread a run."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
+RECORD = re.compile(r"^CHAR\s+(.*)$")
+
+
+class CharError(Exception):
+    pass
+
+
+def kit_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root or not (Path(root) / "ihp-sg13g2").is_dir():
+        raise CharError("PDK_ROOT does not hold ihp-sg13g2")
+    return Path(root) / "ihp-sg13g2"
+
+
+def subckt_ports(netlist, cell):
+    """Ports of CELL in a SPICE netlist, in order."""
+    netlist = Path(netlist)
+    if not netlist.is_file():
+        raise CharError(f"netlist {netlist} is missing; run signoff extract first")
+    for line in netlist.read_text().splitlines():
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == cell:
+            return words[2:]
+    raise CharError(f"{netlist} has no .subckt {cell}")
+
+
+def header(corner, netlist):
+    models = kit_root() / "libs.tech" / "ngspice" / "models" / "cornerMOSlv.lib"
+    return [
+        f".lib {models} mos_{corner.process}",
+        f".temp {corner.temp:g}",
+        ".option reltol=1e-4",
+        f".include {Path(netlist).resolve()}",
+    ]
+
+
+def write_spiceinit(folder):
+    """Loads the kit's compiled models, as its own .spiceinit does."""
+    osdi = kit_root() / "libs.tech" / "ngspice" / "osdi"
+    lines = ["set num_threads=1"] + [f"osdi '{osdi / name}'" for name in OSDI]
+    (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def run_deck(deck, folder, name):
+    """Runs one deck in FOLDER and returns its standard output."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    write_spiceinit(folder)
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    try:
+        run = subprocess.run(["ngspice", path.name], cwd=folder, stdin=subprocess.DEVNULL,
+                             capture_output=True, text=True)
+    except OSError as error:
+        raise CharError(f"ngspice did not start: {error}") from None
+    (folder / f"{name}.out").write_text(run.stdout + run.stderr)
+    if run.returncode != 0:
+        raise CharError(f"ngspice failed on {path} ({run.returncode}): {run.stderr.strip()[-300:]}")
+    for line in (run.stdout + run.stderr).splitlines():
+        if line.lower().startswith(("error", "fatal")) or "measurement failed" in line.lower():
+            raise CharError(f"ngspice on {path}: {line.strip()}")
+    return run.stdout
+
+
+def parse_records(text, expected):
+    """Records printed as 'CHAR key=value ...'; every value must be a number."""
+    records = []
+    for line in text.splitlines():
+        match = RECORD.match(line.strip())
+        if not match:
+            continue
+        record = {}
+        for field in match.group(1).split():
+            key, _, value = field.partition("=")
+            if not key or not value:
+                raise CharError(f"garbled record field {field!r} in: {line.strip()}")
+            try:
+                record[key] = float(value)
+            except ValueError:
+                raise CharError(f"value of {key} is no number in: {line.strip()}") from None
+        records.append(record)
+    if len(records) != expected:
+        raise CharError(f"ngspice printed {len(records)} records where {expected} were due")
+    return records
