@@ -8,8 +8,8 @@ from char.spice import CharError, header, parse_records, run_deck, subckt_ports
 from char.table import worst
 
 # GRID, input slew 20% to 80% in ns by output load in pF
-SLEWS = (0.005, 0.03, 0.1, 0.3, 0.9)
-LOADS = (0.0005, 0.004, 0.012, 0.03, 0.07)
+SLEWS = (0.005, 0.025, 0.07, 0.18, 0.45)
+LOADS = (0.0005, 0.0025, 0.008, 0.02, 0.045)
 NOMINAL = (1, 2)                  # grid point of the pin capacitances
 
 SLEW_SHARE = 0.6                  # 20% to 80% of a straight ramp
@@ -188,7 +188,7 @@ def assemble(cell, corner, inputs, arc_list, records, slews, loads):
             picked, _ = worst(per_state, f"delay_{edge}")
             for name in ("delay", "slew", "energy"):
                 setattr(tables, f"{name}_{edge}", [[entry[f"{name}_{edge}"] for entry in row] for row in picked])
-        nominal = per_state[0][NOMINAL[0]][NOMINAL[1]]
+        nominal = per_state[0][min(NOMINAL[0], len(slews) - 1)][min(NOMINAL[1], len(loads) - 1)]
         rise_cap, fall_cap = capacitance.get(arc.related, (0.0, 0.0))
         capacitance[arc.related] = (max(rise_cap, nominal["cap_rise"]), max(fall_cap, nominal["cap_fall"]))
         results.append(tables)

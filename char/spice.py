@@ -1,5 +1,6 @@
 """ngspice runs of the characteriser: netlists, decks, one process and one thread a run."""
 
+import math
 import os
 import re
 import subprocess
@@ -65,7 +66,8 @@ def run_deck(deck, folder, name):
     if run.returncode != 0:
         raise CharError(f"ngspice failed on {path} ({run.returncode}): {run.stderr.strip()[-300:]}")
     for line in (run.stdout + run.stderr).splitlines():
-        if line.lower().startswith(("error", "fatal")) or "measurement failed" in line.lower():
+        lowered = line.strip().lower()
+        if lowered.startswith(("error", "fatal", "warning")) or "measurement failed" in lowered:
             raise CharError(f"ngspice on {path}: {line.strip()}")
     return run.stdout
 
@@ -86,6 +88,8 @@ def parse_records(text, expected):
                 record[key] = float(value)
             except ValueError:
                 raise CharError(f"value of {key} is no number in: {line.strip()}") from None
+            if not math.isfinite(record[key]):
+                raise CharError(f"value of {key} is not finite in: {line.strip()}")
         records.append(record)
     if len(records) != expected:
         raise CharError(f"ngspice printed {len(records)} records where {expected} were due")

@@ -11,7 +11,7 @@ from char.table import TableError, interpolate
 from layout.cells import CellError, load_cell
 
 # NOMINAL POINT OF THE SPECIFY DELAYS
-NOMINAL_SLEW = 0.03               # ns, 20% to 80%
+NOMINAL_SLEW = 0.025              # ns, 20% to 80%, a grid point
 NOMINAL_LOAD = 0.004              # pF, about one rhd_inv_1 input
 COMMAND = "make verilog"
 

@@ -7,7 +7,7 @@ module rhd_inv_1 (A, Y);
   assign Y = ~A;
 
   specify
-    // rise and fall at 0.03 ns input slew and 0.004 pF load
-    (A => Y) = (0.0343, 0.0329);
+    // rise and fall at 0.025 ns input slew and 0.004 pF load
+    (A => Y) = (0.0322, 0.0307);
   endspecify
 endmodule

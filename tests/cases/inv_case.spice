@@ -1,0 +1,5 @@
+* inverter in the kit's extracted form
+.subckt inv_case A Y VDD VSS
+X0 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u
+X1 Y A VDD VDD sg13_lv_pmos w=1.24u l=0.13u
+.ends inv_case

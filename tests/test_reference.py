@@ -1,0 +1,54 @@
+"""Our characteriser against the kit's tables of sg13g2_inv_1, and the grid between its points."""
+
+from pathlib import Path
+
+import pytest
+
+from char.midpoints import check, within
+from char.reference import ReferenceError, compare, summary
+
+ROOT = Path(__file__).resolve().parent.parent
+EXTRACTED = ROOT / "build" / "extracted"
+
+
+# BOUNDS OF THE MIDPOINT CHECK
+@pytest.mark.parametrize("table, spice, expected", [
+    (0.105, 0.100, True),
+    (0.10501, 0.100, False),
+    (0.0951, 0.100, True),
+    (0.09499, 0.100, False),
+    (0.022, 0.020, True),
+    (0.02201, 0.020, False),
+    (0.0181, 0.020, True),
+    (0.01799, 0.020, False),
+])
+def test_within_five_percent_or_two_ps(table, spice, expected):
+    assert within(table, spice) is expected
+
+
+def test_summary_of_no_entry_fails():
+    with pytest.raises(ReferenceError):
+        summary([])
+
+
+def test_summary_is_median_and_largest_of_magnitudes():
+    rows = [("cell_rise", "A-Y", 0, 0, 1.0, 1.0, error) for error in (-0.30, 0.02, -0.05)]
+
+    assert summary(rows) == (pytest.approx(0.05), pytest.approx(0.30))
+
+
+# KIT CELL, the stated bound of our characteriser
+def test_kit_inverter_median_error_within_ten_percent(tmp_path):
+    rows = compare("sg13g2_inv_1", "tt", EXTRACTED / "sg13g2_inv_1.spice", tmp_path)
+    median, largest = summary(rows)
+
+    assert len(rows) == 4 * 7 * 7
+    assert median <= 0.10
+
+
+# OUR GRID BETWEEN ITS POINTS
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_inverter_tables_hold_between_grid_points(corner, tmp_path):
+    rows = check("rhd_inv_1", corner, EXTRACTED / "rhd_inv_1.spice", tmp_path)
+
+    assert [row for row in rows if not row[6]] == []
