@@ -94,16 +94,16 @@ def deck(cell, ports, inputs, outputs, arc_list, corner, netlist, slews, loads):
                 lines += [
                     "reset",
                     f"tran 1p {stop:.6g} 0 {step_max:.6g}",
-                    f"meas tran d1 trig v({node_in}) val={half} rise=1 targ v({node_out}) val={half} {out_first}=1",
-                    f"meas tran d2 trig v({node_in}) val={half} fall=1 targ v({node_out}) val={half} {out_second}=1",
-                    _slew_meas("s1", node_out, out_first, low, high),
-                    _slew_meas("s2", node_out, out_second, low, high),
-                    f"meas tran q1 integ i(vsupply) from={w0:.6g} to={w1:.6g}",
-                    f"meas tran q2 integ i(vsupply) from={w1:.6g} to={stop:.6g}",
-                    f"meas tran p1 integ i(vin{arc.related}) from={w0:.6g} to={w1:.6g}",
-                    f"meas tran p2 integ i(vin{arc.related}) from={w1:.6g} to={stop:.6g}",
-                    f'echo "CHAR arc={number} state={state_number} i={i} j={j} d1=$&d1 d2=$&d2 s1=$&s1 s2=$&s2 '
-                    f'q1=$&q1 q2=$&q2 p1=$&p1 p2=$&p2 w1={w1 - w0:.6g} w2={stop - w1:.6g}"',
+                    f"meas tran m_d1 trig v({node_in}) val={half} rise=1 targ v({node_out}) val={half} {out_first}=1",
+                    f"meas tran m_d2 trig v({node_in}) val={half} fall=1 targ v({node_out}) val={half} {out_second}=1",
+                    _slew_meas("m_s1", node_out, out_first, low, high),
+                    _slew_meas("m_s2", node_out, out_second, low, high),
+                    f"meas tran m_q1 integ i(vsupply) from={w0:.6g} to={w1:.6g}",
+                    f"meas tran m_q2 integ i(vsupply) from={w1:.6g} to={stop:.6g}",
+                    f"meas tran m_p1 integ i(vin{arc.related}) from={w0:.6g} to={w1:.6g}",
+                    f"meas tran m_p2 integ i(vin{arc.related}) from={w1:.6g} to={stop:.6g}",
+                    f'echo "CHAR arc={number} state={state_number} i={i} j={j} d1=$&m_d1 d2=$&m_d2 s1=$&m_s1 s2=$&m_s2 '
+                    f'q1=$&m_q1 q2=$&m_q2 p1=$&m_p1 p2=$&m_p2 w1={w1 - w0:.6g} w2={stop - w1:.6g}"',
                 ]
                 count += 1
 

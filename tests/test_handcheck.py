@@ -1,0 +1,51 @@
+"""Second methods for rhd_inv_1: C dV / I for a delay and a constant-current ramp for the pin capacitance."""
+
+from pathlib import Path
+
+import pytest
+
+from char.corners import load_corners
+from char.handcheck import HandCheckError, compare, estimate_delay, wire_capacitance
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).parent / "cases"
+
+# BOUNDS, each tighter than a factor of 2
+DELAY = (0.8, 1.5)                # Liberty over C dV / I, which leaves out the junction capacitance
+RISE_OVER_FALL = 0.08             # the Liberty rise/fall ratio against the drive-current ratio; a swap moves it by 22%
+CAPACITANCE = (0.7, 1.3)          # Liberty over the constant-current ramp
+
+
+def test_estimate_delay():
+    assert estimate_delay(0.02, 1.2, 400e-6, 200e-6) == pytest.approx(0.02e-12 * 0.6 / 300e-6 * 1e9)
+
+
+@pytest.mark.parametrize("full, half", [(0.0, 1e-4), (1e-4, -1e-6)])
+def test_estimate_without_drive_fails(full, half):
+    with pytest.raises(HandCheckError):
+        estimate_delay(0.02, 1.2, full, half)
+
+
+def test_wire_capacitance_of_a_net():
+    assert wire_capacitance(CASES / "inv_wires.spice", "inv_wires", "Y") == pytest.approx(0.0009)
+    assert wire_capacitance(CASES / "inv_wires.spice", "inv_wires", "A") == pytest.approx(0.0007)
+
+
+def test_garbled_capacitor_fails():
+    with pytest.raises(HandCheckError, match="unreadable"):
+        wire_capacitance(CASES / "inv_wires_garbled.spice", "inv_wires", "Y")
+
+
+def test_inverter_against_second_methods(tmp_path):
+    corner = load_corners()["tt"]
+    figures = compare("rhd_inv_1", "tt", ROOT / "build" / "extracted" / "rhd_inv_1.spice",
+                      ROOT / "build" / "lib" / "tt" / f"{corner.liberty}.lib", tmp_path)
+
+    for edge in ("rise", "fall"):
+        estimate, liberty = figures[edge]
+        assert DELAY[0] <= liberty / estimate <= DELAY[1], edge
+    estimate, liberty = figures["rise_over_fall"]
+    assert abs(liberty / estimate - 1) <= RISE_OVER_FALL
+    for edge in ("cap_rise", "cap_fall"):
+        estimate, liberty = figures[edge]
+        assert CAPACITANCE[0] <= liberty / estimate <= CAPACITANCE[1], edge
