@@ -52,3 +52,37 @@ def test_inverter_tables_hold_between_grid_points(corner, tmp_path):
     rows = check("rhd_inv_1", corner, EXTRACTED / "rhd_inv_1.spice", tmp_path)
 
     assert [row for row in rows if not row[6]] == []
+
+
+# BESIDE THE KIT
+def _our_inverter():
+    from char.corners import load_corners
+    from char.liberty_read import read
+
+    return read(ROOT / "build" / "lib" / "tt" / f"{load_corners()['tt'].liberty}.lib").one("cell", "rhd_inv_1")
+
+
+def test_beside_reads_a_point_of_the_tables():
+    from char.beside import figures
+
+    values = figures(_our_inverter(), "Y", "A", 0.07, 0.008)
+
+    assert values["area_um2"] == pytest.approx(7.2576)
+    assert 0 < values["cell_fall_ps"] < values["cell_fall_ps"] + values["fall_transition_ps"]
+
+
+def test_beside_without_the_arc_fails():
+    from char.beside import figures
+    from char.liberty_read import LibertyError
+
+    with pytest.raises(LibertyError, match="no single arc"):
+        figures(_our_inverter(), "Y", "B", 0.07, 0.008)
+
+
+@pytest.mark.parametrize("slew, load", [(0.46, 0.008), (0.07, 0.046)])
+def test_beside_just_past_our_tables_fails(slew, load):
+    from char.beside import figures
+    from char.table import TableError
+
+    with pytest.raises(TableError):
+        figures(_our_inverter(), "Y", "A", slew, load)
