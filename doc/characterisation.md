@@ -1,0 +1,85 @@
+# Characterisation
+
+Our characteriser (`char/`) writes ngspice decks around the netlist that `signoff extract` writes for each cell, with the kit's PSP models at the three locked corners, and writes one Liberty file a corner. Each cell and corner runs in one ngspice process with one thread, which loops over every arc, side state and grid point in its `.control` section with `alterparam` and `reset`. `make liberty` builds `build/lib/CORNER/rhd_CORNER.lib`, and `make verilog` writes the Verilog models from the typical file. The committed copies in `lib/` and `verilog/` are compared with the rebuilt ones on every signoff run.
+
+All figures below were made on 2026-12-20 at commit 0b88d60.
+
+## Method
+
+| item | how it is measured |
+|---|---|
+| input waveform | straight ramp from an ideal source; the Liberty slew is 20% to 80%, so the ramp lasts slew / 0.6 |
+| delay | 50% of the input to 50% of the output |
+| slew | 20% to 80% of the output |
+| pin capacitance | charge delivered by the input source over the edge, over the swing, at 0.025 ns and 0.008 pF |
+| internal energy | signed integral of the VDD current over the edge, less leakage over the window, and less C V2 of the load where the edge charges it |
+| leakage | power delivered by every source (VDD and the inputs) in each input state, so gate leakage counts |
+| side states | every state of the other inputs that sensitises an arc is run; each table entry takes the slowest |
+
+The energy of an output fall is what VDD delivers during that edge. For rhd_inv_1 it is close to zero and, at some grid points, slightly negative, because the input edge couples charge back into VDD through the gate-drain capacitance of the PMOS. The sum of the rise and fall energies is the cell's energy per cycle, which is what signoff's arcs check compares.
+
+## Grid
+
+| index | values |
+|---|---|
+| input slew (ns) | 0.005, 0.025, 0.07, 0.18, 0.45 |
+| load (pF) | 0.0005, 0.0025, 0.008, 0.02, 0.045 |
+
+The grid was chosen so that a point between grid points is also within 5% or 2 ps of ngspice. `python -m char.midpoints rhd_inv_1` characterises rhd_inv_1 at the centre of every grid cell and compares ngspice with the bilinear interpolation of the tables, as static timing reads them. Every one of the 64 centres a corner (four tables, 16 centres) was within the bound:
+
+| corner | centres within 5% or 2 ps | nearest the bound |
+|---|---|---|
+| tt | 64 of 64 | delay_rise at 0.315 ns, 0.014 pF: table 149.4 ps, ngspice 157.0 ps |
+| ss | 64 of 64 | delay_rise at 0.315 ns, 0.00525 pF: table 141.1 ps, ngspice 148.1 ps |
+| ff | 64 of 64 | delay_rise at 0.315 ns, 0.014 pF: table 105.7 ps, ngspice 111.1 ps |
+
+The margin is small: the delay at the slow end of the slew range bends, and the worst centre sits at 97% of the bound. A coarser grid (0.005 to 0.9 ns, 0.0005 to 0.07 pF) missed at 17 of 64 centres at tt by up to 6.6%. The test `tests/test_reference.py` repeats the midpoint check at all three corners on every run.
+
+## Against the kit
+
+The same code characterised the kit's sg13g2_inv_1 from the netlist that `signoff extract` writes for it, on the kit's own 7 by 7 grid, and `python -m char.reference` compared every delay and slew entry with the kit's `sg13g2_stdcell_typ_1p20V_25C.lib`.
+
+| table | median error | largest error |
+|---|---|---|
+| cell_rise | 4.0% | 9.4% |
+| cell_fall | 6.1% | 12.6% |
+| rise_transition | 5.2% | 13.4% |
+| fall_transition | 7.1% | 18.7% |
+| all 196 entries | 5.4% | 18.7% |
+
+Our values are lower than the kit's at 170 of the 196 entries. The largest errors are in the fall transition at the largest loads, where our slews are about 18% shorter than the kit's. The stated bound of this check is a median error within 10%, and `tests/test_reference.py` holds it on every run. A swap of rise and fall would also show here, because the kit cell's rise and fall slews differ by 21% at the median entry (its delays by 8%), which is more than the bound.
+
+## Second methods
+
+`python -m char.handcheck` compares one delay and the pin capacitance of rhd_inv_1 at tt with independent estimates.
+
+- **Delay.** C dV / I with C the 0.02 pF load plus the wiring capacitance on Y from the extracted netlist, dV half the swing, and I the mean of the drain currents of the pull-down (or pull-up) at full and half output voltage, taken from DC operating points of the extracted cell. The drain junction capacitance is left out, so the estimate is expected to be low.
+- **Rise over fall.** The ratio of the two estimates cancels most of what C dV / I leaves out, so it is held tighter, and it tells the rise from the fall.
+- **Pin capacitance.** A constant current of 2 uA into (or out of) pin A, with the output loaded by 0.02 pF; C = I dt / dV between 20% and 80% of the swing.
+
+| figure | second method | Liberty | Liberty / second method | bound in the test |
+|---|---|---|---|---|
+| fall delay at 0.005 ns, 0.02 pF | 47.0 ps | 57.7 ps | 1.23 | 0.8 to 1.5 |
+| rise delay at 0.005 ns, 0.02 pF | 53.7 ps | 64.6 ps | 1.20 | 0.8 to 1.5 |
+| rise over fall | 1.143 | 1.120 | 0.98 | within 8% |
+| rise capacitance of A | 4.98 fF | 4.14 fF | 0.83 | 0.7 to 1.3 |
+| fall capacitance of A | 4.97 fF | 4.15 fF | 0.83 | 0.7 to 1.3 |
+
+Each bound catches a factor of 2. Swapped rise and fall delays would move the rise-over-fall ratio by 22%, beyond its 8%. The slow ramp of the second capacitance method gives the output more time to swing while the input is still moving, which raises the Miller charge, so it reads higher than charge over swing at a 0.025 ns edge.
+
+## Beside the kit
+
+`python -m char.beside rhd_inv_1 sg13g2_inv_1` reads both typical Liberty files at a point of the kit's grid (0.0966 ns, 0.0234 pF):
+
+| figure | rhd_inv_1 | sg13g2_inv_1 |
+|---|---|---|
+| area (um2) | 7.26 | 5.44 |
+| leakage, mean of states (pW) | 61.4 | 63.0 |
+| input capacitance (fF) | 4.15 | 2.87 |
+| cell rise (ps) | 111.9 | 127.4 |
+| cell fall (ps) | 106.0 | 117.8 |
+| rise transition (ps) | 98.5 | 110.2 |
+| fall transition (ps) | 81.5 | 88.9 |
+| rise plus fall energy (fJ) | 5.16 | 3.46 |
+
+The kit's figures come from its own characterisation, which runs about 5% slower than ours on its own cell (see above). Our inverter has a wider PMOS (1.24 um against 1.12 um), so it drives a little harder and loads its driver with 45% more input capacitance. Its energy per cycle is higher. This goes with its larger gates and its longer wires across the guard band, but the energy has not been split further.
