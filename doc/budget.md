@@ -1,16 +1,20 @@
 # Budget
 
-Each stage was timed in a fresh clone with an empty HOME, once on all 8 cores of the session's machine and once on 2 of them (`taskset -c 0,1`). The runs were made on 2026-12-20 at commit 05c49cb, three cells built (rhd_inv_1, rhd_tap, rhd_fill_1). The setup stage is mostly the download and install of the Python packages, so it depends on the registry more than on the cores.
+Each stage was timed in a fresh clone with an empty HOME, once on all 8 cores of the session's machine and once on 2 of them (`taskset -c 0,1`). The runs were made on 2026-12-20 at commit 7b83fd5, with three cells built (rhd_inv_1, rhd_tap, rhd_fill_1) and characterised at three corners. The setup stage is mostly the download and install of the Python packages, so it depends on the registry more than on the cores. `make verilog` was timed after `make liberty` had run, and the table gives its own part.
 
 | stage | command | 8 cores (s) | 2 cores (s) | budget |
 |---|---|---|---|---|
-| setup | `make setup` | 52.6 | 54.2 | |
-| layouts | `make layouts` | 0.5 | 0.8 | 5 min, all cells |
-| LEF | `make lef` | 1.1 | 1.3 | |
-| extraction | `make extract` | 2.1 | 3.5 | |
-| unit tests | `pytest -q tests` | 1.1 | 1.6 | |
-| signoff run, whole | `signoff run signoff/rhd.toml` | 14.2 | 30.0 | 25 min |
-| CI, whole | `bash .ci/run` | 72 | 94 | 60 min on 2 cores |
+| setup | `make setup` | 43.0 | 44.7 | |
+| layouts | `make layouts` | 0.5 | 0.5 | 5 min, all cells |
+| LEF | `make lef` | 0.9 | 1.0 | |
+| extraction | `make extract` | 2.1 | 2.7 | |
+| characterisation | `make liberty` (2 jobs) | 9.3 | 9.8 | 15 min on 2 cores |
+| Verilog | `make verilog` | below 1 | below 1 | |
+| unit tests | `pytest -q tests` | 30.6 | 37.2 | |
+| signoff run, whole | `signoff run signoff/rhd.toml` | 14.7 | 34.3 | 25 min |
+| CI, whole | `bash .ci/run` | 131 | 135 | 60 min on 2 cores |
+
+The unit tests include four real characterisations (the kit's inverter on its 7 by 7 grid, and rhd_inv_1 at the grid centres at three corners), which take most of their time.
 
 ## Characterisation
 
