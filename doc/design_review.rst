@@ -39,7 +39,7 @@ First review of the plan
      - Committed Verilog outside ``[[rebuilt]]`` lets stale specify delays pass after a resize.
      - medium
      - ``[[rebuilt]]`` covers Verilog as well as LEF and Liberty.
-     - The Verilog of the first three cells is written by hand, without delays, so there is nothing to rebuild yet. The characteriser (issue 3) writes Verilog from Liberty and adds it to ``[[rebuilt]]``. LEF is in ``[[rebuilt]]`` now.
+     - signoff ``rebuilt`` compares ``verilog/*.v``, ``lib/*.lib`` and ``lef/*.lef`` with the views rebuilt by ``make verilog``, ``make liberty`` and ``make lef``.
    * - DR6
      - A ratio figure that counts wrong output periods reads 0 for a stuck output.
      - high
@@ -64,7 +64,7 @@ First review of the plan
      - Characterisation as one ngspice process a point takes about 32 minutes on 2 cores.
      - high
      - One process a cell and corner, looping in ``.control``.
-     - Not built: the characteriser (issue 3, ``rhd:liberty``, ``rhd:arcs``).
+     - ``char/`` runs one ngspice process with one thread a cell and corner; the timed run on 2 cores and the projection for eleven cells are in ``doc/budget.md``. The sequential part of the projection rests on a kit flip-flop's transient cost and waits for the sequential characteriser to be timed (issue 4).
    * - DR11
      - The guard-ring fault regenerated every layout, and an energy deck with a 10 ps step costs about 100 CPU minutes.
      - medium

@@ -7,7 +7,7 @@ rhd is a small radiation-hardened divider cell library for IHP SG13G2, for the r
 On a fresh machine, from the repository root:
 
 ```
-make library    # sets up .venv, builds layouts, LEF and extracted netlists
+make library    # sets up .venv, builds layouts, LEF, extracted netlists, Liberty and Verilog
 make test       # sets up and builds the same, then runs the unit tests and signoff run signoff/rhd.toml
 ```
 
@@ -45,10 +45,13 @@ The remaining cells of releases 1 and 2 are listed in `signoff/pending`. Each ce
 | `cells/CELL/` | schematic, placement description, README |
 | `benches/` | ngspice decks and Python benches of our own rows |
 | `signoff/` | configuration, locked limits, open list |
-| `lef/`, `verilog/` | committed views, rebuilt and compared on every run |
-| `doc/` | design review table, changes to the plan, budget |
+| `char/` | characteriser, Liberty and Verilog writers, checks against the kit and second methods |
+| `lef/`, `lib/`, `verilog/` | committed views, rebuilt and compared on every run |
+| `doc/` | design review table, changes to the plan, characterisation, budget |
 | `tests/` | unit tests, `cases/` (our own inputs), `fixtures/`, `faults/` |
 
 `signoff/rhd.limits.toml` is the locked specification. It is copied from the shared lock with `rsync -rl --exclude pending ../shared/lock/ .` and never edited here.
+
+The Liberty files are `lib/rhd_tt_1p20V_25C.lib`, `lib/rhd_ss_1p08V_125C.lib` and `lib/rhd_ff_1p32V_m40C.lib`, for the kit's three corners of its 1.2 V library. `doc/characterisation.md` gives the method, the grid and how the characteriser compares with the kit's own tables.
 
 `make templates` reruns the template pass alone on the cores kept in `build/core/` and `build/lclayout/`. `make lclayout-trial` runs lclayout on rhd_inv_1 and judges its result in the kit's deck (see the cell's README).
