@@ -20,13 +20,13 @@ class DrawError(Exception):
     pass
 
 
-def _diffusion_width(position, count, contacted):
+def _diffusion_width(position, count, contacted, gap):
     if not contacted:
         if position in (0, count - 1):
             raise DrawError("a diffusion at the end of a stack must be contacted")
         return R["Gat.b"]
-    end = R["Cnt.c"] + R["Cnt.a"] + R["Cnt.f"]
-    return end if position in (0, count - 1) else 2 * R["Cnt.f"] + R["Cnt.a"]
+    end = R["Cnt.c"] + R["Cnt.a"] + gap
+    return end if position in (0, count - 1) else 2 * gap + R["Cnt.a"]
 
 
 def _contact_column(bottom, top):
@@ -53,7 +53,10 @@ def draw_stack(layout, cell, stack):
     if len(items) % 2 == 0 or len(items) < 3:
         raise DrawError(f"stack {items} must alternate diffusion and gate nets")
     diffusions = items[0::2]
-    pads = list(stack.get("pads", []))
+    gap = stack.get("gap", R["Cnt.f"])
+    if gap < R["Cnt.f"]:
+        raise DrawError(f"contact to gate gap {gap} is under Cnt.f")
+    pads = list(stack.get("pads", [None] * len(items[1::2])))
     if len(pads) != len(items[1::2]):
         raise DrawError(f"stack {items} needs one pad position for each gate")
 
@@ -64,9 +67,9 @@ def draw_stack(layout, cell, stack):
         if index % 2 == 0:
             position = index // 2
             contacted = not item.startswith("~")
-            span = _diffusion_width(position, len(diffusions), contacted)
+            span = _diffusion_width(position, len(diffusions), contacted, gap)
             if contacted:
-                cont_x = x + (R["Cnt.c"] if position == 0 else R["Cnt.f"])
+                cont_x = x + (R["Cnt.c"] if position == 0 else gap)
                 for y in cont_rows:
                     add_box(layout, cell, "Cont", cont_x, y, cont_x + R["Cnt.a"], y + R["Cnt.a"])
                 metal_low = cont_rows[0] - R["M1.c1"]
@@ -77,6 +80,8 @@ def draw_stack(layout, cell, stack):
             x += span
         else:
             pad_x = pads[index // 2]
+            if pad_x is None:
+                pad_x = x + (length - R["Cnt.a"]) / 2
             if stack["row"] == "n":
                 add_box(layout, cell, "GatPoly", x, bottom - R["Gat.c"], x + length, pad_y1)
             else:
@@ -90,12 +95,24 @@ def draw_stack(layout, cell, stack):
     add_box(layout, cell, "Activ", stack["x"], bottom, x, top)
 
 
+def draw_via(layout, cell, x, y):
+    """Via1 centred at (x, y), with Metal1 and Metal2 enclosures whose end caps run along y."""
+    half = R["V1.a"] / 2
+    add_box(layout, cell, "Via1", x - half, y - half, x + half, y + half)
+    add_box(layout, cell, "Metal1", x - half - R["V1.c"], y - half - R["V1.c1"], x + half + R["V1.c"], y + half + R["V1.c1"])
+    add_box(layout, cell, "Metal2", x - half - R["Mn.c1"], y - R["Mn.a"] / 2, x + half + R["Mn.c1"], y + R["Mn.a"] / 2)
+
+
 def draw_core(layout, spec):
     core = layout.create_cell(f"{spec.name}_core")
     for stack in spec.stacks:
         draw_stack(layout, core, stack)
     for net, x0, y0, x1, y1 in spec.wires:
         add_box(layout, core, "Metal1", x0, y0, x1, y1)
+    for net, x0, y0, x1, y1 in spec.wires2:
+        add_box(layout, core, "Metal2", x0, y0, x1, y1)
+    for net, x, y in spec.vias:
+        draw_via(layout, core, x, y)
     for net, (x, y) in spec.pins.items():
         add_label(layout, core, net, x, y)
     return core

@@ -10,6 +10,7 @@ from layout.geometry import layer, nm, read_cell, region
 from tech import template as T
 
 SUPPLIES = {"VDD": "POWER", "VSS": "GROUND"}
+INNER_LAYERS = ("Metal2",)         # cell wiring above the pin layer, all obstruction
 CLASSES = {"drawn": "CORE", "lclayout": "CORE", "tap": "CORE WELLTAP", "fill": "CORE SPACER"}
 
 
@@ -38,7 +39,7 @@ def _rects(polygon):
     for part in polygon.decompose_trapezoids(kdb.Polygon.TD_htrapezoids):
         box = part.bbox()
         if part.num_points() != 4 or kdb.Polygon(box) != part:
-            raise LefError(f"Metal1 shape at {box} is not rectilinear")
+            raise LefError(f"metal shape at {box} is not rectilinear")
         yield box
 
 
@@ -74,10 +75,14 @@ def read_pins(gds, cell_name, ports):
         raise LefError(f"{cell_name}: no label for {', '.join(missing)}")
 
     pins = {port: [] for port in ports}
-    obstruction = []
+    obstruction = {T.PIN_LAYER: []}
     for index, polygon in enumerate(metal.each()):
         rects = list(_rects(polygon))
-        (pins[owners[index]] if index in owners else obstruction).extend(rects)
+        (pins[owners[index]] if index in owners else obstruction[T.PIN_LAYER]).extend(rects)
+    for name in INNER_LAYERS:
+        rects = [rect for polygon in region(layout, cell, name).merged().each() for rect in _rects(polygon)]
+        if rects:
+            obstruction[name] = rects
     return boundary, pins, obstruction
 
 
@@ -106,9 +111,12 @@ def macro_lef(gds, cell_name, ports, directions, kind):
         lines += [f"  PIN {port}"] + head + ["    PORT", f"      LAYER {T.PIN_LAYER} ;"]
         lines += [f"        RECT {_um(b.left)} {_um(b.bottom)} {_um(b.right)} {_um(b.top)} ;" for b in pins[port]]
         lines += ["    END", f"  END {port}"]
-    if obstruction:
-        lines += ["  OBS", f"    LAYER {T.PIN_LAYER} ;"]
-        lines += [f"      RECT {_um(b.left)} {_um(b.bottom)} {_um(b.right)} {_um(b.top)} ;" for b in obstruction]
+    if any(obstruction.values()):
+        lines.append("  OBS")
+        for name, rects in obstruction.items():
+            if rects:
+                lines.append(f"    LAYER {name} ;")
+                lines += [f"      RECT {_um(b.left)} {_um(b.bottom)} {_um(b.right)} {_um(b.top)} ;" for b in rects]
         lines += ["  END"]
     lines.append(f"END {cell_name}")
     return _file(lines)

@@ -30,7 +30,7 @@ PMOS_ZONE = (3.32, 4.56)
 MAX_CONTACT_GAP = 11.04           # RH.GR.d
 
 # EDGE KEEP-OUT, half the kit spacing
-EDGE_KEEP = {"Activ": 0.105, "GatPoly": 0.09, "Metal1": 0.09}
+EDGE_KEEP = {"Activ": 0.105, "GatPoly": 0.09, "Metal1": 0.09, "Metal2": 0.105}
 
 # PINS AND BOUNDARY
 PIN_LAYER = "Metal1"
