@@ -166,3 +166,57 @@ The changes in ``doc/plan_changes.md`` were reviewed by a reviewer who had only 
      - The new runs, about 3,200 transients, have no budget.
      - medium
      - Not built yet. Each bench is timed on 2 cores when built and entered in ``doc/budget.md``.
+
+Review of the cell wiring
+-------------------------
+
+The section on cell wiring in ``doc/plan_changes.md`` was reviewed in the same way, by a reviewer who had the plan, the locked specification and that change, and reasoned from the rule values without simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 46
+
+   * - id
+     - failing case
+     - severity
+     - status
+   * - CW1
+     - Horizontal cell Metal2 blocks the router's vertical Metal2 over the cell, and a block at about 5% utilisation routes anyway, so it cannot show the cost.
+     - medium
+     - Not built yet: the block (``rhd:routed``). The block must also be routed once at a realistic utilisation (``review4:cw1:dense_block``).
+   * - CW2
+     - A pin Via1 near y = 4.45 has a window of about 0.045 um between the Metal2 ceiling of 4.14 and the VDD rail, off every track.
+     - high
+     - Fixed: the cell Metal2 ceiling is now 3.73 um, so a pin Via1 fits at y = 4.20 on the 0.42 um grid with Mn.b to all cell Metal2. signoff ``drc`` and ``abutment`` pass on the new layout.
+   * - CW3
+     - Pin vias on neighbouring 0.40 um columns break V1.b and Mn.b, and most columns lie off the Metal2 tracks.
+     - medium
+     - Rule added: pins stand at least 0.80 um apart; rhd_dfftg_1's pins are 1.2 um or more apart. Whether the router takes pin access off its track grid is shown only by the block (``rhd:routed``).
+   * - CW4
+     - In a flipped row, Metal2 leaving a pin upwards runs towards the shared VDD rail and the neighbouring row's pin vias.
+     - medium
+     - Rule changed: pin access is a Via1 and a Via2 to Metal3 on the same spot, with no Metal2 across the rail.
+   * - CW5
+     - Cell Metal2 next to the VSS rail can meet the power grid's via stacks.
+     - medium
+     - Rule added: cell Metal2 at y = 0.43 um or above; rhd_dfftg_1's lowest track is at 0.55 um.
+   * - CW6
+     - The 0.40 um column pitch costs width, and a flip-flop of 13 gates in 5 strips would pass the 73.48 um2 goal.
+     - medium
+     - Measured on rhd_dfftg_1: 12 gates in 3 strips in 27 sites (65.32 um2). Each new flip-flop is counted from its own placement.
+   * - CW7
+     - Full-width clock devices make about 30 fJ a cycle from the clock alone, so the energy row (55 fJ) is at risk.
+     - medium
+     - Still open: the energy bench is not built (``rhd:spec:dfftg_energy``). The clock devices are full width in rhd_dfftg_1, and narrower clock strips are the fallback if the row is missed.
+   * - CW8
+     - A single inner strap on a supply column cannot hold RH.GR.d in cells wider than 22.26 um, and a supply column may not fall in the window.
+     - low
+     - Already handled for the current cells: the template pass refuses a cell whose stripe contacts leave a gap over 11.04 um, with a clear error, and a unit test shows it. No cell is that wide.
+   * - CW9
+     - Cell Metal2 has no clearance from the side edge.
+     - low
+     - Already handled: the template pass holds cell Metal2 0.105 um from each side edge.
+   * - CW10
+     - The kit platform's Metal2 tracks have a 0.42 um x pitch, unlike the 0.48 um site grid.
+     - low
+     - Not built yet: the block's own tracks file (``rhd:routed``).

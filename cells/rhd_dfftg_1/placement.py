@@ -1,7 +1,7 @@
 # Core coordinates in um: x from the right edge of the left padding, y from the VSS rail centre.
 # Columns stand 0.40 apart, so a Metal1 wire or a Via1 pad fits on any column beside any other.
-# Cross-row wires are vertical Metal1; horizontal joins are Metal2 tracks, none above y = 4.14,
-# so that every pin takes a Via1 near y = 4.45 and leaves the cell upwards on Metal2.
+# Cross-row wires are vertical Metal1; horizontal joins are Metal2 tracks, none above y = 3.73,
+# so that every pin takes a Via1 at y = 4.20, on the 0.42 grid, over the top of the cell Metal2.
 from layout.columns import place
 from tech import template as T
 from tech.sg13g2_rhd import RULES as R
@@ -32,12 +32,13 @@ N_PAD = (T.NMOS_PAD[0] + R["Cnt.d"] - R["M1.c1"], T.NMOS_PAD[1] - R["Cnt.d"] + R
 P_PAD = (T.PMOS_PAD[0] + R["Cnt.d"] - R["M1.c1"], T.PMOS_PAD[1] - R["Cnt.d"] + R["M1.c1"])
 N_CONTACTS = (0.62, 1.22)         # Metal1 over the NMOS contacts of a 0.88 um finger
 P_CONTACTS = (3.47, 4.41)         # and of a 1.24 um PMOS finger
-PIN_TOP = 4.60                    # room for a Via1 at 4.45, M1.e short of the VDD rail
+PIN_TOP = 4.60                    # room for a Via1 at 4.20 to 4.45, M1.b short of the VDD rail
+STUB = 0.35                       # a pad with its via alone is under M1.d
 
 # METAL2 TRACKS, centre y
 CLKB_LOW, CLK_LOW = 0.65, 1.06
 M_TRACK, MB_TRACK, MF_TRACK, SB_TRACK = 1.58, 1.99, 2.40, 2.81
-CLK_HIGH, CLKB_HIGH = 3.63, 4.04
+CLK_HIGH, CLKB_HIGH = 3.22, 3.63
 
 TRACKS = {
     # net: (track y, [(strip, column), ...])
@@ -83,7 +84,7 @@ for name, (net, y, members) in TRACKS.items():
             if y < T.NMOS_PAD[0]:
                 WIRES.append(_column(x, y - VIA_REACH, N_PAD[1], n_net))
             else:
-                WIRES.append(_column(x, P_PAD[0], y + VIA_REACH, p_net))
+                WIRES.append(_column(x, P_PAD[0], max(y + VIA_REACH, P_PAD[1] + STUB), p_net))
         elif kind == "d" and not (N_CONTACTS[0] <= y - VIA_REACH and y + VIA_REACH <= P_CONTACTS[1]):
             WIRES.append(_column(x, min(N_CONTACTS[0], y - VIA_REACH), max(P_CONTACTS[1], y + VIA_REACH), net))
         elif kind == "g" and not (N_PAD[0] <= y - VIA_REACH and y + VIA_REACH <= P_PAD[1]):

@@ -11,6 +11,13 @@ The plan of the library is the architecture note that the project started from. 
 - **rhd_tap is two sites wide and the same from both sides.** It is a filler whose Metal1 runs over the full width from each rail to its stripe, on top of a vertical P+ strip (VSS tie to P+ stripe) and a vertical N+ strip (N+ stripe to VDD tie). The strips are 0.30 wide (RH.GR.a), centred, and contacted along their length between the rail tie contacts. Its NWell reaches 0.24 (NW.e) past both side edges, and its pSD 0.03 (pSD.c1) past them beside the P+ tie and the P+ stripe only, because at a row end its stripes and ties stop at an edge with no neighbour. Limiting the pSD overhang keeps it pSD.d from a neighbour's NMOS Activ. A one-site tap cannot hold a 0.30 strip with 0.105 of Activ space to each edge. Being symmetric, the tap closes the rings in either flip at either row end.
 - **Row cells take NW.c from their neighbours at the side edges.** A PMOS finger may start 0.23 from the side edge, where the cell's own NWell gives less than NW.c (0.31). In any row the NWell runs on through the neighbour, tap or filler, and signoff's drc places each row cell between two taps.
 
+## Cell wiring
+
+- **Cells may use Metal2 inside.** A flip-flop joins its NMOS and PMOS rows across the guard band with vertical Metal1 wires, one a column, and cannot also run its long horizontal joins (the two clock phases, the latch nodes) on Metal1. These joins run on horizontal Metal2 tracks with Via1 down to the Metal1 columns, and the LEF gives all cell Metal2 as obstruction. Pins stay on Metal1.
+- **Pins are reached above the cell Metal2.** Cell Metal2 lies between y = 0.43 um, clear of the power grid's via stacks on the VSS rail, and y = 3.73 um, and every pin's Metal1 reaches up to y = 4.60 um. Each pin can then take a Via1 at y = 4.20 um, on the 0.42 um grid, whose Metal2 pad keeps Mn.b to all cell Metal2, and a Via2 to Metal3 on the same spot. Pins stand at least 0.80 um apart, so two such vias never face each other on neighbouring columns.
+- **Columns stand 0.40 um apart in a flip-flop.** Contact centre to gate centre is 0.40 um, in place of the 0.255 um that Cnt.f allows, so a Metal1 wire or a Via1 pad fits on every column beside any other. The NMOS and PMOS rows line up column for column, each row as a few diffusion strips of one finger width.
+- **Inner straps sit on supply columns.** A cell wider than 11.04 um takes its inner strap on a VSS and VDD diffusion column, whose Metal1 already runs to the rail, extended to the stripe and contacted there.
+
 ## Parts not built yet
 
 These rules come from the second review of the plan. Each part takes them when it is built, and each case stays on the open list (`signoff/pending`) until then.
