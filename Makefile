@@ -6,7 +6,7 @@ PY := $(VENV)/bin/python
 export PYTHONPATH := $(CURDIR)
 
 # CELLS, central cells first
-DRAWN := rhd_inv_1
+DRAWN := rhd_dfftg_1 rhd_inv_1
 NO_DEVICE := rhd_tap rhd_fill_1
 CELLS := $(DRAWN) $(NO_DEVICE)
 KIT_CELLS := sg13g2_inv_1

@@ -1,6 +1,7 @@
 """Liberty writer for the rhd cells."""
 
 from char.combinational import LOADS, SLEWS
+from char.sequential import FlipFlopResult
 
 
 def _number(value):
@@ -20,6 +21,12 @@ def _table(kind, template, index_1, index_2, values, indent):
              f"{pad}  values ( \\"]
             + [row + (", \\" if number < len(rows) - 1 else " \\") for number, row in enumerate(rows)]
             + [f"{pad}  );", f"{pad}}}"])
+
+
+def _line(kind, template, index_1, values, indent):
+    pad = " " * indent
+    return [f"{pad}{kind} ({template}) {{", f'{pad}  index_1 ("{_list(index_1)}");',
+            f'{pad}  values ("{_list(values)}");', f"{pad}}}"]
 
 
 def _when(state):
@@ -72,9 +79,36 @@ def library(corner, results, others, command, slews=SLEWS, loads=LOADS):
         f'    index_2 ("{_list(loads)}");',
         "  }",
     ]
+    sequential = [result for result in results if isinstance(result, FlipFlopResult)]
+    if sequential:
+        constraint_slews = sequential[0].constraint_slews
+        if any(result.constraint_slews != constraint_slews for result in sequential):
+            raise ValueError("flip-flops of one library must share their constraint slews")
+        width = len(constraint_slews)
+        lines += [
+            f"  lu_table_template (constraint_{width}x{width}) {{",
+            "    variable_1 : constrained_pin_transition;",
+            "    variable_2 : related_pin_transition;",
+            f'    index_1 ("{_list(constraint_slews)}");',
+            f'    index_2 ("{_list(constraint_slews)}");',
+            "  }",
+            f"  lu_table_template (width_{width}) {{",
+            "    variable_1 : related_pin_transition;",
+            f'    index_1 ("{_list(constraint_slews)}");',
+            "  }",
+            f"  power_lut_template (energy_{len(slews)}) {{",
+            "    variable_1 : input_transition_time;",
+            f'    index_1 ("{_list(slews)}");',
+            "  }",
+        ]
     cells = [(result.name, result) for result in results] + [(other[0], other) for other in others]
     for cell_name, item in sorted(cells, key=lambda pair: pair[0]):
-        lines += _cell(item, size, slews, loads) if not isinstance(item, tuple) else _plain(*item)
+        if isinstance(item, tuple):
+            lines += _plain(*item)
+        elif isinstance(item, FlipFlopResult):
+            lines += _flipflop(item, size, slews, loads)
+        else:
+            lines += _cell(item, size, slews, loads)
     lines += ["}", ""]
     return "\n".join(lines)
 
@@ -114,4 +148,61 @@ def _cell(result, size, slews, loads):
             lines += _table("fall_power", f"energy_{size}", slews, loads, arc.energy_fall, 8)
             lines += ["      }"]
         lines.append("    }")
+    return lines + ["  }"]
+
+
+def _input(pin, capacitance, slews):
+    rise, fall = capacitance
+    return [f"    pin ({pin}) {{", "      direction : input;",
+            f"      capacitance : {_number((rise + fall) / 2)};",
+            f"      rise_capacitance : {_number(rise)};",
+            f"      fall_capacitance : {_number(fall)};",
+            f"      max_transition : {_number(slews[-1])};"]
+
+
+def _pin_power(energy, slews):
+    return (["      internal_power () {"]
+            + _line("rise_power", f"energy_{len(slews)}", slews, energy["rise"], 8)
+            + _line("fall_power", f"energy_{len(slews)}", slews, energy["fall"], 8) + ["      }"])
+
+
+def _flipflop(result, size, slews, loads):
+    width = len(result.constraint_slews)
+    constraint, pulse = f"constraint_{width}x{width}", f"width_{width}"
+    lines = [f"  cell ({result.name}) {{", f"    area : {_number(result.area)};"]
+    powers = [power for _, power in result.leakage]
+    lines.append(f"    cell_leakage_power : {_number(sum(powers) / len(powers))};")
+    for state, power in result.leakage:
+        lines += ["    leakage_power () {", f"      value : {_number(power)};", f'      when : "{_when(state)}";', "    }"]
+    lines += ["    ff (IQ, IQN) {", f'      clocked_on : "{result.clock}";', f'      next_state : "{result.data}";', "    }"]
+
+    lines += _input(result.clock, result.capacitance[result.clock], slews) + ["      clock : true;"]
+    lines += _pin_power(result.clock_energy, slews)
+    lines += ["      timing () {", f'        related_pin : "{result.clock}";', "        timing_type : min_pulse_width;"]
+    lines += _line("rise_constraint", pulse, result.constraint_slews, result.pulse["high"], 8)
+    lines += _line("fall_constraint", pulse, result.constraint_slews, result.pulse["low"], 8)
+    lines += ["      }", "    }"]
+
+    lines += _input(result.data, result.capacitance[result.data], slews)
+    lines += _pin_power(result.data_energy, slews)
+    for kind, tables in (("setup_rising", result.setup), ("hold_rising", result.hold)):
+        lines += ["      timing () {", f'        related_pin : "{result.clock}";', f"        timing_type : {kind};"]
+        for edge in ("rise", "fall"):
+            lines += _table(f"{edge}_constraint", constraint, result.constraint_slews, result.constraint_slews,
+                            tables[edge], 8)
+        lines.append("      }")
+    lines.append("    }")
+
+    for output, state in sorted(result.flipflop["output"].items()):
+        lines += [f"    pin ({output}) {{", "      direction : output;", f'      function : "{state}";',
+                  f"      max_capacitance : {_number(loads[-1])};",
+                  "      timing () {", f'        related_pin : "{result.clock}";',
+                  "        timing_sense : non_unate;", "        timing_type : rising_edge;"]
+        for kind, values in (("cell_rise", result.delay_rise), ("rise_transition", result.slew_rise),
+                             ("cell_fall", result.delay_fall), ("fall_transition", result.slew_fall)):
+            lines += _table(kind, f"delay_{size}", slews, loads, values, 8)
+        lines += ["      }", "      internal_power () {", f'        related_pin : "{result.clock}";']
+        lines += _table("rise_power", f"energy_{size}", slews, loads, result.energy_rise, 8)
+        lines += _table("fall_power", f"energy_{size}", slews, loads, result.energy_fall, 8)
+        lines += ["      }", "    }"]
     return lines + ["  }"]

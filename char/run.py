@@ -5,6 +5,7 @@ import sys
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
+from char import sequential
 from char.combinational import characterise
 from char.corners import CornerError, load_corners
 from char.liberty import library
@@ -24,7 +25,8 @@ def area(spec):
 
 def _job(cell, corner, netlist_dir, work_dir):
     spec = load_cell(cell)
-    result = characterise(cell, spec, corner, Path(netlist_dir) / f"{cell}.spice", Path(work_dir) / corner.name / cell)
+    run = sequential.characterise if spec.flipflop else characterise
+    result = run(cell, spec, corner, Path(netlist_dir) / f"{cell}.spice", Path(work_dir) / corner.name / cell)
     result.area = area(spec)
     return result
 
@@ -54,11 +56,12 @@ def main(argv=None):
     parser.add_argument("cells", nargs="+")
     parser.add_argument("--corner", action="append", dest="corners", help="corner name (default: all locked corners)")
     parser.add_argument("--out", default="build/lib")
+    parser.add_argument("--netlists", default="build/extracted", help="folder of the CELL.spice netlists")
     parser.add_argument("--jobs", type=int, default=2)
     args = parser.parse_args(argv)
     try:
         names = args.corners or list(load_corners())
-        build(args.cells, names, args.out, jobs=args.jobs)
+        build(args.cells, names, args.out, netlist_dir=args.netlists, jobs=args.jobs)
     except ERRORS as error:
         print(f"char: {error}", file=sys.stderr)
         return 1

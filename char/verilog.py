@@ -37,8 +37,71 @@ def _delay(timing, kind):
     return interpolate(index_1, index_2, rows, NOMINAL_SLEW, NOMINAL_LOAD)
 
 
+def _constraint(timing, kind):
+    index_1, index_2, rows = table(timing.one(kind))
+    return interpolate(index_1, index_2, rows, NOMINAL_SLEW, NOMINAL_SLEW)
+
+
+def latest(values):
+    """The greatest of a constraint's values by data edge, with the edge that sets it."""
+    if not values:
+        raise VerilogError("no data edge to pick a constraint from")
+    edge = max(values, key=lambda name: values[name])
+    return values[edge], edge
+
+
+def flipflop(cell_group, description):
+    """A rising-edge D flip-flop with its clock-to-Q paths, setup and hold at the nominal point."""
+    name = cell_group.args[0]
+    ff = cell_group.one("ff")
+    clock, data = ff.attributes.get("clocked_on"), ff.attributes.get("next_state")
+    if not clock or not data or len(ff.args) != 2:
+        raise VerilogError(f"{name}: ff group lacks its states, clocked_on or next_state")
+    state, inverse = ff.args
+    pins = cell_group.find("pin")
+    inputs = [pin.args[0] for pin in pins if pin.attributes.get("direction") == "input"]
+    outputs = [pin.args[0] for pin in pins if pin.attributes.get("direction") == "output"]
+    if sorted(inputs) != sorted([clock, data]):
+        raise VerilogError(f"{name}: inputs {', '.join(inputs)} are not the clock {clock} and data {data}")
+    lines = [f"// {description}, written by char/verilog.py from the typical Liberty; do not edit.",
+             "`timescale 1ns/1ps", f"module {name} ({', '.join(inputs + outputs)});"]
+    lines += [f"  input {pin};" for pin in inputs] + [f"  output {pin};" for pin in outputs]
+    lines += [f"  reg {state};", f"  wire {inverse} = ~{state};", "",
+              f"  always @(posedge {clock})", f"    {state} <= {data};"]
+    paths, checks = [], {}
+    for pin in pins:
+        direction = pin.attributes.get("direction")
+        if direction == "output":
+            function = pin.attributes.get("function")
+            if function not in (state, inverse):
+                raise VerilogError(f"{name}: output {pin.args[0]} reads {function!r}, not {state} or {inverse}")
+            lines.append(f"  buf ({pin.args[0]}, {function});")
+            for timing in pin.find("timing"):
+                if timing.attributes.get("timing_type") != "rising_edge":
+                    continue
+                rise, fall = _delay(timing, "cell_rise"), _delay(timing, "cell_fall")
+                polarity = "+" if function == state else "-"
+                paths.append(f"    (posedge {clock} => ({pin.args[0]} {polarity}: {data})) = ({rise:.4f}, {fall:.4f});")
+        elif pin.args[0] == data:
+            for timing in pin.find("timing"):
+                kind = timing.attributes.get("timing_type")
+                if kind in ("setup_rising", "hold_rising"):
+                    checks[kind] = {edge: _constraint(timing, f"{edge}_constraint") for edge in ("rise", "fall")}
+    if not paths or set(checks) != {"setup_rising", "hold_rising"}:
+        raise VerilogError(f"{name}: Liberty lacks a rising_edge arc, a setup_rising or a hold_rising table")
+    setup, _ = latest(checks["setup_rising"])
+    hold, _ = latest(checks["hold_rising"])
+    lines += ["", "  specify",
+              f"    // delays at {NOMINAL_SLEW} ns clock slew and {NOMINAL_LOAD} pF load; setup and hold at "
+              f"{NOMINAL_SLEW} ns data and clock slew, the later data edge", *paths,
+              f"    $setuphold(posedge {clock}, {data}, {setup:.4f}, {hold:.4f});", "  endspecify"]
+    return "\n".join(lines + ["endmodule", ""])
+
+
 def module(cell_group, description):
     name = cell_group.args[0]
+    if cell_group.find("ff"):
+        return flipflop(cell_group, description)
     pins = cell_group.find("pin")
     inputs = [pin.args[0] for pin in pins if pin.attributes.get("direction") == "input"]
     outputs = [pin.args[0] for pin in pins if pin.attributes.get("direction") == "output"]
