@@ -19,7 +19,7 @@ class HandCheckError(Exception):
 
 
 def wire_capacitance(netlist, cell, net):
-    """Sum of the extracted wiring capacitors on NET, in pF."""
+    """Sum of the extracted wiring capacitors on NET, in pF; SPICE names are taken without case."""
     subckt_ports(netlist, cell)
     total, inside = 0.0, False
     for line in Path(netlist).read_text().splitlines():
@@ -30,7 +30,7 @@ def wire_capacitance(netlist, cell, net):
             inside = len(words) > 1 and words[1] == cell
         elif words[0].lower().startswith(".ends"):
             inside = False
-        elif inside and words[0].lower().startswith("c") and net in words[1:3]:
+        elif inside and words[0].lower().startswith("c") and net.lower() in (word.lower() for word in words[1:3]):
             try:
                 total += float(words[3])
             except (IndexError, ValueError):
