@@ -30,6 +30,7 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 
 | cell | function | sites | area (um2) | generator |
 |---|---|---|---|---|
+| rhd_dfftg_1 | D flip-flop, rising edge, static transmission-gate latches | 27 | 65.32 | klayout.db (`layout/draw.py`) |
 | rhd_inv_1 | Y = !A | 3 | 7.26 | klayout.db (`layout/draw.py`) |
 | rhd_tap | ring closure at each row end | 2 | 4.84 | klayout.db (`layout/template.py`) |
 | rhd_fill_1 | rails, ties, stripes and straps | 1 | 2.42 | klayout.db (`layout/template.py`) |

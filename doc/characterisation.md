@@ -67,6 +67,32 @@ Our values are lower than the kit's at 170 of the 196 entries. The largest error
 
 Each bound catches a factor of 2. Swapped rise and fall delays would move the rise-over-fall ratio by 22%, beyond its 8%. The slow ramp of the second capacitance method gives the output more time to swing while the input is still moving, which raises the Miller charge, so it reads higher than charge over swing at a 0.025 ns edge.
 
+## Flip-flops
+
+`char/sequential.py` characterises a rising-edge D flip-flop in one ngspice process a corner, which loops over every grid point and every bisection step in its `.control` section and rewrites the input waveforms with `alter` between trials.
+
+| item | how it is measured |
+|---|---|
+| clock-to-Q delay and slew | 5 clock slews by 5 loads, for Q rising and falling, with D set well before the edge |
+| setup and hold | for D rising and falling, on a 3 by 3 grid of data and clock slews (0.005, 0.07 and 0.45 ns) at 0.0025 pF, by bisection of the data edge on where clock-to-Q grows by 10% over its value with an early data edge; 10 steps at the first point and 6 from the neighbouring point's result after it |
+| minimum pulse width | high and low, by bisection of the pulse that still captures, the larger of the two Q edges |
+| pin capacitance, energy, leakage | as for combinational cells; energy for CLK edges with Q steady and for Q edges, leakage in every state of CLK, D and Q |
+
+A bisection whose pass end fails or whose fail end passes has no edge in its bracket, and the characterisation stops with an error rather than report the bracket end. At tt the hold times are negative for sharp clock edges (−0.043 ns for D rising at 0.07 ns data and 0.005 ns clock slew) and reach +0.052 ns for D rising under the slowest clock edge (0.45 ns).
+
+### Second methods for rhd_dfftg_1
+
+`python -m char.handcheck_ff` gave, on 2026-12-20 at commit 70dbb4c, at tt:
+
+| figure | second method | Liberty | bound in the test |
+|---|---|---|---|
+| setup of D rising at 0.07 ns data and 0.005 ns clock slew | 150.6 ps | 152.7 ps | within 10% or 5 ps |
+| clock-to-Q, Q rising, 0.005 ns clock slew, 0.0025 pF | 163.5 ps | 194.4 ps | Liberty over estimate 0.9 to 1.6 |
+
+- **Setup.** A second deck sweeps the data edge in 5 ps steps from 300 ps before the clock edge to the clock edge, measures clock-to-Q at each point, and interpolates where it grows by 10% over its value with the data edge 1 ns early. It shares no code with the bisection. The falling-data setup at the same point is 178.4 ps, so a swapped data edge would miss the bound.
+- **Clock-to-Q.** The stage sum runs through CLKB falling, S charging from MB through the slave's input gate, SB falling and Q rising. Each stage is taken as an rhd_inv_1 stage, with the intrinsic delay and drive resistance read from the inverter's typical tables, and a load of the node's extracted wiring capacitance plus one inverter input for each gate pair that the node drives. It leaves out junction capacitance and the fight with the slave's feedback until CLKB has fallen, so it is expected to read low. A Q falling delay swapped in for the rising one would give 142 ps against the estimate, under the bound, and so would a table at half its value.
+- A first version of the estimate read no wiring capacitance, because the extracted netlist spells internal nets in lower case, and it left out the CLKB stage; it came to 92.8 ps. The netlist is now read without case, and CLKB is on the path because the slave's input gate conducts fully only once CLKB has fallen.
+
 ## Beside the kit
 
 `python -m char.beside rhd_inv_1 sg13g2_inv_1` reads both typical Liberty files at a point of the kit's grid (0.0966 ns, 0.0234 pF):
