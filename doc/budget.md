@@ -20,14 +20,16 @@ The unit tests include four real characterisations (the kit's inverter on its 7 
 
 On 2026-12-20 at commit bde5d86, `taskset -c 0,1 python -m char.run rhd_inv_1 rhd_tap rhd_fill_1 --jobs 2` took 7.8 s for the three corners (4.5 s on 8 cores with three jobs). Each corner of rhd_inv_1 is one ngspice process of 25 transients and two operating points, which took 3.1 s on one core, so a transient of the inverter costs about 0.1 s after the 0.4 s of model loading.
 
-A flip-flop costs more. The kit's sg13g2_dfrbpq_1, extracted by `signoff extract` (32 transistors), in a deck made for this estimate alone and not kept in the repository (clock and data sources, 10 fF on Q), ran 30 transients of 3 ns with a 10 ps maximum step in 11.9 s on one core, about 0.38 s each (0.74 s each for 6 ns with a 5 ps step). A flip-flop at one corner needs about 25 clock-to-Q points, 12 points of pulse width and pin capacitance, and setup and hold for two data edges on a 3 by 3 grid. With bisections of 6 steps started from the neighbouring point, that is about 250 transients, or about 95 s a corner.
+On 2026-12-20 at commit f32af18, `make liberty` with rhd_dfftg_1 added took 358 s on 2 cores (`taskset -c 4,5`, with other simulations running on the remaining cores of the machine). One corner of the flip-flop is one ngspice process of 442 transients (25 clock-to-Q points, 304 setup and hold trials, 112 pulse-width trials and one leakage run), and the three corners ran as two jobs, so a corner takes about 175 s on one core, or 0.4 s a transient.
 
-| part | runs | estimate on 2 cores |
+An earlier estimate, made before the sequential characteriser existed, took 250 transients a corner at the kit flip-flop's 0.38 s each (from a deck made for that estimate alone and not kept in the repository) and came to 12.5 minutes for the eleven cells of release 1. The measured flip-flop needs more trials than that estimate assumed, mostly in the setup and hold bisections, which run both data edges and both ends of each bracket:
+
+| part | runs | projection on 2 cores |
 |---|---|---|
 | six combinational cells, three corners | 18 processes of about 3 s | 0.5 min |
-| five sequential cells, three corners | 15 processes of about 95 s | 12 min |
-| total | | 12.5 min, within the 15 min budget |
+| five sequential cells, three corners | 15 processes of about 175 s | 22 min |
+| total | | 22.5 min, over the 15 min budget |
 
-The estimate rests on two assumptions that the sequential characteriser must confirm when it is timed: that 6 bisection steps from the neighbouring point suffice, and that our flip-flops cost about as much a transient as the kit's. With 10 steps from a fixed bracket the sequential part alone grows to about 19 minutes, over the budget.
+This is a projection from one flip-flop, and the divider cells may cost less, but as it stands the budget is not met. The open list carries it (`plan:budget:characterisation`) until the sequential runs are shortened, for example with fewer bisection steps after the first grid point or a shorter settling time at small loads.
 
 The block is not built yet, so it has no time here. Its budget of 5 minutes stands until it is timed.
