@@ -59,7 +59,7 @@ First review of the plan
      - The qcrit bench as separate ngspice runs costs about 1.7 hours on 2 cores.
      - high
      - One ngspice process a cell, corners tt and ss, pairs committed in ``hardening.toml``.
-     - Not built: the qcrit bench (``rhd:spec:dfftg_qcrit`` and the other qcrit rows).
+     - ``benches/qcrit.py`` runs one ngspice process a cell and corner and loops over nodes, states, shapes and the 14 bisection steps in ``.control``. Its time is in ``doc/budget.md``. signoff runs it at ff too, because a bench cannot be limited to some corners. The pair search is not built, and no pair is listed yet.
    * - DR10
      - Characterisation as one ngspice process a point takes about 32 minutes on 2 cores.
      - high
@@ -69,7 +69,7 @@ First review of the plan
      - The guard-ring fault regenerated every layout, and an energy deck with a 10 ps step costs about 100 CPU minutes.
      - medium
      - lclayout results and drawn cores are kept in ``build/``, so the template pass reruns alone; the energy deck lets its step grow.
-     - ``make templates`` reruns the template pass alone on ``build/core`` and ``build/lclayout``; the timed signoff run is in ``doc/budget.md``. The fault itself and the energy deck are not built (``release1:fault:narrow_guard_ring``, ``rhd:spec:dfftg_energy``).
+     - ``make templates`` reruns the template pass alone on ``build/core`` and ``build/lclayout``. ``benches/energy.sp`` sets no maximum step (8,098 solver points over 163 cycles, 25 s at tt on one core), and a 100 ps maximum step moved its prbs figure by 0.2%. The fault itself is not built (``release1:fault:narrow_guard_ring``).
 
 Second review of the plan
 -------------------------

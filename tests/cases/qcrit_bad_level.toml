@@ -1,0 +1,3 @@
+[[node]]
+net = "S"
+holds_at_clk = 2
