@@ -13,7 +13,7 @@ module rhd_dfftg_1 (CLK, D, Q);
 
   specify
     // delays at 0.025 ns clock slew and 0.004 pF load; setup and hold at 0.025 ns data and clock slew, the later data edge
-    (posedge CLK => (Q +: D)) = (0.2068, 0.1423);
-    $setuphold(posedge CLK, D, 0.1571, -0.0194);
+    (posedge CLK => (Q +: D)) = (0.1763, 0.1357);
+    $setuphold(posedge CLK, D, 0.1371, -0.0248);
   endspecify
 endmodule

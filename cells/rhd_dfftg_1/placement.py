@@ -7,23 +7,23 @@ from tech import template as T
 from tech.sg13g2_rhd import RULES as R
 
 KIND = "drawn"
-SITES = 27
+SITES = 23
 
 # STRIPS, as (kind, NMOS net, PMOS net)
 FIRST = [
     ("d", "VSS", "VDD"), ("g", "D", "D"), ("d", "DB", "DB"),
     ("g", "CLKB", "CLK"), ("d", "M", "M"), ("g", "CLK", "CLKB"), ("d", "MF", "MF"),
-    ("g", "MB", "MB"), ("d", "VSS", "VDD"), ("g", "MB", "MB"), ("d", "MF", "MF"),
+    ("g", "MB", "MB"), ("d", "VSS", "VDD"),
 ]
 SECOND = [
     ("d", "SB", "SB"), ("g", "S", "S"), ("d", "VSS", "VDD"), ("g", "M", "M"), ("d", "MB", "MB"),
     ("g", "CLK", "CLKB"), ("d", "S", "S"), ("g", "CLKB", "CLK"), ("d", "SF", "SF"),
-    ("g", "SB", "SB"), ("d", "VSS", "VDD"), ("g", "SB", "SB"), ("d", "SF", "SF"),
+    ("g", "SB", "SB"), ("d", "VSS", "VDD"),
 ]
 THIRD = [("d", "CLKB", "CLKB"), ("g", "CLK", "CLK"), ("d", "VSS", "VDD"), ("g", "SB", "SB"), ("d", "Q", "Q")]
 STRIPS = [FIRST, SECOND, THIRD]
 
-STACKS, X = place(STRIPS, start=0.38, n_width=0.88, p_width=1.24)
+STACKS, X = place(STRIPS, start=0.16, n_width=0.88, p_width=1.24)
 
 # HEIGHTS
 HALF = R["Cnt.a"] / 2
@@ -36,9 +36,9 @@ PIN_TOP = 4.60                    # room for a Via1 at 4.20 to 4.45, M1.b short 
 STUB = 0.35                       # a pad with its via alone is under M1.d
 
 # METAL2 TRACKS, centre y
-CLKB_LOW, CLK_LOW = 0.65, 1.06
-M_TRACK, MB_TRACK, MF_TRACK, SB_TRACK = 1.58, 1.99, 2.40, 2.81
-CLK_HIGH, CLKB_HIGH = 3.22, 3.63
+CLKB_LOW, CLK_LOW = 0.55, 1.16
+M_TRACK, MB_TRACK, MF_TRACK, SB_TRACK = 1.58, 1.99, 2.40, 3.22
+CLK_HIGH, CLKB_HIGH = 2.81, 3.63
 
 TRACKS = {
     # net: (track y, [(strip, column), ...])
@@ -47,11 +47,9 @@ TRACKS = {
     "CLK_high": ("CLK", CLK_HIGH, [(0, 3), (1, 7), (2, 1)]),
     "CLKB_high": ("CLKB", CLKB_HIGH, [(0, 5), (1, 5), (2, 0)]),
     "M": ("M", M_TRACK, [(0, 4), (1, 3)]),
-    "MB": ("MB", MB_TRACK, [(0, 7), (0, 9), (1, 4)]),
-    "MF": ("MF", MF_TRACK, [(0, 6), (0, 10)]),
+    "MB": ("MB", MB_TRACK, [(0, 7), (1, 4)]),
     "S": ("S", MF_TRACK, [(1, 1), (1, 6)]),
-    "SF": ("SF", MF_TRACK, [(1, 8), (1, 12)]),
-    "SB": ("SB", SB_TRACK, [(1, 0), (1, 9), (1, 11), (2, 3)]),
+    "SB": ("SB", SB_TRACK, [(1, 0), (1, 9), (2, 3)]),
 }
 
 
@@ -83,6 +81,8 @@ for name, (net, y, members) in TRACKS.items():
         if kind == "g" and n_net != p_net:
             if y < T.NMOS_PAD[0]:
                 WIRES.append(_column(x, y - VIA_REACH, N_PAD[1], n_net))
+            elif y < P_PAD[0]:
+                WIRES.append(_column(x, y - VIA_REACH, P_PAD[1], p_net))
             else:
                 WIRES.append(_column(x, P_PAD[0], max(y + VIA_REACH, P_PAD[1] + STUB), p_net))
         elif kind == "d" and not (N_CONTACTS[0] <= y - VIA_REACH and y + VIA_REACH <= P_CONTACTS[1]):
@@ -90,7 +90,7 @@ for name, (net, y, members) in TRACKS.items():
         elif kind == "g" and not (N_PAD[0] <= y - VIA_REACH and y + VIA_REACH <= P_PAD[1]):
             WIRES.append(_column(x, min(N_PAD[0], y - VIA_REACH), max(PIN_TOP, y + VIA_REACH), net))
 
-# INNER STRAP, on the supply column in the middle of the second strip
-INNER_STRAPS = (X[(1, 2)],)
+# INNER STRAPS: none, the cell is no wider than 11.04 um (RH.GR.d)
+INNER_STRAPS = ()
 
 PINS = {"D": (X[(0, 1)], 4.3), "CLK": (X[(2, 1)], 4.3), "Q": (X[(2, 4)], 4.3)}
