@@ -199,15 +199,15 @@ The section on cell wiring in ``doc/plan_changes.md`` was reviewed in the same w
    * - CW5
      - Cell Metal2 next to the VSS rail can meet the power grid's via stacks.
      - medium
-     - Rule added: cell Metal2 at y = 0.43 um or above; rhd_dfftg_1's lowest track is at 0.55 um.
+     - Rule added: cell Metal2 at y = 0.43 um or above; rhd_dfftg_1's lowest Metal2 starts at 0.45 um.
    * - CW6
      - The 0.40 um column pitch costs width, and a flip-flop of 13 gates in 5 strips would pass the 73.48 um2 goal.
      - medium
-     - Measured on rhd_dfftg_1: 12 gates in 3 strips in 27 sites (65.32 um2). Each new flip-flop is counted from its own placement.
+     - Measured on rhd_dfftg_1: 10 gates in 3 strips in 23 sites (55.64 um2), after a first layout of 12 gates in 27 sites. Each new flip-flop is counted from its own placement.
    * - CW7
      - Full-width clock devices make about 30 fJ a cycle from the clock alone, so the energy row (55 fJ) is at risk.
      - medium
-     - Still open: the energy bench is not built (``rhd:spec:dfftg_energy``). The clock devices are full width in rhd_dfftg_1, and narrower clock strips are the fallback if the row is missed.
+     - Still open: the energy bench gives 70.8 fJ a cycle at tt, and the CLK pin alone 26 fJ (``rhd:spec:dfftg_energy``). The clock devices are full width in rhd_dfftg_1; narrower clock strips are the next step.
    * - CW8
      - A single inner strap on a supply column cannot hold RH.GR.d in cells wider than 22.26 um, and a supply column may not fall in the window.
      - low

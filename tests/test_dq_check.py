@@ -48,18 +48,22 @@ def test_skew_just_past_its_bound_fails():
 
 
 def test_swapped_data_edges_fail():
-    # the tt figures of the run of 2026-12-20 on 689e05e, rise and fall exchanged
-    sums = liberty_sums(read(LIBERTY))
-    compare({"rise": 0.39751, "fall": 0.36698}, sums)
+    rise, fall = 1.05 * SUMS["rise"][2], 1.05 * SUMS["fall"][2]
+    compare({"rise": rise, "fall": fall}, SUMS)
     with pytest.raises(DqCheckError):
-        compare({"rise": 0.36698, "fall": 0.39751}, sums)
+        compare({"rise": fall, "fall": rise}, SUMS)
 
 
 def test_liberty_sums_at_the_grid():
+    from char.liberty_read import table
+
+    cell = read(LIBERTY).one("cell", "rhd_dfftg_1")
+    setup = [group for group in cell.one("pin", "D").find("timing")
+             if group.attributes.get("timing_type") == "setup_rising"][0]
     sums = liberty_sums(read(LIBERTY), d_slews=(0.07, 0.07), clk_slew=0.07)
 
-    assert sums["rise"][0] == pytest.approx(0.131406)
-    assert sums["fall"][0] == pytest.approx(0.178438)
+    assert sums["rise"][0] == pytest.approx(table(setup.one("rise_constraint"))[2][1][1])
+    assert sums["fall"][0] == pytest.approx(table(setup.one("fall_constraint"))[2][1][1])
     assert sums["rise"][2] == pytest.approx(sums["rise"][0] + sums["rise"][1])
 
 
