@@ -38,6 +38,29 @@ def wire_capacitance(netlist, cell, net):
     return total * 1e12
 
 
+def gate_width(netlist, cell, net):
+    """Total width in um of the transistor gates on NET, from the device lines of CELL."""
+    subckt_ports(netlist, cell)
+    total, inside = 0.0, False
+    for line in Path(netlist).read_text().splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1] == cell
+        elif words[0].lower().startswith(".ends"):
+            inside = False
+        elif inside and words[0].lower().startswith(("x", "m")) and len(words) > 5 and words[2].lower() == net.lower():
+            widths = [word.split("=", 1)[1] for word in words if word.lower().startswith("w=")]
+            if len(widths) != 1 or not widths[0].lower().endswith("u"):
+                raise HandCheckError(f"no width in um on device line: {line.strip()}")
+            try:
+                total += float(widths[0][:-1])
+            except ValueError:
+                raise HandCheckError(f"unreadable width on device line: {line.strip()}") from None
+    return total
+
+
 def estimate_delay(load_pf, vdd, current_full, current_half):
     """C dV / I for the output to move half the swing, in ns, with the mean of the currents at both ends."""
     if current_full <= 0 or current_half <= 0:

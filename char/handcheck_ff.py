@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 from char.corners import load_corners
-from char.handcheck import HandCheckError, wire_capacitance
+from char.handcheck import HandCheckError, gate_width, wire_capacitance
 from char.liberty_read import LibertyError, read, table
 from char.spice import CharError, header, parse_records, run_deck, subckt_ports
 from char.table import TableError, interpolate
@@ -80,8 +80,9 @@ def sweep_setup(cell, corner, netlist, folder, rising=True):
     return setup_from_sweep(OFFSETS, delays[1:], delays[0])
 
 
-def inverter_drive(liberty):
-    """Intrinsic delay (ns) and drive resistance (ns/pF) of rhd_inv_1's pull-down and pull-up, and its input (pF)."""
+def inverter_drive(liberty, inverter_netlist):
+    """Intrinsic delay (ns) and drive resistance (ns/pF) of rhd_inv_1's pull-down and pull-up, and the gate
+    capacitance (pF) an um of gate width, from its pin capacitance less its own input wiring."""
     cell = liberty.one("cell", "rhd_inv_1")
     timing = cell.one("pin", "Y").one("timing")
     drive = {}
@@ -90,26 +91,30 @@ def inverter_drive(liberty):
         low, high = loads[1], loads[-1]
         slope = (interpolate(slews, loads, rows, SLEW, high) - interpolate(slews, loads, rows, SLEW, low)) / (high - low)
         drive[edge] = (interpolate(slews, loads, rows, SLEW, low) - slope * low, slope)
-    return drive, float(cell.one("pin", "A").attributes["capacitance"])
+    pin = float(cell.one("pin", "A").attributes["capacitance"])
+    width = gate_width(inverter_netlist, "rhd_inv_1", "A")
+    if width <= 0:
+        raise HandCheckError("rhd_inv_1 has no gate on A in its netlist")
+    return drive, (pin - wire_capacitance(inverter_netlist, "rhd_inv_1", "A")) / width
 
 
-def estimate_clock_to_q(netlist, cell, liberty):
+def estimate_clock_to_q(netlist, cell, liberty, inverter_netlist):
     """Q rising after D = 1: CLKB falls, S charges from MB through the slave gate, SB falls, Q rises.
 
     CLKB is on the path, because the slave's input gate conducts fully, and its feedback gate lets go,
     only once CLKB has fallen. Each stage is an rhd_inv_1-sized stage: intrinsic delay plus drive
-    resistance times the node's load, taken as its extracted wiring plus one inverter input for each
-    gate pair that it drives. Junction capacitance and the fight with the feedback are left out.
+    resistance times the node's load, taken as its extracted wiring plus the gates on it, at rhd_inv_1's
+    gate capacitance an um. Junction capacitance and the fight with the feedback are left out.
     """
-    drive, gate = inverter_drive(liberty)
+    drive, per_um = inverter_drive(liberty, inverter_netlist)
     (rise_t0, rise_r), (fall_t0, fall_r) = drive["rise"], drive["fall"]
     gate_pass = rise_r * fall_r / (rise_r + fall_r)
-    node_clkb = wire_capacitance(netlist, cell, "CLKB") + 2 * gate
-    node_s = wire_capacitance(netlist, cell, "S") + gate
-    node_sb = wire_capacitance(netlist, cell, "SB") + 3 * gate
-    node_q = wire_capacitance(netlist, cell, "Q") + DELAY_LOAD
-    return ((fall_t0 + fall_r * node_clkb) + (rise_t0 + (rise_r + gate_pass) * node_s)
-            + (fall_t0 + fall_r * node_sb) + (rise_t0 + rise_r * node_q))
+
+    def load(net):
+        return wire_capacitance(netlist, cell, net) + per_um * gate_width(netlist, cell, net)
+
+    return ((fall_t0 + fall_r * load("CLKB")) + (rise_t0 + (rise_r + gate_pass) * load("S"))
+            + (fall_t0 + fall_r * load("SB")) + (rise_t0 + rise_r * (load("Q") + DELAY_LOAD)))
 
 
 def compare(cell, corner_name, netlist, liberty_path, folder):
@@ -125,7 +130,7 @@ def compare(cell, corner_name, netlist, liberty_path, folder):
     edge_groups = [timing for timing in group.one("pin", "Q").find("timing")
                    if timing.attributes.get("timing_type") == "rising_edge"]
     table_delay = interpolate(*table(edge_groups[0].one("cell_rise")), SLEW, DELAY_LOAD)
-    estimate = estimate_clock_to_q(netlist, cell, liberty)
+    estimate = estimate_clock_to_q(netlist, cell, liberty, Path(netlist).parent / "rhd_inv_1.spice")
     return {"setup": (swept, table_setup), "clock_to_q": (estimate, table_delay)}
 
 

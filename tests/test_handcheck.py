@@ -49,3 +49,19 @@ def test_inverter_against_second_methods(tmp_path):
     for edge in ("cap_rise", "cap_fall"):
         estimate, liberty = figures[edge]
         assert CAPACITANCE[0] <= liberty / estimate <= CAPACITANCE[1], edge
+
+
+def test_gate_width_of_a_net():
+    from char.handcheck import gate_width
+
+    assert gate_width(CASES / "inv_wires.spice", "inv_wires", "A") == pytest.approx(1.98)
+    assert gate_width(CASES / "inv_wires.spice", "inv_wires", "Y") == 0.0
+
+
+def test_device_without_a_width_fails(tmp_path):
+    from char.handcheck import gate_width
+
+    netlist = tmp_path / "inv.spice"
+    netlist.write_text(".subckt inv A Y VDD VSS\nX0 Y A VSS VSS sg13_lv_nmos l=0.13u\n.ends inv\n")
+    with pytest.raises(HandCheckError, match="no width"):
+        gate_width(netlist, "inv", "A")

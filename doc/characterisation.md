@@ -78,20 +78,20 @@ Each bound catches a factor of 2. Swapped rise and fall delays would move the ri
 | minimum pulse width | high and low, by bisection of the pulse that still captures, the larger of the two Q edges |
 | pin capacitance, energy, leakage | as for combinational cells; energy for CLK edges with Q steady and for Q edges, leakage in every state of CLK, D and Q |
 
-A bisection whose pass end fails or whose fail end passes has no edge in its bracket, and the characterisation stops with an error rather than report the bracket end. At tt the hold times are negative for sharp clock edges (−0.043 ns for D rising at 0.07 ns data and 0.005 ns clock slew) and reach +0.052 ns for D rising under the slowest clock edge (0.45 ns).
+A bisection whose pass end fails or whose fail end passes has no edge in its bracket, and the characterisation stops with an error rather than report the bracket end. At tt the hold times of rhd_dfftg_1 are negative for sharp clock edges (−0.046 ns for D rising at 0.07 ns data and 0.005 ns clock slew) and reach +0.032 ns for D rising under the slowest clock edge (0.45 ns).
 
 ### Second methods for rhd_dfftg_1
 
-`python -m char.handcheck_ff` gave, on 2026-12-20 at commit 70dbb4c, at tt:
+`python -m char.handcheck_ff` gave, on 2026-12-20 on the tree committed as 9aa2680 (the one-finger layout), at tt:
 
 | figure | second method | Liberty | bound in the test |
 |---|---|---|---|
-| setup of D rising at 0.07 ns data and 0.005 ns clock slew | 150.6 ps | 152.7 ps | within 10% or 5 ps |
-| clock-to-Q, Q rising, 0.005 ns clock slew, 0.0025 pF | 163.5 ps | 194.4 ps | Liberty over estimate 0.9 to 1.6 |
+| setup of D rising at 0.07 ns data and 0.005 ns clock slew | 129.6 ps | 131.6 ps | within 10% or 5 ps |
+| clock-to-Q, Q rising, 0.005 ns clock slew, 0.0025 pF | 141.6 ps | 163.5 ps | Liberty over estimate 0.9 to 1.6 |
 
-- **Setup.** A second deck sweeps the data edge in 5 ps steps from 300 ps before the clock edge to the clock edge, measures clock-to-Q at each point, and interpolates where it grows by 10% over its value with the data edge 1 ns early. It shares no code with the bisection. The falling-data setup at the same point is 178.4 ps, so a swapped data edge would miss the bound.
-- **Clock-to-Q.** The stage sum runs through CLKB falling, S charging from MB through the slave's input gate, SB falling and Q rising. Each stage is taken as an rhd_inv_1 stage, with the intrinsic delay and drive resistance read from the inverter's typical tables, and a load of the node's extracted wiring capacitance plus one inverter input for each gate pair that the node drives. It leaves out junction capacitance and the fight with the slave's feedback until CLKB has fallen, so it is expected to read low. A Q falling delay swapped in for the rising one would give 142 ps against the estimate, under the bound, and so would a table at half its value.
-- A first version of the estimate read no wiring capacitance, because the extracted netlist spells internal nets in lower case, and it left out the CLKB stage; it came to 92.8 ps. The netlist is now read without case, and CLKB is on the path because the slave's input gate conducts fully only once CLKB has fallen.
+- **Setup.** A second deck sweeps the data edge in 5 ps steps from 300 ps before the clock edge to the clock edge, measures clock-to-Q at each point, and interpolates where it grows by 10% over its value with the data edge 1 ns early. It shares no code with the bisection. The falling-data setup at the same point is 156.6 ps, 19% more, so a swapped data edge would miss the bound.
+- **Clock-to-Q.** The stage sum runs through CLKB falling, S charging from MB through the slave's input gate, SB falling and Q rising. Each stage is taken as an rhd_inv_1 stage, with the intrinsic delay and drive resistance read from the inverter's typical tables, and a load of the node's extracted wiring capacitance plus its gates, from the device widths in the extracted netlist at rhd_inv_1's gate capacitance an um (its pin capacitance less its own input wiring, over its gate width). It leaves out junction capacitance and the fight with the slave's feedback until CLKB has fallen, so it is expected to read low. A Q falling delay swapped in for the rising one would give 124 ps against the estimate, a ratio of 0.87, under the bound, and so would a table at half its value.
+- A first version of the estimate, run on the earlier two-finger layout, read no wiring capacitance, because the extracted netlist spells internal nets in lower case, and it left out the CLKB stage; it came to 92.8 ps against 194.4 ps. The netlist is now read without case, and CLKB is on the path because the slave's input gate conducts fully only once CLKB has fallen. On that layout the corrected estimate, still counting each node's gates as inverter inputs, gave 163.5 ps against 194.4 ps (a ratio of 1.19); the gates are now read from the netlist, because the one-finger layout changed how many the latch nodes drive.
 
 ## Beside the kit
 
