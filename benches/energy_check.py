@@ -7,6 +7,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+from char.spice import subckt_lines  # noqa: E402
 from char.handcheck import HandCheckError, wire_capacitance  # noqa: E402
 from char.liberty_read import LibertyError, read  # noqa: E402
 
@@ -88,17 +89,10 @@ def gate_pair_capacitance(netlist, liberty):
 
 def coupling(netlist, cell, first, second):
     """Extracted wiring capacitance between two nets, in pF; names are taken without case."""
-    total, inside = 0.0, False
+    total = 0.0
     wanted = {first.lower(), second.lower()}
-    for line in Path(netlist).read_text().splitlines():
-        words = line.split()
-        if not words:
-            continue
-        if words[0].lower() == ".subckt":
-            inside = len(words) > 1 and words[1] == cell
-        elif words[0].lower().startswith(".ends"):
-            inside = False
-        elif inside and words[0].lower().startswith("c"):
+    for words, line in subckt_lines(netlist, cell):
+        if words[0].lower().startswith("c"):
             try:
                 nets, value = {words[1].lower(), words[2].lower()}, float(words[3])
             except (IndexError, ValueError):

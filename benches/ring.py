@@ -11,6 +11,7 @@ import klayout.db as kdb
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from tech import template as T  # noqa: E402
+from char.spice import CharError, subckt_ports  # noqa: E402
 from layout.geometry import read_cell, region  # noqa: E402
 
 # PROCESS VALUES, maxima of "SG13G2 Process Specification", sections 2.7, 2.13 and 2.14
@@ -83,14 +84,10 @@ def cell_figures(gds, cell_name):
 
 def ports(netlist, cell):
     """Port names of CELL's subckt in the extracted netlist."""
-    netlist = Path(netlist)
-    if not netlist.is_file():
-        raise RingError(f"netlist {netlist} is missing")
-    for line in netlist.read_text().splitlines():
-        words = line.split()
-        if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == cell:
-            return words[2:]
-    raise RingError(f"{netlist} has no .subckt {cell}")
+    try:
+        return subckt_ports(netlist, cell)
+    except CharError as error:
+        raise RingError(str(error)) from None
 
 
 def lift_deck(header, netlist, cell, names, resistances, vdd, current):

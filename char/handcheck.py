@@ -6,7 +6,7 @@ from pathlib import Path
 
 from char.corners import load_corners
 from char.liberty_read import LibertyError, read, table
-from char.spice import CharError, header, parse_records, run_deck, subckt_ports
+from char.spice import CharError, header, parse_records, run_deck, subckt_lines, subckt_ports
 from char.table import TableError, interpolate
 
 SLEW = 0.005                      # ns, the smallest grid slew, close to a step
@@ -20,17 +20,9 @@ class HandCheckError(Exception):
 
 def wire_capacitance(netlist, cell, net):
     """Sum of the extracted wiring capacitors on NET, in pF; SPICE names are taken without case."""
-    subckt_ports(netlist, cell)
-    total, inside = 0.0, False
-    for line in Path(netlist).read_text().splitlines():
-        words = line.split()
-        if not words:
-            continue
-        if words[0].lower() == ".subckt":
-            inside = len(words) > 1 and words[1] == cell
-        elif words[0].lower().startswith(".ends"):
-            inside = False
-        elif inside and words[0].lower().startswith("c") and net.lower() in (word.lower() for word in words[1:3]):
+    total = 0.0
+    for words, line in subckt_lines(netlist, cell):
+        if words[0].lower().startswith("c") and net.lower() in (word.lower() for word in words[1:3]):
             try:
                 total += float(words[3])
             except (IndexError, ValueError):
@@ -40,17 +32,9 @@ def wire_capacitance(netlist, cell, net):
 
 def gate_width(netlist, cell, net):
     """Total width in um of the transistor gates on NET, from the device lines of CELL."""
-    subckt_ports(netlist, cell)
-    total, inside = 0.0, False
-    for line in Path(netlist).read_text().splitlines():
-        words = line.split()
-        if not words:
-            continue
-        if words[0].lower() == ".subckt":
-            inside = len(words) > 1 and words[1] == cell
-        elif words[0].lower().startswith(".ends"):
-            inside = False
-        elif inside and words[0].lower().startswith(("x", "m")) and len(words) > 5 and words[2].lower() == net.lower():
+    total = 0.0
+    for words, line in subckt_lines(netlist, cell):
+        if words[0].lower().startswith(("x", "m")) and len(words) > 5 and words[2].lower() == net.lower():
             widths = [word.split("=", 1)[1] for word in words if word.lower().startswith("w=")]
             if len(widths) != 1 or not widths[0].lower().endswith("u"):
                 raise HandCheckError(f"no width in um on device line: {line.strip()}")

@@ -33,6 +33,22 @@ def subckt_ports(netlist, cell):
     raise CharError(f"{netlist} has no .subckt {cell}")
 
 
+def subckt_lines(netlist, cell):
+    """Words of each line inside CELL's subckt, after checking that the netlist holds it."""
+    subckt_ports(netlist, cell)
+    inside = False
+    for line in Path(netlist).read_text().splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1] == cell
+        elif words[0].lower().startswith(".ends"):
+            inside = False
+        elif inside:
+            yield words, line
+
+
 def header(corner, netlist):
     models = kit_root() / "libs.tech" / "ngspice" / "models" / "cornerMOSlv.lib"
     return [
