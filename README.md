@@ -30,7 +30,7 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 
 | cell | function | sites | area (um2) | generator |
 |---|---|---|---|---|
-| rhd_dfftg_1 | D flip-flop, rising edge, static transmission-gate latches | 27 | 65.32 | klayout.db (`layout/draw.py`) |
+| rhd_dfftg_1 | D flip-flop, rising edge, static transmission-gate latches | 23 | 55.64 | klayout.db (`layout/draw.py`) |
 | rhd_inv_1 | Y = !A | 3 | 7.26 | klayout.db (`layout/draw.py`) |
 | rhd_tap | ring closure at each row end | 2 | 4.84 | klayout.db (`layout/template.py`) |
 | rhd_fill_1 | rails, ties, stripes and straps | 1 | 2.42 | klayout.db (`layout/template.py`) |
@@ -44,15 +44,17 @@ The remaining cells of releases 1 and 2 are listed in `signoff/pending`. Each ce
 | `tech/` | template table (`template.py`), lclayout technology file (`sg13g2_rhd.py`) with the kit rule values |
 | `layout/` | lclayout driver, template pass, klayout.db generator, LEF writer |
 | `cells/CELL/` | schematic, placement description, README |
-| `benches/` | ngspice decks and Python benches of our own rows |
+| `benches/` | the study's D-Q and energy benches, the critical-charge bench, and benches of our own rows, each with its hand check |
 | `signoff/` | configuration, locked limits, open list |
 | `char/` | characteriser, Liberty and Verilog writers, checks against the kit and second methods |
 | `lef/`, `lib/`, `verilog/` | committed views, rebuilt and compared on every run |
-| `doc/` | design review table, changes to the plan, characterisation, budget |
+| `doc/` | results beside the kit, design review table, changes to the plan, characterisation, budget |
 | `tests/` | unit tests, `cases/` (our own inputs), `fixtures/`, `faults/` |
 
 `signoff/rhd.limits.toml` is the locked specification. It is copied from the shared lock with `rsync -rl --exclude pending ../shared/lock/ .` and never edited here.
 
 The Liberty files are `lib/rhd_tt_1p20V_25C.lib`, `lib/rhd_ss_1p08V_125C.lib` and `lib/rhd_ff_1p32V_m40C.lib`, for the kit's three corners of its 1.2 V library. `doc/characterisation.md` gives the method, the grid and how the characteriser compares with the kit's own tables.
+
+`doc/results.md` sets rhd_dfftg_1 beside the kit's sg13g2_dfrbpq_1 on the study's benches: area, D-Q delay, energy per cycle and critical charge.
 
 `make templates` reruns the template pass alone on the cores kept in `build/core/` and `build/lclayout/`. `make lclayout-trial` runs lclayout on rhd_inv_1 and judges its result in the kit's deck (see the cell's README).
