@@ -32,4 +32,16 @@ An earlier estimate, made before the sequential characteriser existed, took 250 
 
 This is a projection from one flip-flop, and the divider cells may cost less, but as it stands the budget is not met. The open list carries it (`plan:budget:characterisation`) until the sequential runs are shortened, for example with fewer bisection steps after the first grid point or a shorter settling time at small loads.
 
+## Benches and the whole signoff run
+
+The study's D-Q and energy benches and the critical-charge bench run inside `signoff run`. On 2026-12-20, on the tree committed as 9aa2680 with its documents, the whole `signoff run signoff/rhd.toml` took 348 s on 8 cores and 789 s on 2 cores (`taskset -c 6,7`, `-j 2`), within its 25 minute budget. The benches' own times, each on one core while other simulations shared the machine, were:
+
+| bench | cells | time a corner on one core | corners run |
+|---|---|---|---|
+| `dq` | rhd_dfftg_1 and sg13g2_dfrbpq_1, 52 sweep points | about 3 min | tt, ss, ff |
+| `energy` | both, 163 cycles | 25 s | tt, ss, ff |
+| `qcrit` | both, 14 bisection steps for each node, state and shape | about 7 min (4 min ours, 3 min the kit's) | tt, ss, ff |
+
+The plan runs the critical-charge bench at tt and ss only. signoff cannot limit a bench to some corners, so it runs at ff as well, which costs about 5 minutes of one core.
+
 The block is not built yet, so it has no time here. Its budget of 5 minutes stands until it is timed.
