@@ -108,7 +108,7 @@ These cases were found by reading the plan and the specification. Each held for 
 Review of the changes to the plan
 ---------------------------------
 
-The changes in ``doc/plan_changes.md`` were reviewed by a reviewer who had only the plan, the locked specification and the change, and who reasoned from the rule values without simulation. The status column says what the project did with each finding.
+The changes in ``doc/plan_changes.md`` were reviewed with only the plan, the locked specification and the change in hand, by reasoning from the rule values without simulation. The status column says what the project did with each finding.
 
 .. list-table::
    :header-rows: 1
@@ -170,7 +170,7 @@ The changes in ``doc/plan_changes.md`` were reviewed by a reviewer who had only 
 Review of the cell wiring
 -------------------------
 
-The section on cell wiring in ``doc/plan_changes.md`` was reviewed in the same way, by a reviewer who had the plan, the locked specification and that change, and reasoned from the rule values without simulation.
+The section on cell wiring in ``doc/plan_changes.md`` was reviewed in the same way, with only the plan, the locked specification and that change in hand, by reasoning from the rule values without simulation.
 
 .. list-table::
    :header-rows: 1

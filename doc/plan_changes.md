@@ -1,6 +1,6 @@
 # Changes to the plan
 
-The plan of the library is the architecture note that the project started from. This note records where the project departs from it or adds to it, and why. The first group came from drawing the first three cells and running them through the kit's DRC deck. The second group turns the cases of the second review of the plan into rules for parts that are not built yet. Each change went to the same kind of review as the plan, and the findings are in the design review table (`doc/design_review.rst`).
+The plan of the library is the architecture note that the project started from. This note records where the project departs from it or adds to it, and why. The template changes came from drawing the first three cells and running them through the kit's DRC deck, and the cell-wiring changes from drawing the first flip-flop. The last group turns the cases of the second review of the plan into rules for parts that are not built yet. Each change went to the same kind of review as the plan, and the findings are in the design review table (`doc/design_review.rst`).
 
 ## Template
 
