@@ -1,4 +1,5 @@
-"""Critical charge of each storage node of a flip-flop, bisected inside one ngspice run per cell."""
+"""Critical charge of each storage node of a flip-flop, and of its internal clock and input nodes,
+bisected inside one ngspice run per cell."""
 
 import argparse
 import math
@@ -29,6 +30,16 @@ JUDGED_AFTER = 2.0e-9
 RAIL_MARGIN = 0.1                # a written node lies within this fraction of VDD of its rail
 SENTINEL = 9.99e9                # left in place of a voltage when a run gives none
 
+# CLOCK AND INPUT NODES, in s
+DATA_CHANGE = 0.4e-9             # D turns to the opposite of the written value, 180 ps past the write edge
+CAPTURE = 1.2e-9                 # start of the capturing edge; the clock runs at a 1 ns period
+CAPTURE_JUDGED = 2.1e-9          # Q read after the capture, before the next rising edge at 2.2 ns
+# strike starts from the middle of the capturing edge; each least lies inside its sweep at tt and ss
+STRIKE_OFFSETS = {
+    "short": (-175e-12, -125e-12, -75e-12, -25e-12, 25e-12),
+    "long": (-500e-12, -400e-12, -300e-12, -200e-12, -100e-12),
+}
+
 PORTS = {"CLK": "clk", "D": "d", "Q": "q", "VDD": "vdd", "VSS": "0"}
 
 
@@ -40,6 +51,18 @@ class QcritError(Exception):
 class Node:
     net: str
     holds_at_clk: int
+
+
+@dataclass(frozen=True)
+class ClockNode:
+    net: str
+    at_clk: tuple
+
+
+@dataclass(frozen=True)
+class ClockTable:
+    clock_nodes: tuple
+    input_nodes: tuple
 
 
 # STORAGE NODES
@@ -77,6 +100,52 @@ def load_nodes(path):
         if level not in (0, 1) or isinstance(level, bool):
             raise QcritError(f"{path}: tie {port} must be 0 or 1")
     return nodes, ties
+
+
+def clock_nodes_file(cell):
+    """benches/qcrit_nodes/CELL_clock.toml, or None for a cell without one."""
+    path = ROOT / "benches" / "qcrit_nodes" / f"{cell}_clock.toml"
+    return path if path.is_file() else None
+
+
+def load_clock_nodes(path):
+    """Internal clock nodes, each with the CLK levels at which it is struck, and input inverter outputs."""
+    path = Path(path)
+    if not path.is_file():
+        raise QcritError(f"clock node list {path} is missing")
+    try:
+        table = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise QcritError(f"{path}: {error}") from None
+    unknown = sorted(set(table) - {"clock_node", "input_node"})
+    if unknown:
+        raise QcritError(f"{path}: unknown table {', '.join(unknown)}; only [[clock_node]] and [[input_node]]")
+    fields = {"clock_node": {"net", "at_clk"}, "input_node": {"net"}}
+    clock_nodes, input_nodes, seen = [], [], set()
+    for kind, entries in table.items():
+        if not isinstance(entries, list) or not all(isinstance(entry, dict) for entry in entries):
+            raise QcritError(f"{path}: {kind} must be an array of tables, [[{kind}]]")
+        for entry in entries:
+            net = entry.get("net")
+            if not isinstance(net, str) or not net:
+                raise QcritError(f"{path}: a [[{kind}]] has no net")
+            extra = sorted(set(entry) - fields[kind])
+            if extra:
+                raise QcritError(f"{path}: {kind} {net} has unknown key {', '.join(extra)}")
+            if net.lower() in seen:
+                raise QcritError(f"{path}: node {net} is listed twice")
+            seen.add(net.lower())
+            if kind == "input_node":
+                input_nodes.append(net)
+                continue
+            levels = entry.get("at_clk")
+            if (not isinstance(levels, list) or not levels or len(set(levels)) != len(levels)
+                    or any(level not in (0, 1) or isinstance(level, bool) for level in levels)):
+                raise QcritError(f"{path}: clock node {net} needs at_clk = [0], [1] or [0, 1]")
+            clock_nodes.append(ClockNode(net, tuple(levels)))
+    if not clock_nodes and not input_nodes:
+        raise QcritError(f"{path} lists no [[clock_node]] or [[input_node]]")
+    return ClockTable(tuple(clock_nodes), tuple(input_nodes))
 
 
 # NETLIST
@@ -163,7 +232,7 @@ def circuit_lines(header, netlist, cell, ports, nodes, ties, vdd, save=()):
 def control_start():
     """Control vectors made before the first run, so that they live in the const plot across runs."""
     names = ("qc_pre", "qc_sign", "qc_q", "qc_amp", "qc_n", "qc_end", "qc_flip", "qc_lo", "qc_hi",
-             "qc_lowflip", "qc_highflip")
+             "qc_lowflip", "qc_highflip", "qc_out")
     return ["set num_threads=1"] + [f"let {name} = 0" for name in names]
 
 
@@ -217,11 +286,9 @@ def strike_lines(index, node, data, shape, vdd, keep=()):
     ]
 
 
-def bisection_lines(index, node, data, shape, vdd):
+def bracket_lines(strike):
     """Both ends of the bracket, then STEPS halvings if the lower end holds and the upper end flips."""
-    strike = strike_lines(index, node, data, shape, vdd)
     return [
-        f"* {shape.upper()} PULSE",
         f"let qc_q = {LOW_FC * 1e-15:g}",
         *strike,
         "let qc_lowflip = qc_flip",
@@ -243,18 +310,131 @@ def bisection_lines(index, node, data, shape, vdd):
         "end",
         "end",
         "end",
-        f"alter @iqc{index}[exp] = [ 0 0 {STRIKE:g} 5e-12 {STRIKE:g} 5e-11 ]",
     ]
 
 
-def strike_deck(header, netlist, cell, ports, nodes, ties, vdd):
-    lines = circuit_lines(header, netlist, cell, ports, nodes, ties, vdd)
+def idle_lines(source):
+    return [f"alter @{source}[exp] = [ 0 0 {STRIKE:g} 5e-12 {STRIKE:g} 5e-11 ]"]
+
+
+def bisection_lines(index, node, data, shape, vdd):
+    strike = strike_lines(index, node, data, shape, vdd)
+    return [f"* {shape.upper()} PULSE", *bracket_lines(strike), *idle_lines(f"iqc{index}")]
+
+
+# CLOCK AND INPUT DECK
+def clock_circuit_lines(table):
+    """Idle strike sources on the clock and input nodes, timed as those on the storage nodes."""
+    sources = [(f"iqk{index}", node.net) for index, node in enumerate(table.clock_nodes)]
+    sources += [(f"iqi{index}", net) for index, net in enumerate(table.input_nodes)]
+    return [f"{source} xdut.{net.lower()} 0 exp(0 0 {STRIKE:g} 5e-12 {STRIKE:g} 5e-11)" for source, net in sources]
+
+
+def clock_probes(table):
+    nets = [node.net for node in table.clock_nodes] + list(table.input_nodes)
+    return ("v(q)", *(f"v(xdut.{net.lower()})" for net in nets))
+
+
+def read_lines(net, stop, record, vdd):
+    """Runs to STOP without a strike, prints NET and Q there, and sets the strike's sign from NET."""
+    probe = f"v(xdut.{net.lower()})"
+    return [
+        f"let qc_pre = {SENTINEL:g}",
+        f"let qc_out = {SENTINEL:g}",
+        f"tran {SHAPES['long'][2]:g} {stop:g}",
+        f"let qc_n = length({probe})",
+        f"let qc_pre = {probe}[qc_n - 1]",
+        "let qc_out = v(q)[qc_n - 1]",
+        f'echo "{record} $&qc_pre $&qc_out"',
+        "destroy all",
+        f"if qc_pre > {vdd / 2:g}",
+        "let qc_sign = 1",
+        "else",
+        "let qc_sign = -1",
+        "end",
+    ]
+
+
+def clock_settle_lines(index, node, level, data, vdd):
+    """Writes DATA on a rising edge, turns D to the opposite and leaves CLK at LEVEL until past the judgement."""
+    width = CLOCK_FALL - CLOCK_RISE - EDGE if level == 0 else 1e-6
+    return [
+        f"* CLOCK NODE {node.net.upper()}, CLK {level}, DATA {data}",
+        f"alter @vd[pulse] = [ {data * vdd:g} {(1 - data) * vdd:g} {DATA_CHANGE:g} {EDGE:g} {EDGE:g} 1e-06 2e-06 ]",
+        f"alter @vclk[pulse] = [ 0 {vdd:g} {CLOCK_RISE:g} {EDGE:g} {EDGE:g} {width:g} 2e-06 ]",
+        *idle_lines(f"iqk{index}"),
+        *read_lines(node.net, STRIKE, f"qc_clock_settle {index} {level} {data}", vdd),
+    ]
+
+
+def input_settle_lines(index, net, data, vdd):
+    """Writes the opposite of DATA on a first edge and sets D to DATA well before the capturing edge."""
+    width = CLOCK_FALL - CLOCK_RISE - EDGE
+    return [
+        f"* INPUT NODE {net.upper()}, DATA {data}",
+        f"alter @vd[pulse] = [ {(1 - data) * vdd:g} {data * vdd:g} {DATA_CHANGE:g} {EDGE:g} {EDGE:g} 1e-06 2e-06 ]",
+        f"alter @vclk[pulse] = [ 0 {vdd:g} {CLOCK_RISE:g} {EDGE:g} {EDGE:g} {width:g} {CAPTURE - CLOCK_RISE:g} ]",
+        *idle_lines(f"iqi{index}"),
+        *read_lines(net, CAPTURE, f"qc_input_settle {index} {data}", vdd),
+    ]
+
+
+def judged_strike_lines(source, start, shape, stop, data, record, vdd):
+    """One strike of charge qc_q from START; sets qc_flip when Q at STOP is not DATA."""
+    rise, fall, step = SHAPES[shape]
+    return [
+        f"let qc_amp = qc_sign * qc_q / {fall - rise:g}",
+        f"alter @{source}[exp] = [ 0 $&qc_amp {start:g} {rise:g} {start:g} {fall:g} ]",
+        f"let qc_end = {SENTINEL:g}",
+        f"tran {step:g} {stop:g}",
+        "let qc_n = length(v(q))",
+        "let qc_end = v(q)[qc_n - 1]",
+        f'echo "{record} $&qc_q $&qc_end"',
+        "destroy all",
+        "let qc_flip = 0",
+        f"if qc_end {'<' if data else '>'} {vdd / 2:g}",
+        "let qc_flip = 1",
+        "end",
+    ]
+
+
+def clock_deck_lines(table, vdd):
+    lines = []
+    for index, node in enumerate(table.clock_nodes):
+        for level in node.at_clk:
+            for data in (0, 1):
+                lines += clock_settle_lines(index, node, level, data, vdd)
+                for shape in SHAPES:
+                    strike = judged_strike_lines(f"iqk{index}", STRIKE, shape, STRIKE + JUDGED_AFTER, data,
+                                                 f"qc_clock_run {index} {level} {data} {shape}", vdd)
+                    lines += [f"* {shape.upper()} PULSE", *bracket_lines(strike), *idle_lines(f"iqk{index}")]
+    for index, net in enumerate(table.input_nodes):
+        for data in (0, 1):
+            lines += input_settle_lines(index, net, data, vdd)
+            for shape in SHAPES:
+                for step, offset in enumerate(STRIKE_OFFSETS[shape]):
+                    strike = judged_strike_lines(f"iqi{index}", CAPTURE + EDGE / 2 + offset, shape, CAPTURE_JUDGED,
+                                                 data, f"qc_input_run {index} {data} {shape} {step}", vdd)
+                    lines += [f"* {shape.upper()} PULSE, STRIKE {offset * 1e12:+g} PS", *bracket_lines(strike),
+                              *idle_lines(f"iqi{index}")]
+    return lines
+
+
+def strike_deck(header, netlist, cell, ports, nodes, ties, vdd, table=None):
+    """Storage nodes first, D held by a dc source; the clock and input nodes then turn D into a pulse."""
+    if table is None:
+        lines = circuit_lines(header, netlist, cell, ports, nodes, ties, vdd)
+    else:
+        lines = circuit_lines(header, netlist, cell, ports, nodes, ties, vdd, save=clock_probes(table))
+        lines += clock_circuit_lines(table)
     lines += [".control", *control_start()]
     for index, node in enumerate(nodes):
         for data in (0, 1):
             lines += settle_lines(index, node, data, vdd)
             for shape in SHAPES:
                 lines += bisection_lines(index, node, data, shape, vdd)
+    if table is not None:
+        lines += clock_deck_lines(table, vdd)
     lines += ["quit", ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -304,6 +484,48 @@ def parse_records(text):
         else:
             strikes.setdefault(key, []).append(tuple(values))
     return settled, strikes
+
+
+RECORD_KEYS = {                  # words between a record's name and its two values: i an integer, s a shape
+    "qc_clock_settle": "iii",    # clock node, CLK level, data; node and Q voltages
+    "qc_clock_run": "iiis",      # clock node, CLK level, data, shape; charge and Q voltage
+    "qc_input_settle": "ii",     # input node, captured data; node and Q voltages
+    "qc_input_run": "iisi",      # input node, captured data, shape, strike time; charge and Q voltage
+}
+
+
+def key_word(kind, word):
+    if kind == "i":
+        return int(word)
+    if word not in SHAPES:
+        raise ValueError
+    return word
+
+
+def parse_clock_records(text):
+    """Records of the clock and input nodes by name: settled pairs by key, lists of strikes by key."""
+    records = {name: {} for name in RECORD_KEYS}
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0] not in RECORD_KEYS:
+            continue
+        kinds = RECORD_KEYS[words[0]]
+        try:
+            if len(words) != len(kinds) + 3:
+                raise ValueError
+            key = tuple(key_word(kind, word) for kind, word in zip(kinds, words[1:]))
+            values = (float(words[-2]), float(words[-1]))
+        except ValueError:
+            raise QcritError(f"unreadable ngspice record: {line.strip()}") from None
+        if not all(math.isfinite(value) for value in values):
+            raise QcritError(f"ngspice record is not finite: {line.strip()}")
+        if words[0].endswith("_settle"):
+            if key in records[words[0]]:
+                raise QcritError(f"ngspice printed a second settled state: {line.strip()}")
+            records[words[0]][key] = values
+        else:
+            records[words[0]].setdefault(key, []).append(values)
+    return records
 
 
 def stored_state(voltage, vdd):
@@ -361,6 +583,39 @@ def least(figures):
     return name, figures[name]
 
 
+def bisected(name, records, state, vdd):
+    """Critical charge from ngspice's strikes of one case, or None when the upper end does not flip."""
+    flips, left = replay(records, state, vdd)
+    try:
+        charge = bisect(flips)
+    except QcritError as error:
+        raise QcritError(f"{name}: {error}") from None
+    if left:
+        raise QcritError(f"{name}: ngspice ran {len(left)} strikes past the bisection")
+    return charge
+
+
+def least_over_offsets(charges):
+    """Strike offset and charge of the least over a sweep of strike times; None when no time flips."""
+    found = {offset: charge for offset, charge in charges.items() if charge is not None}
+    if not found:
+        return None
+    offset = min(found, key=found.get)
+    return offset, found[offset]
+
+
+def with_least(figures, notes, name, struck):
+    """FIGURES followed by NAME, their least; HIGH_FC with a note when no strike flips."""
+    if figures:
+        return {**figures, name: least(figures)[1]}, notes
+    note = f"{name} is a lower bound: no strike up to {HIGH_FC:g} fC flips {struck}"
+    return {**figures, name: HIGH_FC}, notes + [note]
+
+
+def left_out(name):
+    return f"{name} left out: {HIGH_FC:g} fC does not flip it, so its critical charge is above {HIGH_FC:g} fC"
+
+
 # FIGURES
 def judge(cell, nodes, settled, strikes, vdd):
     """Figures in fC by name, and notes on bisections whose upper end did not flip."""
@@ -378,16 +633,9 @@ def judge(cell, nodes, settled, strikes, vdd):
             for shape in SHAPES:
                 # STATE is the node's own level before the strike
                 name = f"{cell}_qcrit_{node.net.lower()}_{state}_{shape}_fc"
-                flips, left = replay(strikes.get((index, data, shape), []), state, vdd)
-                try:
-                    charge = bisect(flips)
-                except QcritError as error:
-                    raise QcritError(f"{name}: {error}") from None
-                if left:
-                    raise QcritError(f"{name}: ngspice ran {len(left)} strikes past the bisection")
+                charge = bisected(name, strikes.get((index, data, shape), []), state, vdd)
                 if charge is None:
-                    notes.append(f"{name} left out: {HIGH_FC:g} fC does not flip it, so its critical charge "
-                                 f"is above {HIGH_FC:g} fC")
+                    notes.append(left_out(name))
                 else:
                     figures[name] = charge
         if states != {0, 1}:
@@ -395,19 +643,79 @@ def judge(cell, nodes, settled, strikes, vdd):
     return figures, notes
 
 
-def cell_figures(cell, netlist, header, vdd, workdir, nodes_path=None):
+def check_settled(case, settled, q_expected, vdd):
+    """The struck node lies on a rail and Q holds Q_EXPECTED before the strike."""
+    if settled is None:
+        raise QcritError(f"{case}: ngspice printed no settled state")
+    node, q = settled
+    if stored_state(node, vdd) is None:
+        raise QcritError(f"{case}: the struck node is at {node:.3f} V before the strike, off both rails")
+    if stored_state(q, vdd) != q_expected:
+        raise QcritError(f"{case}: Q is at {q:.3f} V before the strike where the write leaves {q_expected}")
+
+
+def judge_clock(cell, table, records, vdd):
+    """Figures in fC of the clock and input nodes by name, and notes; Q is judged in every case."""
+    figures, notes = {}, []
+    for index, node in enumerate(table.clock_nodes):
+        for level in node.at_clk:
+            for data in (0, 1):
+                case = f"{cell}_qcrit_{node.net.lower()}_clk{level}_q{data}"
+                check_settled(case, records["qc_clock_settle"].get((index, level, data)), data, vdd)
+                for shape in SHAPES:
+                    name = f"{case}_{shape}_fc"
+                    charge = bisected(name, records["qc_clock_run"].get((index, level, data, shape), []), data, vdd)
+                    if charge is None:
+                        notes.append(left_out(name))
+                    else:
+                        figures[name] = charge
+    for index, net in enumerate(table.input_nodes):
+        for data in (0, 1):
+            case = f"{cell}_qcrit_{net.lower()}_d{data}"
+            # Q holds the opposite of DATA until the capturing edge
+            check_settled(case, records["qc_input_settle"].get((index, data)), 1 - data, vdd)
+            for shape in SHAPES:
+                name = f"{case}_{shape}_fc"
+                charges = {}
+                for step, offset in enumerate(STRIKE_OFFSETS[shape]):
+                    charges[offset] = bisected(f"{name} at {offset * 1e12:+g} ps",
+                                               records["qc_input_run"].get((index, data, shape, step), []), data, vdd)
+                found = least_over_offsets(charges)
+                if found is None:
+                    notes.append(f"{name} left out: {HIGH_FC:g} fC flips it at no strike time")
+                    continue
+                offset, figures[name] = found
+                notes.append(f"{name} is least with the strike {offset * 1e12:+g} ps from the capturing edge")
+                if offset in (min(charges), max(charges)):
+                    notes.append(f"{name} is least at an end of the strike times; the sweep may not bracket it")
+    return figures, notes
+
+
+def cell_figures(cell, netlist, header, vdd, workdir, nodes_path=None, clock_path=None):
     nodes, ties = load_nodes(nodes_path or nodes_file(cell))
+    clock_path = clock_path or clock_nodes_file(cell)
+    table = load_clock_nodes(clock_path) if clock_path else None
     ports, nets = netlist_nets(netlist, cell)
     missing = [node.net for node in nodes if node.net.lower() not in nets]
     if missing:
         raise QcritError(f"storage node {', '.join(missing)} is not a net of {cell} in {netlist}")
-    deck = strike_deck(header, netlist, cell, ports, nodes, ties, vdd)
-    figures, notes = judge(cell, nodes, *parse_records(run_ngspice(deck, workdir, f"qcrit_{cell}")), vdd)
-    if figures:
-        figures[f"{cell}_qcrit_min_fc"] = least(figures)[1]
-    else:
-        figures[f"{cell}_qcrit_min_fc"] = HIGH_FC
-        notes.append(f"{cell}_qcrit_min_fc is a lower bound: no strike up to {HIGH_FC:g} fC flips a node")
+    if table is not None:
+        struck = [node.net for node in table.clock_nodes] + list(table.input_nodes)
+        missing = [net for net in struck if net.lower() not in nets]
+        if missing:
+            raise QcritError(f"clock or input node {', '.join(missing)} is not a net of {cell} in {netlist}")
+        driven = [net for net in struck if net.lower() in (port.lower() for port in ports)]
+        if driven:
+            raise QcritError(f"clock or input node {', '.join(driven)} is a port of {cell}; strike inner nets")
+        if "Q" not in ports:
+            raise QcritError(f"{cell} has no port Q to judge the clock and input strikes by")
+    deck = strike_deck(header, netlist, cell, ports, nodes, ties, vdd, table)
+    text = run_ngspice(deck, workdir, f"qcrit_{cell}")
+    figures, notes = with_least(*judge(cell, nodes, *parse_records(text), vdd), f"{cell}_qcrit_min_fc", "a node")
+    if table is not None:
+        clock_figures, clock_notes = with_least(*judge_clock(cell, table, parse_clock_records(text), vdd),
+                                                f"{cell}_qcrit_clock_min_fc", "the stored state")
+        figures, notes = {**figures, **clock_figures}, notes + clock_notes
     return figures, notes
 
 

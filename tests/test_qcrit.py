@@ -1,18 +1,21 @@
-"""Critical-charge bench: bisection, least node, inputs and ngspice records, and its hand check."""
+"""Critical-charge bench: bisection, least node, clock and input nodes, inputs and records, and its hand check."""
 
 from pathlib import Path
 
 import pytest
 
 from benches.qcrit import (
-    HIGH_FC, LOW_FC, STEPS, Node, QcritError, bisect, cell_figures, judge, least, load_nodes, main,
-    netlist_nets, parse_records, replay, strike_lines,
+    CAPTURE, CAPTURE_JUDGED, CLOCK_RISE, EDGE, HIGH_FC, LOW_FC, SHAPES, STEPS, STRIKE_OFFSETS, ClockNode,
+    ClockTable, Node, QcritError, bisect, cell_figures, clock_deck_lines, judge, judge_clock, least,
+    least_over_offsets, load_clock_nodes, load_nodes, main, netlist_nets, parse_clock_records, parse_records,
+    replay, strike_lines, with_least,
 )
 from benches.qcrit_check import gate_width, hand_check, integrate, wire_capacitance
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
 RESOLUTION = (HIGH_FC - LOW_FC) / 2 ** STEPS
+VDD = 1.2
 
 
 def threshold(charge_fc, calls):
@@ -138,6 +141,200 @@ def test_strike_other_than_asked_fails():
 
     with pytest.raises(QcritError, match="where the bisection asks"):
         flips(LOW_FC)
+
+
+# CLOCK AND INPUT NODES
+CLOCK_TABLE = ClockTable((ClockNode("CLKB", (0, 1)),), ("DB",))
+
+
+def strike_records(prefix, threshold, data):
+    """The records ngspice prints for one bisection in which THRESHOLD fC or more flips Q away from DATA."""
+    lines = []
+
+    def flips(charge):
+        flip = threshold is not None and charge >= threshold
+        lines.append(f"{prefix} {charge * 1e-15:.9e} {(1 - data if flip else data) * VDD:g}")
+        return flip
+
+    bisect(flips)
+    return lines
+
+
+def clock_records(table, clock_thresholds, input_thresholds):
+    """Records of every case of TABLE; thresholds in fC by case, a case not given does not flip."""
+    lines = []
+    for index, node in enumerate(table.clock_nodes):
+        for level in node.at_clk:
+            for data in (0, 1):
+                lines.append(f"qc_clock_settle {index} {level} {data} {(1 - level) * VDD:g} {data * VDD:g}")
+                for shape in SHAPES:
+                    lines += strike_records(f"qc_clock_run {index} {level} {data} {shape}",
+                                            clock_thresholds.get((level, data, shape)), data)
+    for index, _ in enumerate(table.input_nodes):
+        for data in (0, 1):
+            lines.append(f"qc_input_settle {index} {data} {(1 - data) * VDD:g} {(1 - data) * VDD:g}")
+            for shape in SHAPES:
+                for step, _ in enumerate(STRIKE_OFFSETS[shape]):
+                    lines += strike_records(f"qc_input_run {index} {data} {shape} {step}",
+                                            input_thresholds.get((data, shape, step)), data)
+    return "\n".join(lines)
+
+
+def test_clock_table_of_the_cell_names_its_nets():
+    table = load_clock_nodes(ROOT / "benches" / "qcrit_nodes" / "rhd_dfftg_1_clock.toml")
+    _, nets = netlist_nets(CASES / "rhd_dfftg_1_schematic.spice", "rhd_dfftg_1")
+
+    assert table == CLOCK_TABLE
+    assert all(net.lower() in nets for net in ("CLKB", "DB"))
+
+
+@pytest.mark.parametrize("levels", [(0, 1), (1, 0)])
+@pytest.mark.parametrize("charges", [(30.0, 25.0), (25.0, 30.0)])
+def test_least_over_clock_cases_in_both_orders(levels, charges):
+    table = ClockTable((ClockNode("CLKB", levels),), ())
+    thresholds = {(1, 0, "short"): charges[0], (0, 1, "long"): charges[1]}
+
+    figures, notes = with_least(*judge_clock("c", table, parse_clock_records(clock_records(table, thresholds, {})),
+                                             VDD), "c_qcrit_clock_min_fc", "the stored state")
+
+    assert figures["c_qcrit_clkb_clk1_q0_short_fc"] == pytest.approx(charges[0], abs=RESOLUTION)
+    assert figures["c_qcrit_clkb_clk0_q1_long_fc"] == pytest.approx(charges[1], abs=RESOLUTION)
+    assert figures["c_qcrit_clock_min_fc"] == pytest.approx(25.0, abs=RESOLUTION)
+    assert len(figures) == 3 and len(notes) == 6
+
+
+def test_clock_cases_that_never_flip_give_a_lower_bound():
+    table = ClockTable((ClockNode("CLKB", (1,)),), ())
+
+    figures, notes = with_least(*judge_clock("c", table, parse_clock_records(clock_records(table, {}, {})), VDD),
+                                "c_qcrit_clock_min_fc", "the stored state")
+
+    assert figures == {"c_qcrit_clock_min_fc": HIGH_FC}
+    assert "lower bound" in notes[-1]
+
+
+@pytest.mark.parametrize("charges", [{-1: 60.0, -2: 45.0, -3: None}, {-3: None, -2: 45.0, -1: 60.0}])
+def test_least_over_strike_times_in_both_orders(charges):
+    assert least_over_offsets(charges) == (-2, 45.0)
+
+
+def test_least_over_strike_times_that_never_flip_is_none():
+    assert least_over_offsets({-1: None, -2: None}) is None
+
+
+@pytest.mark.parametrize("sweep", [(60.0, 45.0, 50.0, 70.0, None), (None, 70.0, 50.0, 45.0, 60.0)])
+def test_input_figure_is_the_least_over_strike_times(sweep):
+    table = ClockTable((), ("DB",))
+    thresholds = {(1, "short", step): charge for step, charge in enumerate(sweep)}
+    least_step = sweep.index(45.0)
+
+    figures, notes = judge_clock("c", table, parse_clock_records(clock_records(table, {}, thresholds)), VDD)
+
+    assert figures == pytest.approx({"c_qcrit_db_d1_short_fc": 45.0}, abs=RESOLUTION)
+    offset = STRIKE_OFFSETS["short"][least_step] * 1e12
+    assert f"c_qcrit_db_d1_short_fc is least with the strike {offset:+g} ps from the capturing edge" in notes
+    assert not any("an end of the strike times" in note for note in notes)
+
+
+def test_input_least_at_an_end_of_the_sweep_is_noted():
+    table = ClockTable((), ("DB",))
+    thresholds = {(0, "long", 0): 40.0, (0, "long", 1): 40.5}
+
+    _, notes = judge_clock("c", table, parse_clock_records(clock_records(table, {}, thresholds)), VDD)
+
+    assert "c_qcrit_db_d0_long_fc is least at an end of the strike times; the sweep may not bracket it" in notes
+
+
+def test_strike_times_bracket_the_capture_and_end_before_the_next_edge():
+    period = CAPTURE - CLOCK_RISE
+    starts = [CAPTURE + EDGE / 2 + offset for offsets in STRIKE_OFFSETS.values() for offset in offsets]
+
+    assert min(starts) < CAPTURE < max(starts) < CAPTURE_JUDGED < CAPTURE + period
+    deck = "\n".join(clock_deck_lines(ClockTable((), ("DB",)), VDD))
+    assert "alter @vd[pulse] = [ 0 1.2 4e-10 2e-11 2e-11 1e-06 2e-06 ]" in deck
+    assert "alter @vclk[pulse] = [ 0 1.2 2e-10 2e-11 2e-11 3.8e-10 1e-09 ]" in deck
+
+
+def test_clock_node_deck_turns_d_after_the_write():
+    deck = "\n".join(clock_deck_lines(ClockTable((ClockNode("CLKB", (1,)),), ()), VDD))
+
+    assert "alter @vd[pulse] = [ 1.2 0 4e-10 2e-11 2e-11 1e-06 2e-06 ]" in deck
+    assert "alter @vclk[pulse] = [ 0 1.2 2e-10 2e-11 2e-11 1e-06 2e-06 ]" in deck
+    assert "tran 2e-12 3e-09" in deck
+
+
+def test_garbled_clock_table_fails():
+    with pytest.raises(QcritError, match="qcrit_clock_garbled.toml"):
+        load_clock_nodes(CASES / "qcrit_clock_garbled.toml")
+
+
+def test_clock_level_past_one_fails():
+    with pytest.raises(QcritError, match=r"CLKB needs at_clk = \[0\], \[1\] or \[0, 1\]"):
+        load_clock_nodes(CASES / "qcrit_clock_bad_level.toml")
+
+
+@pytest.mark.parametrize("text, message", [
+    ('[[clock_nodes]]\nnet = "CLKB"\nat_clk = [1]\n', "unknown table clock_nodes"),
+    ('[[input_node]]\nnet = "DB"\nat_clk = [1]\n', "input_node DB has unknown key at_clk"),
+    ('[[clock_node]]\nnet = "CLKB"\n', "CLKB needs at_clk"),
+    ('[[input_node]]\nnet = "DB"\n[[input_node]]\nnet = "db"\n', "listed twice"),
+    ("# nothing struck\n", "lists no"),
+])
+def test_wrong_clock_table_fails(tmp_path, text, message):
+    path = tmp_path / "cell_clock.toml"
+    path.write_text(text)
+
+    with pytest.raises(QcritError, match=message):
+        load_clock_nodes(path)
+
+
+def test_missing_clock_table_fails(tmp_path):
+    with pytest.raises(QcritError, match="missing"):
+        load_clock_nodes(tmp_path / "rhd_dfftg_1_clock.toml")
+
+
+@pytest.mark.parametrize("text, message", [
+    ('[[input_node]]\nnet = "DX"\n', "DX is not a net of rhd_dfftg_1"),
+    ('[[clock_node]]\nnet = "CLK"\nat_clk = [0]\n', "CLK is a port of rhd_dfftg_1"),
+])
+def test_clock_node_outside_the_cell_fails(tmp_path, text, message):
+    path = tmp_path / "rhd_dfftg_1_clock.toml"
+    path.write_text(text)
+
+    with pytest.raises(QcritError, match=message):
+        cell_figures("rhd_dfftg_1", CASES / "rhd_dfftg_1_schematic.spice", tmp_path / "header.spice", VDD,
+                     tmp_path, clock_path=path)
+
+
+def test_input_write_that_did_not_hold_fails():
+    table = ClockTable((), ("DB",))
+    text = clock_records(table, {}, {}).replace("qc_input_settle 0 1 0 0", "qc_input_settle 0 1 0 1.2")
+
+    with pytest.raises(QcritError, match="c_qcrit_db_d1: Q is at 1.200 V"):
+        judge_clock("c", table, parse_clock_records(text), VDD)
+
+
+def test_clock_node_off_the_rails_fails():
+    table = ClockTable((ClockNode("CLKB", (1,)),), ())
+    text = clock_records(table, {}, {}).replace("qc_clock_settle 0 1 1 0 1.2", "qc_clock_settle 0 1 1 0.5 1.2")
+
+    with pytest.raises(QcritError, match="c_qcrit_clkb_clk1_q1: the struck node is at 0.500 V"):
+        judge_clock("c", table, parse_clock_records(text), VDD)
+
+
+def test_clock_record_cut_short_fails():
+    table = ClockTable((ClockNode("CLKB", (1,)),), ())
+    text = "\n".join(clock_records(table, {(1, 1, "long"): 50.0}, {}).splitlines()[:-1])
+
+    with pytest.raises(QcritError, match="c_qcrit_clkb_clk1_q1_long_fc: ngspice stopped before"):
+        judge_clock("c", table, parse_clock_records(text), VDD)
+
+
+@pytest.mark.parametrize("line", ["qc_input_run 0 1 medium 2 1e-14 1.2", "qc_clock_run 0 1 1 short 1e-14",
+                                  "qc_clock_settle 0 x 1 0 1.2"])
+def test_garbled_clock_record_fails(line):
+    with pytest.raises(QcritError, match="unreadable ngspice record"):
+        parse_clock_records(line)
 
 
 # HAND CHECK
