@@ -87,7 +87,7 @@ These cases were found by reading the plan and the specification. Each held for 
    * - 1
      - A strike on the inverted clock made inside rhd_dfftg_1 opens the master's input gate while CLK is high, and D overwrites the master. The qcrit bench strikes only storage nodes, so a small clock inverter passes every row.
      - fixed
-     - The qcrit bench now strikes CLKB at both CLK levels and DB across the capturing edge, and the project's rows ``dfftg_qcrit_clock`` (18 fC at tt) and ``dfftg_qcrit_clock_ss`` (14 fC at ss) hold the least of them: 37.72 fC and 27.48 fC in a ``signoff sim`` run at tt and ss made before the change was committed, with the weakest case a short strike on DB 75 ps before the capturing edge. The case as written (CLKB pulled high while CLK is high) needs 68.75 fC at tt.
+     - The qcrit bench now strikes CLKB at both CLK levels and DB across the capturing edge, and the project's rows ``dfftg_qcrit_clock`` (18 fC at tt) and ``dfftg_qcrit_clock_ss`` (14 fC at ss) hold the least of them: 37.72 fC and 27.48 fC in the ``signoff run`` of 2026-12-20 at commit 83db62f, with the weakest case a short strike on DB 75 ps before the capturing edge. The case as written (CLKB pulled high while CLK is high) needs 68.75 fC at tt.
    * - 2
      - In divide-by-3 mode a TSPC output stage gives a short false pulse at the edge where Q should stay low. Mid-cycle samples miss it, and the rhd_div2_1 that Q clocks in the block toggles twice.
      - not built yet

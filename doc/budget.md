@@ -40,8 +40,8 @@ The study's D-Q and energy benches and the critical-charge bench run inside `sig
 |---|---|---|---|
 | `dq` | rhd_dfftg_1 and sg13g2_dfrbpq_1, 52 sweep points | about 3 min | tt, ss, ff |
 | `energy` | both, 163 cycles | 25 s | tt, ss, ff |
-| `qcrit` | both, 14 bisection steps for each node, state and shape | about 7 min (4 min ours, 3 min the kit's) | tt, ss, ff |
+| `qcrit` | both, 14 bisection steps for each node, state and shape, and for our cell's clock and input nodes | about 9.5 min (6 min ours, 3 min the kit's) | tt, ss, ff |
 
-The plan runs the critical-charge bench at tt and ss only. signoff cannot limit a bench to some corners, so it runs at ff as well, which costs about 5 minutes of one core.
+The clock and input strikes, added after the timed runs above, brought the whole `signoff run` to 566 s on 8 cores at commit 83db62f. The plan runs the critical-charge bench at tt and ss only. signoff cannot limit a bench to some corners, so it runs at ff as well, which costs about 5 minutes of one core.
 
 The block is not built yet, so it has no time here. Its budget of 5 minutes stands until it is timed.

@@ -56,4 +56,4 @@ Least charge, over the storage nodes of `hardening.toml`, both stored states and
 | tt | 20.91 | S holding 1, short pulse | 9.75 | net6 holding 1, short pulse | 18 |
 | ss | 16.57 | S holding 1, short pulse | 7.76 | net2 holding 0, short pulse | 14 |
 
-`python benches/qcrit_check.py` for S holding 1 at tt found the delivered charge of the injected current at 20.93 fC (1.001 of the figure), and the node's extracted capacitance (2.60 fF of wiring and 3.45 fF of gates) gives C VDD = 7.26 fC, so the latch's feedback holds off almost three times the charge that would swing the bare node. The critical charge of the clock and input-inverter nodes is not measured yet (see the open list).
+`python benches/qcrit_check.py` for S holding 1 at tt found the delivered charge of the injected current at 20.93 fC (1.001 of the figure), and the node's extracted capacitance (2.60 fF of wiring and 3.45 fF of gates) gives C VDD = 7.26 fC, so the latch's feedback holds off almost three times the charge that would swing the bare node. The same bench also strikes the clock node CLKB made inside rhd_dfftg_1, at both CLK levels, and the data inverter's output DB at five times across the capturing edge for each pulse shape. In the `signoff run` of 2026-12-20 at commit 83db62f the least of these was 37.72 fC at tt and 27.48 fC at ss, a short strike on DB 75 ps before the capturing edge, against the project's rows of 18 fC and 14 fC. The storage-node figures above were the same in that run.
