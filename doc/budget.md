@@ -44,4 +44,8 @@ The study's D-Q and energy benches and the critical-charge bench run inside `sig
 
 The clock and input strikes, added after the timed runs above, brought the whole `signoff run` to 566 s on 8 cores at commit 83db62f. The plan runs the critical-charge bench at tt and ss only. signoff cannot limit a bench to some corners, so it runs at ff as well, which costs about 5 minutes of one core.
 
+## CI, whole
+
+At commit afe641b, with rhd_dfftg_1, its characterisation and the three study benches in place, `bash .ci/run` on a clean clone with an empty HOME took 964 s on 8 cores (other work shared the machine for part of the run) and 1381 s on 2 cores (`taskset -c 6,7`), within the 60 minute budget. The stage table at the top of this note predates the flip-flop.
+
 The block is not built yet, so it has no time here. Its budget of 5 minutes stands until it is timed.
