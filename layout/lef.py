@@ -133,7 +133,7 @@ def site_lef():
 
 
 def _file(lines):
-    head = ["VERSION 5.8 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', ""]
+    head = ["# Written by layout/lef.py (`make lef`) from the built GDS. Do not edit.", "VERSION 5.8 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', ""]
     return "\n".join(head + lines + ["", "END LIBRARY", ""])
 
 

@@ -1,3 +1,4 @@
+# Written by layout/lef.py (`make lef`) from the built GDS. Do not edit.
 VERSION 5.8 ;
 BUSBITCHARS "[]" ;
 DIVIDERCHAR "/" ;

@@ -93,3 +93,10 @@ def test_missing_label(gds_dir, tmp_path):
 
     with pytest.raises(LefError, match="no label for A"):
         inv_lef(gds)
+
+
+@pytest.mark.parametrize("name", ["rhd_dfftg_1", "rhd_inv_1", "rhd_tap", "rhd_fill_1", "rhd_site"])
+def test_committed_lef_names_its_writer(name):
+    first = (REPOSITORY / "lef" / f"{name}.lef").read_text().splitlines()[0]
+
+    assert first.startswith("# Written by layout/lef.py")

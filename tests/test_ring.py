@@ -1,14 +1,17 @@
 """Guard stripe resistance to the rails, from contact spacing and from a cell's GDS."""
 
 import math
+from pathlib import Path
 
 import klayout.db as kdb
 import pytest
 
 from benches.ring import CONT_OHM, RingError, cell_figures, stripe_resistance
 from layout.geometry import box, layer
+from tests.planted import patched_module
 
 LIMIT = 70.0                      # ohm, the ring rows (70 mV at 1 mA)
+CASES = Path(__file__).parent / "cases"
 WIDTH = 0.39                      # 20 ohm per um of stripe with ACTIV_OHM_SQ 7.8
 
 
@@ -136,3 +139,29 @@ def test_stripe_without_contact(gds_dir, tmp_path):
 
     with pytest.raises(RingError, match="no contact"):
         cell_figures(gds, "rhd_fill_1")
+
+
+# HAND SUM OF THE FILLER'S P+ STRIPE
+# Drawn sizes of rhd_fill_1, in um: stripe Activ 0.48 long and 0.30 high (y 1.80..2.10), one contact
+# centred at x 0.24, y 1.95, strapped by Metal1 0.48 wide down to the VSS rail centre at y 0.
+FILL_STRIPE = 0.24 * 7.8 / 0.30                   # half the stripe on each side of the contact, one path
+FILL_STRAP = 0.135 * 1.95 / 0.48
+FILL_HAND = FILL_STRIPE + 22.0 + FILL_STRAP       # 28.79 ohm
+
+# Tighter than the strap term, which is 1.9% of the sum, so a doubled strap fails as well.
+HAND_TOLERANCE = 0.005
+
+
+def test_filler_pstripe_beside_its_hand_sum(gds_dir):
+    figure = cell_figures(gds_dir / "rhd_fill_1.gds", "rhd_fill_1")["rhd_fill_1_pstripe_ohm"]
+
+    assert figure == pytest.approx(FILL_HAND, rel=HAND_TOLERANCE)
+
+
+@pytest.mark.parametrize("patch", ["ring_strap_doubled", "ring_stripe_halved"])
+def test_planted_ring_bugs_miss_the_hand_sum(gds_dir, tmp_path, patch):
+    planted = patched_module(CASES / f"{patch}.patch", "benches/ring.py", tmp_path)
+
+    figure = planted.cell_figures(gds_dir / "rhd_fill_1.gds", "rhd_fill_1")["rhd_fill_1_pstripe_ohm"]
+
+    assert figure != pytest.approx(FILL_HAND, rel=HAND_TOLERANCE)
