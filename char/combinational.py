@@ -1,6 +1,7 @@
 """Characterisation of a combinational cell: one ngspice process loops over every arc, state and grid point."""
 
 import itertools
+import math
 from dataclasses import dataclass, field
 
 from char.logic import arcs
@@ -154,7 +155,7 @@ def assemble(cell, corner, inputs, arc_list, records, slews, loads):
                 return power * 1e-12
         raise CharError(f"no leakage state {levels}")
 
-    capacitance, results = {}, []
+    nominal_capacitance, results = [], []
     for number, arc in enumerate(arc_list):
         rises_first = arc.sense == "positive_unate"
         per_state = {}
@@ -189,7 +190,25 @@ def assemble(cell, corner, inputs, arc_list, records, slews, loads):
             for name in ("delay", "slew", "energy"):
                 setattr(tables, f"{name}_{edge}", [[entry[f"{name}_{edge}"] for entry in row] for row in picked])
         nominal = per_state[0][min(NOMINAL[0], len(slews) - 1)][min(NOMINAL[1], len(loads) - 1)]
-        rise_cap, fall_cap = capacitance.get(arc.related, (0.0, 0.0))
-        capacitance[arc.related] = (max(rise_cap, nominal["cap_rise"]), max(fall_cap, nominal["cap_fall"]))
+        nominal_capacitance.append((arc.related, nominal["cap_rise"], nominal["cap_fall"]))
         results.append(tables)
+    capacitance = greatest_capacitance(nominal_capacitance)
     return CellResult(cell, corner, tuple(slews), tuple(loads), results, capacitance, leakage)
+
+
+def greatest_capacitance(entries):
+    """Greatest rise and fall capacitance of each pin over its arcs, from (pin, rise, fall) in pF."""
+    found = {}
+    for pin, rise, fall in entries:
+        for value in (rise, fall):
+            try:
+                positive = math.isfinite(value) and value > 0
+            except TypeError:
+                positive = False
+            if not positive:
+                raise CharError(f"pin {pin} has capacitance {value!r}, so its input edge moved no charge")
+        old_rise, old_fall = found.get(pin, (rise, fall))
+        found[pin] = (max(old_rise, rise), max(old_fall, fall))
+    if not found:
+        raise CharError("no arc gives a pin capacitance")
+    return found

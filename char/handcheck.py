@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from char.corners import load_corners
+from char.corners import CornerError, load_corners
 from char.liberty_read import LibertyError, read, table
 from char.spice import CharError, header, parse_records, run_deck, subckt_lines, subckt_ports
 from char.table import TableError, interpolate
@@ -120,22 +120,30 @@ def compare(cell, corner_name, netlist, liberty, folder):
     }
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description="second methods for a delay and a pin capacitance")
-    parser.add_argument("--cell", default="rhd_inv_1")
+def command_line(argv, program, description, cell, compare, show):
+    """Runs COMPARE for the cell and corner named in ARGV and prints each figure beside its Liberty value."""
+    parser = argparse.ArgumentParser(prog=program, description=description)
+    parser.add_argument("--cell", default=cell)
     parser.add_argument("--corner", default="tt")
-    parser.add_argument("--work", default="build/char/handcheck")
+    parser.add_argument("--work", default=f"build/char/{program}")
     args = parser.parse_args(argv)
     try:
-        corner = load_corners()[args.corner]
+        corners = load_corners()
+        if args.corner not in corners:
+            raise HandCheckError(f"no corner {args.corner} in the locked specification")
         figures = compare(args.cell, args.corner, Path("build/extracted") / f"{args.cell}.spice",
-                          Path("build/lib") / args.corner / f"{corner.liberty}.lib", Path(args.work))
-    except (HandCheckError, CharError, LibertyError, TableError) as error:
-        print(f"handcheck: {error}", file=sys.stderr)
+                          Path("build/lib") / args.corner / f"{corners[args.corner].liberty}.lib", Path(args.work))
+    except (HandCheckError, CharError, CornerError, LibertyError, TableError) as error:
+        print(f"{program}: {error}", file=sys.stderr)
         return 1
     for name, (second, liberty) in figures.items():
-        print(f"{name}: second method {second:.5g}, Liberty {liberty:.5g}, ratio {liberty / second:.3f}")
+        print(f"{name}: second method {show(second)}, Liberty {show(liberty)}, ratio {liberty / second:.3f}")
     return 0
+
+
+def main(argv=None):
+    return command_line(argv, "handcheck", "second methods for a delay and a pin capacitance", "rhd_inv_1",
+                        compare, lambda value: f"{value:.5g}")
 
 
 if __name__ == "__main__":

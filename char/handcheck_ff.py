@@ -1,14 +1,13 @@
 """Second methods for a flip-flop: a swept data edge for one setup time, and stage sums for one clock-to-Q delay."""
 
-import argparse
 import sys
 from pathlib import Path
 
 from char.corners import load_corners
-from char.handcheck import HandCheckError, gate_width, wire_capacitance
-from char.liberty_read import LibertyError, read, table
-from char.spice import CharError, header, parse_records, run_deck, subckt_ports
-from char.table import TableError, interpolate
+from char.handcheck import HandCheckError, command_line, gate_width, wire_capacitance
+from char.liberty_read import read, table
+from char.spice import header, parse_records, run_deck, subckt_ports
+from char.table import interpolate
 
 # SETUP SWEEP
 CLOCK_SLEW = 0.005                # ns
@@ -135,22 +134,8 @@ def compare(cell, corner_name, netlist, liberty_path, folder):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="second methods for a flip-flop's setup and clock-to-Q")
-    parser.add_argument("--cell", default="rhd_dfftg_1")
-    parser.add_argument("--corner", default="tt")
-    parser.add_argument("--work", default="build/char/handcheck_ff")
-    args = parser.parse_args(argv)
-    try:
-        corner = load_corners()[args.corner]
-        figures = compare(args.cell, args.corner, Path("build/extracted") / f"{args.cell}.spice",
-                          Path("build/lib") / args.corner / f"{corner.liberty}.lib", Path(args.work))
-    except (HandCheckError, CharError, LibertyError, TableError) as error:
-        print(f"handcheck_ff: {error}", file=sys.stderr)
-        return 1
-    for name, (second, liberty) in figures.items():
-        print(f"{name}: second method {second * 1000:.1f} ps, Liberty {liberty * 1000:.1f} ps, "
-              f"ratio {liberty / second:.3f}")
-    return 0
+    return command_line(argv, "handcheck_ff", "second methods for a flip-flop's setup and clock-to-Q", "rhd_dfftg_1",
+                        compare, lambda value: f"{value * 1000:.1f} ps")
 
 
 if __name__ == "__main__":

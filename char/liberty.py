@@ -3,6 +3,10 @@
 from char.combinational import LOADS, SLEWS
 from char.sequential import FlipFlopResult
 
+OUTPUT_TABLES = (("cell_rise", "delay_rise"), ("rise_transition", "slew_rise"),
+                 ("cell_fall", "delay_fall"), ("fall_transition", "slew_fall"))
+POWER_TABLES = (("rise_power", "energy_rise"), ("fall_power", "energy_fall"))
+
 
 def _number(value):
     return f"{value:.6g}"
@@ -12,21 +16,26 @@ def _list(values):
     return ", ".join(_number(value) for value in values)
 
 
-def _table(kind, template, index_1, index_2, values, indent):
-    pad = " " * indent
-    rows = [f'{pad}    "{_list(row)}"' for row in values]
-    return ([f"{pad}{kind} ({template}) {{",
-             f'{pad}  index_1 ("{_list(index_1)}");',
-             f'{pad}  index_2 ("{_list(index_2)}");',
-             f"{pad}  values ( \\"]
-            + [row + (", \\" if number < len(rows) - 1 else " \\") for number, row in enumerate(rows)]
-            + [f"{pad}  );", f"{pad}}}"])
+def _template(group, name, variables, indexes):
+    lines = [f"  {group} ({name}) {{"]
+    lines += [f"    variable_{number} : {variable};" for number, variable in enumerate(variables, 1)]
+    lines += [f'    index_{number} ("{_list(index)}");' for number, index in enumerate(indexes, 1)]
+    return lines + ["  }"]
 
 
-def _line(kind, template, index_1, values, indent):
+def _table(kind, template, indexes, values, indent):
+    """A table group over one index (VALUES a list) or two (VALUES a list of rows)."""
     pad = " " * indent
-    return [f"{pad}{kind} ({template}) {{", f'{pad}  index_1 ("{_list(index_1)}");',
-            f'{pad}  values ("{_list(values)}");', f"{pad}}}"]
+    lines = [f"{pad}{kind} ({template}) {{"]
+    lines += [f'{pad}  index_{number} ("{_list(index)}");' for number, index in enumerate(indexes, 1)]
+    if len(indexes) == 1:
+        lines.append(f'{pad}  values ("{_list(values)}");')
+    else:
+        rows = [f'{pad}    "{_list(row)}"' for row in values]
+        lines += ([f"{pad}  values ( \\"]
+                  + [row + (", \\" if number < len(rows) - 1 else " \\") for number, row in enumerate(rows)]
+                  + [f"{pad}  );"])
+    return lines + [f"{pad}}}"]
 
 
 def _when(state):
@@ -66,43 +75,24 @@ def library(corner, results, others, command, slews=SLEWS, loads=LOADS):
         f"    voltage : {_number(corner.vdd)};",
         "  }",
         f"  default_operating_conditions : {condition};",
-        f"  lu_table_template (delay_{size}) {{",
-        "    variable_1 : input_net_transition;",
-        "    variable_2 : total_output_net_capacitance;",
-        f'    index_1 ("{_list(slews)}");',
-        f'    index_2 ("{_list(loads)}");',
-        "  }",
-        f"  power_lut_template (energy_{size}) {{",
-        "    variable_1 : input_transition_time;",
-        "    variable_2 : total_output_net_capacitance;",
-        f'    index_1 ("{_list(slews)}");',
-        f'    index_2 ("{_list(loads)}");',
-        "  }",
     ]
+    lines += _template("lu_table_template", f"delay_{size}",
+                       ("input_net_transition", "total_output_net_capacitance"), (slews, loads))
+    lines += _template("power_lut_template", f"energy_{size}",
+                       ("input_transition_time", "total_output_net_capacitance"), (slews, loads))
     sequential = [result for result in results if isinstance(result, FlipFlopResult)]
     if sequential:
         constraint_slews = sequential[0].constraint_slews
         if any(result.constraint_slews != constraint_slews for result in sequential):
             raise ValueError("flip-flops of one library must share their constraint slews")
         width = len(constraint_slews)
-        lines += [
-            f"  lu_table_template (constraint_{width}x{width}) {{",
-            "    variable_1 : constrained_pin_transition;",
-            "    variable_2 : related_pin_transition;",
-            f'    index_1 ("{_list(constraint_slews)}");',
-            f'    index_2 ("{_list(constraint_slews)}");',
-            "  }",
-            f"  lu_table_template (width_{width}) {{",
-            "    variable_1 : related_pin_transition;",
-            f'    index_1 ("{_list(constraint_slews)}");',
-            "  }",
-            f"  power_lut_template (energy_{len(slews)}) {{",
-            "    variable_1 : input_transition_time;",
-            f'    index_1 ("{_list(slews)}");',
-            "  }",
-        ]
+        lines += _template("lu_table_template", f"constraint_{width}x{width}",
+                           ("constrained_pin_transition", "related_pin_transition"),
+                           (constraint_slews, constraint_slews))
+        lines += _template("lu_table_template", f"width_{width}", ("related_pin_transition",), (constraint_slews,))
+        lines += _template("power_lut_template", f"energy_{len(slews)}", ("input_transition_time",), (slews,))
     cells = [(result.name, result) for result in results] + [(other[0], other) for other in others]
-    for cell_name, item in sorted(cells, key=lambda pair: pair[0]):
+    for _, item in sorted(cells, key=lambda pair: pair[0]):
         if isinstance(item, tuple):
             lines += _plain(*item)
         elif isinstance(item, FlipFlopResult):
@@ -121,34 +111,13 @@ def _plain(name, area, kind):
     return lines + ["  }"]
 
 
-def _cell(result, size, slews, loads):
+def _head(result):
     lines = [f"  cell ({result.name}) {{", f"    area : {_number(result.area)};"]
     powers = [power for _, power in result.leakage]
     lines.append(f"    cell_leakage_power : {_number(sum(powers) / len(powers))};")
     for state, power in result.leakage:
         lines += ["    leakage_power () {", f"      value : {_number(power)};", f'      when : "{_when(state)}";', "    }"]
-    for pin, (rise, fall) in sorted(result.capacitance.items()):
-        lines += [f"    pin ({pin}) {{", "      direction : input;",
-                  f"      capacitance : {_number((rise + fall) / 2)};",
-                  f"      rise_capacitance : {_number(rise)};",
-                  f"      fall_capacitance : {_number(fall)};",
-                  f"      max_transition : {_number(slews[-1])};", "    }"]
-    for output in sorted({arc.output for arc in result.arcs}):
-        lines += [f"    pin ({output}) {{", "      direction : output;",
-                  f'      function : "{result.functions[output]}";',
-                  f"      max_capacitance : {_number(loads[-1])};"]
-        for arc in (arc for arc in result.arcs if arc.output == output):
-            lines += ["      timing () {", f'        related_pin : "{arc.related}";',
-                      f"        timing_sense : {arc.sense};", "        timing_type : combinational;"]
-            for kind, values in (("cell_rise", arc.delay_rise), ("rise_transition", arc.slew_rise),
-                                 ("cell_fall", arc.delay_fall), ("fall_transition", arc.slew_fall)):
-                lines += _table(kind, f"delay_{size}", slews, loads, values, 8)
-            lines += ["      }", "      internal_power () {", f'        related_pin : "{arc.related}";']
-            lines += _table("rise_power", f"energy_{size}", slews, loads, arc.energy_rise, 8)
-            lines += _table("fall_power", f"energy_{size}", slews, loads, arc.energy_fall, 8)
-            lines += ["      }"]
-        lines.append("    }")
-    return lines + ["  }"]
+    return lines
 
 
 def _input(pin, capacitance, slews):
@@ -160,27 +129,52 @@ def _input(pin, capacitance, slews):
             f"      max_transition : {_number(slews[-1])};"]
 
 
+def _output(pin, function, loads):
+    return [f"    pin ({pin}) {{", "      direction : output;", f'      function : "{function}";',
+            f"      max_capacitance : {_number(loads[-1])};"]
+
+
+def _arc(related, sense, kind, tables, size, slews, loads):
+    """Timing and internal power of one output arc; TABLES holds delay_rise to energy_fall."""
+    lines = ["      timing () {", f'        related_pin : "{related}";',
+             f"        timing_sense : {sense};", f"        timing_type : {kind};"]
+    for group, name in OUTPUT_TABLES:
+        lines += _table(group, f"delay_{size}", (slews, loads), getattr(tables, name), 8)
+    lines += ["      }", "      internal_power () {", f'        related_pin : "{related}";']
+    for group, name in POWER_TABLES:
+        lines += _table(group, f"energy_{size}", (slews, loads), getattr(tables, name), 8)
+    return lines + ["      }"]
+
+
+def _cell(result, size, slews, loads):
+    lines = _head(result)
+    for pin, capacitance in sorted(result.capacitance.items()):
+        lines += _input(pin, capacitance, slews) + ["    }"]
+    for output in sorted({arc.output for arc in result.arcs}):
+        lines += _output(output, result.functions[output], loads)
+        for arc in (arc for arc in result.arcs if arc.output == output):
+            lines += _arc(arc.related, arc.sense, "combinational", arc, size, slews, loads)
+        lines.append("    }")
+    return lines + ["  }"]
+
+
 def _pin_power(energy, slews):
     return (["      internal_power () {"]
-            + _line("rise_power", f"energy_{len(slews)}", slews, energy["rise"], 8)
-            + _line("fall_power", f"energy_{len(slews)}", slews, energy["fall"], 8) + ["      }"])
+            + _table("rise_power", f"energy_{len(slews)}", (slews,), energy["rise"], 8)
+            + _table("fall_power", f"energy_{len(slews)}", (slews,), energy["fall"], 8) + ["      }"])
 
 
 def _flipflop(result, size, slews, loads):
     width = len(result.constraint_slews)
     constraint, pulse = f"constraint_{width}x{width}", f"width_{width}"
-    lines = [f"  cell ({result.name}) {{", f"    area : {_number(result.area)};"]
-    powers = [power for _, power in result.leakage]
-    lines.append(f"    cell_leakage_power : {_number(sum(powers) / len(powers))};")
-    for state, power in result.leakage:
-        lines += ["    leakage_power () {", f"      value : {_number(power)};", f'      when : "{_when(state)}";', "    }"]
+    lines = _head(result)
     lines += ["    ff (IQ, IQN) {", f'      clocked_on : "{result.clock}";', f'      next_state : "{result.data}";', "    }"]
 
     lines += _input(result.clock, result.capacitance[result.clock], slews) + ["      clock : true;"]
     lines += _pin_power(result.clock_energy, slews)
     lines += ["      timing () {", f'        related_pin : "{result.clock}";', "        timing_type : min_pulse_width;"]
-    lines += _line("rise_constraint", pulse, result.constraint_slews, result.pulse["high"], 8)
-    lines += _line("fall_constraint", pulse, result.constraint_slews, result.pulse["low"], 8)
+    lines += _table("rise_constraint", pulse, (result.constraint_slews,), result.pulse["high"], 8)
+    lines += _table("fall_constraint", pulse, (result.constraint_slews,), result.pulse["low"], 8)
     lines += ["      }", "    }"]
 
     lines += _input(result.data, result.capacitance[result.data], slews)
@@ -188,21 +182,12 @@ def _flipflop(result, size, slews, loads):
     for kind, tables in (("setup_rising", result.setup), ("hold_rising", result.hold)):
         lines += ["      timing () {", f'        related_pin : "{result.clock}";', f"        timing_type : {kind};"]
         for edge in ("rise", "fall"):
-            lines += _table(f"{edge}_constraint", constraint, result.constraint_slews, result.constraint_slews,
+            lines += _table(f"{edge}_constraint", constraint, (result.constraint_slews, result.constraint_slews),
                             tables[edge], 8)
         lines.append("      }")
     lines.append("    }")
 
     for output, state in sorted(result.flipflop["output"].items()):
-        lines += [f"    pin ({output}) {{", "      direction : output;", f'      function : "{state}";',
-                  f"      max_capacitance : {_number(loads[-1])};",
-                  "      timing () {", f'        related_pin : "{result.clock}";',
-                  "        timing_sense : non_unate;", "        timing_type : rising_edge;"]
-        for kind, values in (("cell_rise", result.delay_rise), ("rise_transition", result.slew_rise),
-                             ("cell_fall", result.delay_fall), ("fall_transition", result.slew_fall)):
-            lines += _table(kind, f"delay_{size}", slews, loads, values, 8)
-        lines += ["      }", "      internal_power () {", f'        related_pin : "{result.clock}";']
-        lines += _table("rise_power", f"energy_{size}", slews, loads, result.energy_rise, 8)
-        lines += _table("fall_power", f"energy_{size}", slews, loads, result.energy_fall, 8)
-        lines += ["      }", "    }"]
+        lines += _output(output, state, loads)
+        lines += _arc(result.clock, "non_unate", "rising_edge", result, size, slews, loads) + ["    }"]
     return lines + ["  }"]

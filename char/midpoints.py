@@ -10,7 +10,9 @@ from char.spice import CharError
 from char.table import interpolate
 from layout.cells import CellError, load_cell
 
-RELATIVE = 0.05                   # the bound of signoff's arcs check: 5% or 2 ps
+# OUR BOUND BETWEEN GRID POINTS
+# signoff compares a cell library's tables with ngspice only at grid points, so the centres are bounded here.
+RELATIVE = 0.05
 ABSOLUTE_NS = 0.002
 KINDS = ("delay_rise", "delay_fall", "slew_rise", "slew_fall")
 

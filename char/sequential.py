@@ -3,7 +3,8 @@
 import itertools
 from dataclasses import dataclass, field
 
-from char.combinational import LOADS, NOMINAL, SETTLE, SETTLE_PER_FARAD, SLEW_SHARE, SLEWS, START
+from char.combinational import (LOADS, NOMINAL, SETTLE, SETTLE_PER_FARAD, SLEW_SHARE, SLEWS, START,
+                                greatest_capacitance)
 from char.spice import CharError, header, parse_records, run_deck, subckt_ports
 from char.table import worst
 
@@ -472,10 +473,10 @@ def assemble(cell, corner, records, slews, loads, constraint_slews, constraint_l
             data_energy["rise"].append(energy(record, t, "dr", (1, 1, 0)))
             data_energy["fall"].append(energy(record, t, "df", (1, 0, 1)))
     nominal = grid[min(NOMINAL[0], len(slews) - 1), min(NOMINAL[1], len(loads) - 1)]
-    capacitance = {
-        "CLK": (abs(nominal["pcr"]) / vdd * 1e12, abs(nominal["pcf"]) / vdd * 1e12),
-        "D": (abs(nominal["pdr"]) / vdd * 1e12, abs(nominal["pdf"]) / vdd * 1e12),
-    }
+    capacitance = greatest_capacitance([
+        ("CLK", abs(nominal["pcr"]) / vdd * 1e12, abs(nominal["pcf"]) / vdd * 1e12),
+        ("D", abs(nominal["pdr"]) / vdd * 1e12, abs(nominal["pdf"]) / vdd * 1e12),
+    ])
 
     size = len(constraint_slews)
     found = bisected(records, "constraint", size * size, CONSTRAINTS, "constraint")

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from char.combinational import ArcTables, CellResult, assemble, characterise
+from char.combinational import ArcTables, CellResult, assemble, characterise, greatest_capacitance
 from char.corners import Corner, CornerError, load_corners
 from char.liberty import library
 from char.liberty_read import LibertyError, parse, read, table
@@ -449,12 +449,55 @@ def leakage_records(inputs):
     return [{"leak": float(number), "i": -1e-10, **{f"i{pin}": 0.0 for pin in inputs}} for number in range(2)]
 
 
+def grid_records(arc, charges):
+    """Records of one arc on a grid of two slews and two loads; CHARGES are the input's (p1, p2) in C."""
+    return [{"arc": float(arc), "state": 0.0, "i": float(i), "j": float(j), "d1": 2e-11, "d2": 3e-11,
+             "s1": 1e-11, "s2": 1e-11, "q1": -1e-14, "q2": -1e-15, "p1": charges[0], "p2": charges[1],
+             "w1": 1e-9, "w2": 1e-9}
+            for i in range(2) for j in range(2)]
+
+
 def test_assemble_on_a_grid_of_two_loads():
     arc_list = arcs({"Y": "!A"}, ["A"])
-    records = [{"arc": 0.0, "state": 0.0, "i": float(i), "j": float(j), "d1": 2e-11, "d2": 3e-11,
-                "s1": 1e-11, "s2": 1e-11, "q1": -1e-14, "q2": -1e-15, "p1": 5e-15, "p2": -5e-15,
-                "w1": 1e-9, "w2": 1e-9}
-               for i in range(2) for j in range(2)] + leakage_records(["A"])
+    records = grid_records(0, (5e-15, -5e-15)) + leakage_records(["A"])
     result = assemble(INV, TT, ["A"], arc_list, records, (0.02, 0.2), (0.002, 0.02))
 
     assert result.capacitance["A"][0] == pytest.approx(5e-15 / TT.vdd * 1e12)
+
+
+# PIN CAPACITANCE
+
+@pytest.mark.parametrize("entries", [
+    [("A", 0.004, 0.005), ("B", 0.009, 0.002), ("A", 0.006, 0.003)],
+    [("A", 0.006, 0.003), ("B", 0.009, 0.002), ("A", 0.004, 0.005)],
+])
+def test_greatest_capacitance_in_either_order(entries):
+    assert greatest_capacitance(entries) == {"A": (0.006, 0.005), "B": (0.009, 0.002)}
+
+
+@pytest.mark.parametrize("value", [0.0, -0.004, float("nan"), float("inf"), None, "0.004"])
+def test_garbled_capacitance_fails(value):
+    with pytest.raises(CharError, match="moved no charge"):
+        greatest_capacitance([("A", 0.004, 0.005), ("A", 0.006, value)])
+
+
+def test_no_capacitance_fails():
+    with pytest.raises(CharError, match="no arc"):
+        greatest_capacitance([])
+
+
+@pytest.mark.parametrize("first, second", [((5e-15, -7e-15), (6e-15, -4e-15)), ((6e-15, -4e-15), (5e-15, -7e-15))])
+def test_assemble_takes_the_greatest_capacitance_over_arcs(first, second):
+    arc_list = arcs({"Y": "!A", "Z": "A"}, ["A"])
+    records = grid_records(0, first) + grid_records(1, second) + leakage_records(["A"])
+    result = assemble(INV, TT, ["A"], arc_list, records, (0.02, 0.2), (0.002, 0.02))
+
+    assert result.capacitance == {"A": (pytest.approx(6e-3 / TT.vdd), pytest.approx(7e-3 / TT.vdd))}
+
+
+def test_assemble_with_an_input_edge_that_moves_no_charge_fails():
+    arc_list = arcs({"Y": "!A", "Z": "A"}, ["A"])
+    records = grid_records(0, (5e-15, -7e-15)) + grid_records(1, (0.0, -4e-15)) + leakage_records(["A"])
+
+    with pytest.raises(CharError, match="moved no charge"):
+        assemble(INV, TT, ["A"], arc_list, records, (0.02, 0.2), (0.002, 0.02))

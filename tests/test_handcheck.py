@@ -1,11 +1,12 @@
 """Second methods for rhd_inv_1: C dV / I for a delay and a constant-current ramp for the pin capacitance."""
 
+import importlib
 from pathlib import Path
 
 import pytest
 
 from char.corners import load_corners
-from char.handcheck import HandCheckError, compare, estimate_delay, wire_capacitance
+from char.handcheck import HandCheckError, command_line, compare, estimate_delay, wire_capacitance
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
@@ -65,3 +66,46 @@ def test_device_without_a_width_fails(tmp_path):
     netlist.write_text(".subckt inv A Y VDD VSS\nX0 Y A VSS VSS sg13_lv_nmos l=0.13u\n.ends inv\n")
     with pytest.raises(HandCheckError, match="no width"):
         gate_width(netlist, "inv", "A")
+
+
+# COMMAND LINE
+
+def test_command_line_prints_each_figure(capsys):
+    seen = []
+
+    def stand_in(*args):
+        seen.append(args)
+        return {"fall": (0.02, 0.025), "cap_rise": (0.004, 0.0038)}
+
+    code = command_line(["--work", "work"], "handcheck", "a test", "rhd_inv_1", stand_in, lambda value: f"{value:.5g}")
+
+    assert code == 0
+    assert capsys.readouterr().out == ("fall: second method 0.02, Liberty 0.025, ratio 1.250\n"
+                                       "cap_rise: second method 0.004, Liberty 0.0038, ratio 0.950\n")
+    assert seen == [("rhd_inv_1", "tt", Path("build/extracted/rhd_inv_1.spice"),
+                     Path("build/lib/tt/rhd_tt_1p20V_25C.lib"), Path("work"))]
+
+
+def test_command_line_with_a_failed_compare_fails(capsys):
+    def stand_in(*args):
+        raise HandCheckError("no drive")
+
+    assert command_line([], "handcheck_ff", "a test", "rhd_dfftg_1", stand_in, str) == 1
+    assert capsys.readouterr() == ("", "handcheck_ff: no drive\n")
+
+
+@pytest.mark.parametrize("program", ["handcheck", "handcheck_ff"])
+def test_unknown_corner_fails(program, capsys):
+    main = importlib.import_module(f"char.{program}").main
+
+    assert main(["--corner", "nocorner"]) == 1
+    assert capsys.readouterr().err == f"{program}: no corner nocorner in the locked specification\n"
+
+
+@pytest.mark.parametrize("program", ["handcheck", "handcheck_ff"])
+def test_cell_missing_from_the_liberty_fails(program, capsys, monkeypatch, tmp_path):
+    main = importlib.import_module(f"char.{program}").main
+    monkeypatch.chdir(ROOT)
+
+    assert main(["--cell", "rhd_nothing", "--work", str(tmp_path)]) == 1
+    assert capsys.readouterr().err.startswith(f"{program}: ")

@@ -1,4 +1,4 @@
-"""Our characteriser against the kit's tables of sg13g2_inv_1, and the grid between its points."""
+"""Our own bounds on the characteriser: the kit's tables of sg13g2_inv_1, and our grid between its points."""
 
 from pathlib import Path
 
@@ -9,6 +9,7 @@ from char.reference import ReferenceError, compare, summary
 
 ROOT = Path(__file__).resolve().parent.parent
 EXTRACTED = ROOT / "build" / "extracted"
+KIT_MEDIAN = 0.10                 # our bound, since signoff compares with the kit only for a library of kind models
 
 
 # BOUNDS OF THE MIDPOINT CHECK
@@ -37,16 +38,16 @@ def test_summary_is_median_and_largest_of_magnitudes():
     assert summary(rows) == (pytest.approx(0.05), pytest.approx(0.30))
 
 
-# KIT CELL, the stated bound of our characteriser
+# KIT CELL
 def test_kit_inverter_median_error_within_ten_percent(tmp_path):
     rows = compare("sg13g2_inv_1", "tt", EXTRACTED / "sg13g2_inv_1.spice", tmp_path)
     median, largest = summary(rows)
 
     assert len(rows) == 4 * 7 * 7
-    assert median <= 0.10
+    assert median <= KIT_MEDIAN
 
 
-# OUR GRID BETWEEN ITS POINTS
+# OUR GRID BETWEEN ITS POINTS, which signoff checks only at grid points
 @pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
 def test_inverter_tables_hold_between_grid_points(corner, tmp_path):
     rows = check("rhd_inv_1", corner, EXTRACTED / "rhd_inv_1.spice", tmp_path)
