@@ -57,12 +57,14 @@ unit: library
 signoff: library
 	signoff run signoff/rhd.toml
 
-# lclayout on rhd_inv_1, the template pass on its result and the kit's deck on that
+# the lclayout inverter beside the library's other cells, judged under its own name
 lclayout-trial: layouts
-	$(PY) -m layout.lclayout_run rhd_inv_1
+	rm -rf build/trial/gds
+	$(PY) -m layout.lclayout_run rhd_inv_1 --out build/lclayout
 	$(PY) -m layout.template rhd_inv_1 --lclayout --out build/trial/gds
-	cp build/gds/rhd_tap.gds build/gds/rhd_fill_1.gds build/trial/gds/
-	signoff run signoff/rhd.toml --only drc,lvs -D layouts=build/trial/gds
+	cp $(patsubst %,build/gds/%.gds,$(filter-out rhd_inv_1,$(CELLS))) build/trial/gds/
+	sed 's/^name = "rhd"/name = "rhd_trial"/' signoff/rhd.toml > build/trial/rhd_trial.toml
+	signoff run build/trial/rhd_trial.toml --only drc,lvs -D layouts=build/trial/gds
 
 clean:
 	rm -rf build

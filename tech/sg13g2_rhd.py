@@ -113,7 +113,7 @@ transistor_channel_width_sizing = 1
 pin_layer = lc.l_metal1
 power_layer = [lc.l_metal1]
 via_layers = lc.via_layers
-connectable_layers = {lc.l_nwell}
+connectable_layers = {lc.l_nwell, lc.l_poly, lc.l_metal1}
 
 # Diffusion is a routing layer only so that lclayout sees the source and
 # drain terminals. It gets no direction, because with vertical edges the
@@ -250,11 +250,19 @@ for first in contact_layers:
 # The kit draws no PWell, it is everything outside NWell
 min_spacing[(lc.l_nwell, lc.l_pwell)] = 0
 
-# Notch filling is kept to the connectable NWell. On the other layers
-# lclayout 0.0.18 fills per shape with Region += PolygonWithProperties,
-# which klayout 0.30 rejects as ambiguous, so those notches are left to DRC.
+# GatPoly and Metal1 are listed as connectable only so that their notches
+# get filled. lclayout 0.0.18 fills the other layers per shape with
+# Region += PolygonWithProperties, which klayout 0.30 rejects as ambiguous.
+# On a connectable layer a space under the notch value between two shapes
+# is bridged too, but min_spacing keeps different nets farther apart, and
+# lclayout's own LVS runs after the fill.
+# Each fill box stays a shape of its own, so lclayout's area fix takes it
+# for a small polygon, finds no solution and logs "Minimum area fixing
+# failed". The box is part of the gate once merged, and Gat.e holds.
 minimum_notch = {
     lc.l_nwell: nm("NW.b"),
+    lc.l_poly: nm("Gat.b"),
+    lc.l_metal1: nm("M1.b"),
 }
 
 min_area = {

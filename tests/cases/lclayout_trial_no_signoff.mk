@@ -1,0 +1,7 @@
+CELLS := rhd_dfftg_1 rhd_inv_1 rhd_tap rhd_fill_1
+PY := .venv/bin/python
+
+lclayout-trial:
+	$(PY) -m layout.lclayout_run rhd_inv_1
+	$(PY) -m layout.template rhd_inv_1 --lclayout --out build/trial/gds
+	cp $(patsubst %,build/gds/%.gds,$(filter-out rhd_inv_1,$(CELLS))) build/trial/gds/

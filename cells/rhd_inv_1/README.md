@@ -37,10 +37,15 @@ Both cells are 1.44 um wide. The extra 1.26 um of height carries the guard band,
 
 The cell is drawn by our klayout.db generator (`layout/draw.py`) from `placement.py`, followed by the template pass.
 
-lclayout was tried first. With our technology file it places the NMOS and PMOS inside the template zones and keeps GatPoly out of the guard band (its gate contacts are joined by Metal1 across the band). Its result still fails the kit's deck after the template pass:
-- two Gat.b markers at the notch where lclayout joins a gate contact pad to its gate,
-- M1.b markers where its wires come within 0.18 um of the edge straps (its output wire runs 0.085 um from the left strap), because its routing grid does not keep wires clear of the straps.
+lclayout was tried first. With our technology file it places the NMOS and PMOS inside the template zones and keeps GatPoly out of the guard band (its gate contacts are joined by Metal1 across the band). Where it joins a gate contact pad to its gate it leaves a notch, which failed Gat.b until the technology file listed GatPoly and Metal1 in `minimum_notch` (Gat.b and M1.b, 0.18 um) and in `connectable_layers`, so that lclayout fills it. Its result still fails M1.b after the template pass, because its routing grid does not keep wires clear of the edge straps, which lclayout does not see. Its Metal1 comes within 0.085 um to 0.15 um of the straps.
 
-`make lclayout-trial` shows this. It runs lclayout, the template pass on the kept result (`build/lclayout/rhd_inv_1/`), and signoff's drc and lvs on it. On 2026-12-20 at commit 403e811 it reported lvs passed and drc failed with `Gat.b` (2 markers) and `M1.b` (12 markers) in rhd_inv_1.
+`make lclayout-trial` runs lclayout, the template pass on the kept result (`build/lclayout/rhd_inv_1/`), copies the library's other cells from `build/gds` beside it into `build/trial/gds`, and runs signoff's drc and lvs on that folder. The steps of the target, run by hand on the working tree at ab9dd44 plus the uncommitted changes of issue 9, ending in `signoff run --only drc,lvs -D layouts=DIR` on a copy of `signoff/rhd.toml` renamed to rhd_trial, gave:
+
+| check | result |
+|---|---|
+| lvs | passed, 8 of 8 items |
+| drc | failed on rhd_inv_1 with `M1.b` (12 markers) and no other rule; rhd_dfftg_1, rhd_tap and rhd_fill_1 passed |
+
+lclayout draws one of two mirror-image layouts of the inverter from run to run on the same input. Both were judged and gave the same result.
 
 In the drawn layout, both gate contact pads sit under one Metal1 wire for A that crosses the guard band, and the output wire Y runs from the NMOS drain to the PMOS drain at 0.22 um (M1.e) from the right strap.
