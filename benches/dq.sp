@@ -34,9 +34,10 @@ xqload2_kit q_kit qload2_kit vdd 0 rhd_inv_1
 set num_threads=1
 * 31 coarse points at 20 ps, 500 ps to -100 ps
 * then 21 fine points at 2 ps, 20 ps either side of each coarse minimum
+* every point goes to dq_points.txt, where benches/dq_pick.py checks the sweep and picks the least D-Q
 let coarse = 31
 let points = 52
-let big = 1
+let big = 1e9
 let best_r_tg = big
 let best_f_tg = big
 let best_r_kit = big
@@ -55,7 +56,12 @@ let mid_r_kit = 0
 let mid_f_kit = 0
 let m_half = 0
 let m_dq = 0
+let m_off = 0
+let m_low = 0
+let m_high = 0
 let n = 0
+set stage = coarse
+echo "stage cell edge offset_ps supply_v q_end_v dq_ps" > dq_points.txt
 while n < points
   if n < coarse
     let off_r_tg = 500e-12 - 20e-12 * n
@@ -64,6 +70,7 @@ while n < points
     let off_f_kit = off_r_tg
   else
     if n eq coarse
+      set stage = fine
       let mid_r_tg = at_r_tg
       let mid_f_tg = at_f_tg
       let mid_r_kit = at_r_kit
@@ -86,77 +93,86 @@ while n < points
   * a point counts only once Q holds the new value before the next clock edge
 
   * rhd_dfftg_1, D rising
+  let m_off = off_r_tg * 1e12
   meas tran m_end find v(q_tg) at=4.9n
   if m_end > m_half
     meas tran m_d when v(d_tg)=$&m_half rise=1
     meas tran m_clk when v(clk_tg)=$&m_half rise=1 td=2.5n
     meas tran m_q when v(q_tg)=$&m_half rise=1 td=$&m_clk
-    let m_dq = m_q - m_d
-    if m_dq < best_r_tg
+    let m_dq = (m_q - m_d) * 1e12
+    echo "$stage rhd_dfftg_1 rise $&m_off $&m_vdd $&m_end $&m_dq" >> dq_points.txt
+    if n < coarse & m_dq < best_r_tg
       let best_r_tg = m_dq
       let at_r_tg = off_r_tg
     end
+  else
+    echo "$stage rhd_dfftg_1 rise $&m_off $&m_vdd $&m_end" >> dq_points.txt
   end
 
   * rhd_dfftg_1, D falling
+  let m_off = off_f_tg * 1e12
   meas tran m_end find v(q_tg) at=8.9n
   if m_end < m_half
     meas tran m_d when v(d_tg)=$&m_half fall=1
     meas tran m_clk when v(clk_tg)=$&m_half rise=1 td=6.5n
     meas tran m_q when v(q_tg)=$&m_half fall=1 td=$&m_clk
-    let m_dq = m_q - m_d
-    if m_dq < best_f_tg
+    let m_dq = (m_q - m_d) * 1e12
+    echo "$stage rhd_dfftg_1 fall $&m_off $&m_vdd $&m_end $&m_dq" >> dq_points.txt
+    if n < coarse & m_dq < best_f_tg
       let best_f_tg = m_dq
       let at_f_tg = off_f_tg
     end
+  else
+    echo "$stage rhd_dfftg_1 fall $&m_off $&m_vdd $&m_end" >> dq_points.txt
   end
 
   * sg13g2_dfrbpq_1, D rising
+  let m_off = off_r_kit * 1e12
   meas tran m_end find v(q_kit) at=4.9n
   if m_end > m_half
     meas tran m_d when v(d_kit)=$&m_half rise=1
     meas tran m_clk when v(clk_kit)=$&m_half rise=1 td=2.5n
     meas tran m_q when v(q_kit)=$&m_half rise=1 td=$&m_clk
-    let m_dq = m_q - m_d
-    if m_dq < best_r_kit
+    let m_dq = (m_q - m_d) * 1e12
+    echo "$stage sg13g2_dfrbpq_1 rise $&m_off $&m_vdd $&m_end $&m_dq" >> dq_points.txt
+    if n < coarse & m_dq < best_r_kit
       let best_r_kit = m_dq
       let at_r_kit = off_r_kit
     end
+  else
+    echo "$stage sg13g2_dfrbpq_1 rise $&m_off $&m_vdd $&m_end" >> dq_points.txt
   end
 
   * sg13g2_dfrbpq_1, D falling
+  let m_off = off_f_kit * 1e12
   meas tran m_end find v(q_kit) at=8.9n
   if m_end < m_half
     meas tran m_d when v(d_kit)=$&m_half fall=1
     meas tran m_clk when v(clk_kit)=$&m_half rise=1 td=6.5n
     meas tran m_q when v(q_kit)=$&m_half fall=1 td=$&m_clk
-    let m_dq = m_q - m_d
-    if m_dq < best_f_kit
+    let m_dq = (m_q - m_d) * 1e12
+    echo "$stage sg13g2_dfrbpq_1 fall $&m_off $&m_vdd $&m_end $&m_dq" >> dq_points.txt
+    if n < coarse & m_dq < best_f_kit
       let best_f_kit = m_dq
       let at_f_kit = off_f_kit
     end
+  else
+    echo "$stage sg13g2_dfrbpq_1 fall $&m_off $&m_vdd $&m_end" >> dq_points.txt
+  end
+
+  * 20-80% slews at the pins of rhd_dfftg_1 for benches/dq_check.py, at the 300 ps point
+  if n eq 10
+    let m_low = m_vdd * 0.2
+    let m_high = m_vdd * 0.8
+    meas tran tg_d_rise_slew trig v(d_tg) val=$&m_low rise=1 targ v(d_tg) val=$&m_high rise=1
+    meas tran tg_d_fall_slew trig v(d_tg) val=$&m_high fall=1 targ v(d_tg) val=$&m_low fall=1
+    meas tran tg_clk_slew_d_rise trig v(clk_tg) val=$&m_low rise=1 td=2.5n targ v(clk_tg) val=$&m_high rise=1 td=2.5n
+    meas tran tg_clk_slew_d_fall trig v(clk_tg) val=$&m_low rise=1 td=6.5n targ v(clk_tg) val=$&m_high rise=1 td=6.5n
   end
   destroy all
   let n = n + 1
 end
-
-* a figure needs a capture at both edges and a coarse minimum inside the coarse range
-if best_r_tg < big & best_f_tg < big & mid_r_tg < 490e-12 & mid_f_tg < 490e-12
-  let m_rise = best_r_tg * 1e12
-  let m_fall = best_f_tg * 1e12
-  let m_mean = (m_rise + m_fall) / 2
-  echo "rhd_dfftg_1_dq_rise_ps = $&m_rise"
-  echo "rhd_dfftg_1_dq_fall_ps = $&m_fall"
-  echo "rhd_dfftg_1_dq_ps = $&m_mean"
-end
-if best_r_kit < big & best_f_kit < big & mid_r_kit < 490e-12 & mid_f_kit < 490e-12
-  let m_rise = best_r_kit * 1e12
-  let m_fall = best_f_kit * 1e12
-  let m_mean = (m_rise + m_fall) / 2
-  echo "sg13g2_dfrbpq_1_dq_rise_ps = $&m_rise"
-  echo "sg13g2_dfrbpq_1_dq_fall_ps = $&m_fall"
-  echo "sg13g2_dfrbpq_1_dq_ps = $&m_mean"
-end
+echo "end" >> dq_points.txt
 quit
 .endc
 .end

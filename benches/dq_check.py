@@ -7,9 +7,10 @@ to 1 + 0.1 C / L, 1.05 to 1.07 at tt, where C / L is 0.52 to 0.65. The bench's i
 load of two inverter gates on Q, which the Liberty ramp and lumped pin capacitance leave out, add
 about 5% more. The ratio bound [0.92, 1.12] holds that, and a factor of 2 lies far outside it.
 
-A swapped data edge shifts each ratio by the rise-fall gap (about 7% at tt), too close to the bound
-to rely on, so the rise less fall difference is held to its Liberty value within SKEW as well:
-the common errors cancel there, and a swap moves it by twice the gap (about 56 ps at tt).
+A swapped data edge shifts each ratio by the rise-fall gap, about 2% at tt, which the ratio bound
+cannot see, so the rise less fall difference is held to its Liberty value within SKEW as well.
+The common errors cancel there: in the run named at the slews below, the bench gives 6.2 ps and
+Liberty 5.1 ps, and a swap moves the bench by twice its gap, to 11.3 ps from Liberty.
 """
 
 import argparse
@@ -23,15 +24,17 @@ from char.liberty_read import LibertyError, read, table  # noqa: E402
 from char.table import TableError, interpolate  # noqa: E402
 
 # BENCH SLEWS AT THE PINS, 20-80% in ns, tt
-# rhd_dfftg_1 in benches/dq.sp, 1 ps steps, offsets of 300 ps (run of 2026-12-20 on 689e05e)
+# tg_*_slew of benches/dq.sp at its 300 ps point, from 'signoff sim signoff/rhd.toml dq --corner tt'
+# on a2da347 with the uncommitted changes of issue 9
 D_RISE_SLEW = 0.066
 D_FALL_SLEW = 0.044
-CLK_SLEW = 0.073
+CLK_SLEW_D_RISE = 0.060           # the clock edge that takes D rising
+CLK_SLEW_D_FALL = 0.067           # the clock edge that takes D falling
 LOAD_GATES = 2                    # rhd_inv_1 inputs on Q
 
 # BOUNDS
 LOW, HIGH = 0.92, 1.12            # bench minimum over the Liberty sum
-SKEW = 0.015                      # ns, on rise less fall
+SKEW = 0.005                      # ns, on rise less fall
 
 CELL = "rhd_dfftg_1"
 LIBERTY = Path("build/lib/tt/rhd_tt_1p20V_25C.lib")
@@ -49,16 +52,18 @@ def timing_group(pin, kind):
     return groups[0]
 
 
-def liberty_sums(liberty, cell=CELL, d_slews=(D_RISE_SLEW, D_FALL_SLEW), clk_slew=CLK_SLEW):
-    """Setup, clock-to-Q and their sum in ns for D rising and D falling, at the bench's slews and load."""
-    gate = float(liberty.one("cell", "rhd_inv_1").one("pin", "A").attributes["capacitance"])
+def liberty_sums(liberty, cell=CELL, d_slews=(D_RISE_SLEW, D_FALL_SLEW), clk_slews=(CLK_SLEW_D_RISE, CLK_SLEW_D_FALL),
+                 load=None):
+    """Setup, clock-to-Q and their sum in ns for D rising and D falling, at the bench's slews and load (pF)."""
+    if load is None:
+        load = LOAD_GATES * float(liberty.one("cell", "rhd_inv_1").one("pin", "A").attributes["capacitance"])
     group = liberty.one("cell", cell)
     setup = timing_group(group.one("pin", "D"), "setup_rising")
     edge = timing_group(group.one("pin", "Q"), "rising_edge")
-    load = LOAD_GATES * gate
     sums = {}
-    for name, constraint, delay, d_slew in (("rise", "rise_constraint", "cell_rise", d_slews[0]),
-                                            ("fall", "fall_constraint", "cell_fall", d_slews[1])):
+    for name, constraint, delay, d_slew, clk_slew in (
+            ("rise", "rise_constraint", "cell_rise", d_slews[0], clk_slews[0]),
+            ("fall", "fall_constraint", "cell_fall", d_slews[1], clk_slews[1])):
         s = interpolate(*table(setup.one(constraint)), d_slew, clk_slew)
         c = interpolate(*table(edge.one(delay)), clk_slew, load)
         sums[name] = (s, c, s + c)
@@ -98,7 +103,7 @@ def bench_figures(text, cell=CELL):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="the dq bench against setup plus clock-to-Q from Liberty, tt")
-    parser.add_argument("log", help="what the bench printed at tt: its run.log or the output of signoff sim")
+    parser.add_argument("log", help="what the bench printed at tt: the post.log of its run or the output of signoff sim")
     parser.add_argument("--liberty", default=str(LIBERTY))
     args = parser.parse_args(argv)
     try:
