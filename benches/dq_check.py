@@ -25,7 +25,7 @@ from char.table import TableError, interpolate  # noqa: E402
 
 # BENCH SLEWS AT THE PINS, 20-80% in ns, tt
 # tg_*_slew of benches/dq.sp at its 300 ps point, from 'signoff sim signoff/rhd.toml dq --corner tt'
-# on a2da347 with the uncommitted changes of issue 9
+# at commit 339736b
 D_RISE_SLEW = 0.066
 D_FALL_SLEW = 0.044
 CLK_SLEW_D_RISE = 0.060           # the clock edge that takes D rising

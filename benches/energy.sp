@@ -59,6 +59,11 @@ vdsense_sg13g2_dfrbpq_1 d_sg13g2_dfrbpq_1 d_load_sg13g2_dfrbpq_1 0
 xdload1_sg13g2_dfrbpq_1 d_load_sg13g2_dfrbpq_1 d_load1_sg13g2_dfrbpq_1 load_supply_sg13g2_dfrbpq_1 0 rhd_inv_1
 xdload2_sg13g2_dfrbpq_1 d_load_sg13g2_dfrbpq_1 d_load2_sg13g2_dfrbpq_1 load_supply_sg13g2_dfrbpq_1 0 rhd_inv_1
 
+* Under the default reltol the step grows on the tail of each edge, and the clock part moved by up to
+* 8% with the data pattern. At 1e-4 it stays within 0.5% over the patterns and of a run with a 10 ps
+* largest step, at about the same run time. The post prints the spread for the bench's own row.
+.options reltol=1e-4
+
 .control
 set num_threads=1
 tran 10n 1630n

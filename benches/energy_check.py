@@ -1,20 +1,25 @@
-"""Hand check of the energy bench: the all-ones energy of rhd_dfftg_1 against C V^2 of its clock nets."""
+"""Hand check of the energy bench: rhd_dfftg_1 against C V^2 of its clock and data nets, and the clock part's spread."""
 
 import argparse
+import math
 import re
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from char.spice import subckt_lines  # noqa: E402
-from char.handcheck import HandCheckError, wire_capacitance  # noqa: E402
-from char.liberty_read import LibertyError, read  # noqa: E402
+from char.spice import CharError, subckt_lines  # noqa: E402
+from char.handcheck import HandCheckError, gate_width, wire_capacitance  # noqa: E402
+from char.liberty_read import LibertyError, read, table  # noqa: E402
+from char.table import TableError, interpolate  # noqa: E402
 
 # PATTERNS OF THE DECK
 PERIOD = 10e-9                    # s
 SEED = 1
 PATTERNS = ("zeros", "ones", "p0101", "prbs")
+DATA_PATTERNS = ("p0101", "prbs")
+EDGE_SLEW = 0.012                 # ns, 20 % to 80 % of the 20 ps edge of the data driver's input
+DATA_LOADS = 2                    # rhd_inv_1 inputs on D, whose charge the bench leaves out
 
 # CLOCK NETS OF RHD_DFFTG_1
 CELL = "rhd_dfftg_1"
@@ -56,6 +61,15 @@ def pattern_cycles():
     return cycles
 
 
+def rises(pattern):
+    """Rising edges of D in the measured cycles of PATTERN, counting the step from its settling cycle."""
+    cycles = [(bit, measured) for name, bit, measured in pattern_cycles() if name == pattern]
+    if not cycles:
+        raise EnergyCheckError(f"the deck has no pattern {pattern}")
+    count = sum(1 for (before, _), (bit, measured) in zip(cycles, cycles[1:]) if measured and bit > before)
+    return count, sum(1 for _, measured in cycles if measured)
+
+
 def deck_bits(text):
     """The bit of each cycle of the deck's vpattern source, read at the end of the cycle."""
     match = re.search(r"^vpattern\s+\S+\s+\S+\s+pwl\s*\((.*?)\)", text, re.M | re.S | re.I)
@@ -78,13 +92,26 @@ def deck_bits(text):
 
 
 # HAND ESTIMATE
-def gate_pair_capacitance(netlist, liberty):
-    """Gate capacitance of one clock gate pair, in pF: rhd_inv_1's pin A less its input wiring, scaled by width."""
-    pin = float(liberty.one("cell", INVERTER).one("pin", "A").attributes["capacitance"])
+def pin_capacitance(liberty, cell, pin):
+    text = liberty.one("cell", cell).one("pin", pin).attributes.get("capacitance")
+    try:
+        return float(text)
+    except (TypeError, ValueError):
+        raise EnergyCheckError(f"{cell} pin {pin} has no capacitance that is a number: {text}") from None
+
+
+def gate_capacitance(netlist, liberty):
+    """Gate capacitance per um of width, in pF: rhd_inv_1's pin A less its input wiring."""
+    pin = pin_capacitance(liberty, INVERTER, "A")
     gate = pin - wire_capacitance(netlist, INVERTER, "A")
     if gate <= 0:
         raise EnergyCheckError(f"{INVERTER} pin A of {pin} pF is no more than its wiring")
-    return gate * sum(CLOCK_PAIR) / sum(INVERTER_GATE)
+    return gate / sum(INVERTER_GATE)
+
+
+def gate_pair_capacitance(netlist, liberty):
+    """Gate capacitance of one clock gate pair, in pF."""
+    return gate_capacitance(netlist, liberty) * sum(CLOCK_PAIR)
 
 
 def coupling(netlist, cell, first, second):
@@ -121,6 +148,35 @@ def clock_estimates(cell_netlist, inverter_netlist, liberty, vdd):
             for part, terms in (("internal", clkb), ("clock", clk))}
 
 
+def data_estimate(cell_netlist, inverter_netlist, liberty, vdd):
+    """Energy in fJ that the data driver draws for one rise and one fall of D, load inverters left out.
+
+    The driver's supply pays C V^2 of the D net on the rise and nothing on the fall. DB falls as D
+    rises, so the coupling between them counts twice. The driver's own part (its output wiring, drain
+    junctions and short-circuit current) is taken from rhd_inv_1's rise and fall internal energy at the
+    deck's edge and the whole load on D.
+    """
+    terms = {"wire": wire_capacitance(cell_netlist, CELL, "D"),
+             "coupling": coupling(cell_netlist, CELL, "D", "db"),
+             "gates": gate_width(cell_netlist, CELL, "D") * gate_capacitance(inverter_netlist, liberty)}
+    if terms["gates"] <= 0:
+        raise EnergyCheckError(f"{CELL} has no gate on D")
+    load = sum(terms.values()) + DATA_LOADS * pin_capacitance(liberty, INVERTER, "A")
+    power = liberty.one("cell", INVERTER).one("pin", "Y").one("internal_power")
+    driver = sum(interpolate(*table(power.one(kind)), EDGE_SLEW, load) for kind in ("rise_power", "fall_power"))
+    return sum(terms.values()) * vdd ** 2 * 1e3 + driver * 1e3, terms, driver * 1e3
+
+
+def data_estimates(cell_netlist, inverter_netlist, liberty, vdd):
+    """Data energy per cycle in fJ of each pattern that moves D, with the terms of one rise."""
+    energy, terms, driver = data_estimate(cell_netlist, inverter_netlist, liberty, vdd)
+    estimates = {}
+    for pattern in DATA_PATTERNS:
+        count, cycles = rises(pattern)
+        estimates[pattern] = (energy * count / cycles, terms, driver, count, cycles)
+    return estimates
+
+
 def within_bound(measured, estimate, bound=BOUND):
     if estimate <= 0:
         raise EnergyCheckError(f"an estimate of {estimate} fJ is no energy")
@@ -128,44 +184,93 @@ def within_bound(measured, estimate, bound=BOUND):
     return bound[0] <= ratio <= bound[1], ratio
 
 
+# LOG OF THE BENCH
 def figures_from_log(path):
+    """Every 'name = number' line of the log; a value that is no finite number or a name printed twice fails."""
     figures = {}
     for line in Path(path).read_text().splitlines():
-        match = re.match(r"^\s*(\w+)\s*=\s*(\S+)\s*$", line)
-        if match:
-            try:
-                figures[match.group(1)] = float(match.group(2))
-            except ValueError:
-                pass
+        match = re.match(r"^\s*(\w+)\s*=(.*)$", line)
+        if not match:
+            continue
+        name, text = match.group(1), match.group(2).strip()
+        try:
+            value = float(text)
+        except ValueError:
+            value = math.nan
+        if not math.isfinite(value):
+            raise EnergyCheckError(f"{path}: {name} = {text!r} is no number")
+        if name in figures:
+            raise EnergyCheckError(f"{path}: {name} is printed twice")
+        figures[name] = value
     return figures
 
 
+def clock_spreads(figures):
+    """For each cell in the log, the spread of its clock part over the patterns in percent of the least."""
+    cells = sorted({match.group(1) for name in figures
+                    if (match := re.fullmatch(rf"(\w+)_e_(?:{'|'.join(PATTERNS)})_clock_fj", name))})
+    if not cells:
+        raise EnergyCheckError("the log prints no clock part")
+    spreads = {}
+    for cell in cells:
+        names = [f"{cell}_e_{pattern}_clock_fj" for pattern in PATTERNS]
+        missing = [name for name in names if name not in figures]
+        if missing:
+            raise EnergyCheckError(f"the log prints no {', '.join(missing)}")
+        clocks = [figures[name] for name in names]
+        least, greatest = min(clocks), max(clocks)
+        if least <= 0:
+            raise EnergyCheckError(f"{cell} has a clock part of {least} fJ, so its clock did not act")
+        spreads[cell] = (greatest - least) / least * 100
+    return spreads
+
+
+def print_spreads(log):
+    try:
+        spreads = clock_spreads(figures_from_log(log))
+    except (EnergyCheckError, OSError) as error:
+        print(f"energy_check: {error}", file=sys.stderr)
+        return 1
+    for cell, spread in spreads.items():
+        print(f"{cell}_e_clock_spread_pct = {spread:.4g}")
+    return 0
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="all-ones energy of rhd_dfftg_1 against C V^2 of its clock nets")
+    parser = argparse.ArgumentParser(description="energy of rhd_dfftg_1 against C V^2 of its clock and data nets")
     parser.add_argument("log", help="run.log of the energy bench at tt")
+    parser.add_argument("--spread", action="store_true",
+                        help="print only the spread of each cell's clock part over the patterns, as the bench's post")
     parser.add_argument("--netlists", default="build/extracted")
     parser.add_argument("--liberty", default="build/lib/tt/rhd_tt_1p20V_25C.lib")
     parser.add_argument("--vdd", type=float, default=1.2)
     args = parser.parse_args(argv)
+    if args.spread:
+        return print_spreads(args.log)
     folder = Path(args.netlists)
+    cell, inverter = folder / f"{CELL}.spice", folder / f"{INVERTER}.spice"
     try:
-        estimates = clock_estimates(folder / f"{CELL}.spice", folder / f"{INVERTER}.spice",
-                                    read(args.liberty), args.vdd)
+        liberty = read(args.liberty)
         figures = figures_from_log(args.log)
+        compared = [(f"{CELL}_e_ones_{part}_fj", estimate, terms, "")
+                    for part, (estimate, terms) in clock_estimates(cell, inverter, liberty, args.vdd).items()]
+        for pattern, (estimate, terms, driver, count, cycles) in data_estimates(cell, inverter, liberty,
+                                                                               args.vdd).items():
+            compared.append((f"{CELL}_e_{pattern}_data_fj", estimate, terms,
+                             f", driver {driver:.2f} fJ, {count} rises in {cycles} cycles"))
         results = []
-        for part, (estimate, terms) in estimates.items():
-            name = f"{CELL}_e_ones_{part}_fj"
+        for name, estimate, terms, more in compared:
             if name not in figures:
                 raise EnergyCheckError(f"{args.log} prints no {name}")
-            results.append((name, estimate, terms, *within_bound(figures[name], estimate)))
-    except (EnergyCheckError, HandCheckError, LibertyError, OSError) as error:
+            results.append((name, estimate, terms, more, *within_bound(figures[name], estimate)))
+    except (EnergyCheckError, HandCheckError, CharError, LibertyError, TableError, OSError) as error:
         print(f"energy_check: {error}", file=sys.stderr)
         return 1
-    for name, estimate, terms, passed, ratio in results:
+    for name, estimate, terms, more, passed, ratio in results:
         listed = ", ".join(f"{term} {value * 1e3:.2f} fF" for term, value in terms.items())
-        print(f"{name}: estimate {estimate:.2f} fJ ({listed}), bench {figures[name]:.2f} fJ, "
+        print(f"{name}: estimate {estimate:.2f} fJ ({listed}{more}), bench {figures[name]:.2f} fJ, "
               f"ratio {ratio:.3f}, bound {BOUND[0]} to {BOUND[1]}: {'pass' if passed else 'FAIL'}")
-    return 0 if all(result[3] for result in results) else 1
+    return 0 if all(result[4] for result in results) else 1
 
 
 if __name__ == "__main__":
