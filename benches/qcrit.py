@@ -1,16 +1,20 @@
 """Critical charge of each storage node of a flip-flop, and of its internal clock and input nodes,
-bisected inside one ngspice run per cell."""
+bisected inside ngspice from the cell's settled holding state."""
 
 import argparse
 import math
 import os
-import subprocess
 import sys
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from char.spice import CharError, run_deck  # noqa: E402
+from char.table import TableError  # noqa: E402
+from char.table import bisect as bisect_bracket  # noqa: E402
 
 # STRIKE
 LOW_FC = 0.1
@@ -20,20 +24,29 @@ SHAPES = {                       # rise, fall and the largest time step, in s
     "short": (5e-12, 50e-12, 2e-12),
     "long": (50e-12, 200e-12, 10e-12),
 }
+DURATION = 4                     # a strike lasts this many fall time constants, in which it delivers 98% of its charge
+DELIVERED_TOLERANCE = 0.01       # delivered charge against the stated charge
 
 # WRITE SEQUENCE, in s
 CLOCK_RISE = 0.2e-9
 CLOCK_FALL = 0.6e-9
 EDGE = 20e-12
-STRIKE = 1.0e-9
-JUDGED_AFTER = 2.0e-9
+DATA_CHANGE = 0.4e-9             # D turns 180 ps past the write edge
+NEVER = 1.0                      # pulse width of an edge that does not come back within a run
+
+# HOLD
+HOLD = 1.0                       # a settle run holds the written state this long, and its last values are final
+HOLD_STEP = 1e-2                 # largest time step of a settle run
+SETTLE_TOLERANCE = 0.02          # of VDD, for every net at the strike time and over the last decade of the hold
 RAIL_MARGIN = 0.1                # a written node lies within this fraction of VDD of its rail
 SENTINEL = 9.99e9                # left in place of a voltage when a run gives none
 
-# CLOCK AND INPUT NODES, in s
-DATA_CHANGE = 0.4e-9             # D turns to the opposite of the written value, 180 ps past the write edge
-CAPTURE = 1.2e-9                 # start of the capturing edge; the clock runs at a 1 ns period
-CAPTURE_JUDGED = 2.1e-9          # Q read after the capture, before the next rising edge at 2.2 ns
+# STRIKES FROM THE SETTLED STATE, in s
+STRIKE = 0.1e-9                  # every net is read here, and the storage and clock nodes are struck
+READ_STEP = 10e-12               # largest time step of the run that reads the nets before the strikes
+JUDGED_AFTER = 2.0e-9
+CAPTURE = 0.6e-9                 # start of the capturing edge of the input strikes
+CAPTURE_JUDGED = 1.5e-9          # Q read 0.9 ns after the capturing edge, with CLK low again
 # strike starts from the middle of the capturing edge; each least lies inside its sweep at tt and ss
 STRIKE_OFFSETS = {
     "short": (-175e-12, -125e-12, -75e-12, -25e-12, 25e-12),
@@ -41,6 +54,7 @@ STRIKE_OFFSETS = {
 }
 
 PORTS = {"CLK": "clk", "D": "d", "Q": "q", "VDD": "vdd", "VSS": "0"}
+DRIVEN = ("CLK", "D", "VDD", "VSS")
 
 
 class QcritError(Exception):
@@ -65,7 +79,34 @@ class ClockTable:
     input_nodes: tuple
 
 
-# STORAGE NODES
+@dataclass(frozen=True)
+class State:
+    """A written state and how it is held: KIND storage, clock or input, CLK LEVEL and the DATA written."""
+    kind: str
+    level: int
+    data: int
+
+
+@dataclass(frozen=True)
+class Case:
+    """One internal NET struck from one settled STATE by the current source SOURCE."""
+    net: str
+    source: str
+    state: State
+
+
+# NODE LISTS
+def read_table(path, what):
+    """The TOML table at PATH; WHAT names the list in errors."""
+    path = Path(path)
+    if not path.is_file():
+        raise QcritError(f"{what} {path} is missing")
+    try:
+        return tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise QcritError(f"{path}: {error}") from None
+
+
 def nodes_file(cell):
     """cells/CELL/hardening.toml for our cells, benches/qcrit_nodes/CELL.toml for kit cells."""
     for path in (ROOT / "cells" / cell / "hardening.toml", ROOT / "benches" / "qcrit_nodes" / f"{cell}.toml"):
@@ -76,13 +117,7 @@ def nodes_file(cell):
 
 def load_nodes(path):
     """Storage nodes and tied ports of a cell."""
-    path = Path(path)
-    if not path.is_file():
-        raise QcritError(f"storage node list {path} is missing")
-    try:
-        table = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise QcritError(f"{path}: {error}") from None
+    table = read_table(path, "storage node list")
     nodes = []
     for entry in table.get("node", []):
         net, level = entry.get("net"), entry.get("holds_at_clk")
@@ -110,13 +145,7 @@ def clock_nodes_file(cell):
 
 def load_clock_nodes(path):
     """Internal clock nodes, each with the CLK levels at which it is struck, and input inverter outputs."""
-    path = Path(path)
-    if not path.is_file():
-        raise QcritError(f"clock node list {path} is missing")
-    try:
-        table = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise QcritError(f"{path}: {error}") from None
+    table = read_table(path, "clock node list")
     unknown = sorted(set(table) - {"clock_node", "input_node"})
     if unknown:
         raise QcritError(f"{path}: unknown table {', '.join(unknown)}; only [[clock_node]] and [[input_node]]")
@@ -211,46 +240,159 @@ def connections(cell, ports, ties):
     return " ".join(nodes)
 
 
-# DECK
-def circuit_lines(header, netlist, cell, ports, nodes, ties, vdd, save=()):
+def held_nodes(ports, nets):
+    """ngspice names of every net of the cell that no source drives: Q and the inner nets."""
+    names = {port.lower(): port for port in ports}
+    held = []
+    for net in sorted(nets):
+        port = names.get(net)
+        if port is None:
+            held.append(f"xdut.{net}")
+        elif port in PORTS and port not in DRIVEN:
+            held.append(PORTS[port])
+    return held
+
+
+def probe(net):
+    return f"v(xdut.{net.lower()})"
+
+
+# SOURCES
+def pulse(source, low, high, delay, width):
+    return f"alter @{source}[pulse] = [ {low:g} {high:g} {delay:g} {EDGE:g} {EDGE:g} {width:g} {2 * NEVER:g} ]"
+
+
+def write_sources(state, vdd):
+    """D and CLK of a settle run: the clock writes DATA on its rising edge and leaves CLK at the held level."""
+    data, other = state.data * vdd, (1 - state.data) * vdd
+    low_width = CLOCK_FALL - CLOCK_RISE - EDGE
+    if state.kind == "storage":
+        d = pulse("vd", data, data, 0, NEVER)
+    elif state.kind == "clock":
+        d = pulse("vd", data, other, DATA_CHANGE, NEVER)         # D turns after the write
+    else:
+        d = pulse("vd", other, data, DATA_CHANGE, NEVER)         # the opposite is written, D then waits for capture
+    width = low_width if state.level == 0 else NEVER
+    return [d, pulse("vclk", 0, vdd, CLOCK_RISE, width)]
+
+
+def hold_sources(state, vdd):
+    """D and CLK as the settle run leaves them; an input state's CLK pulses again from CAPTURE, as it did to write."""
+    data = state.data if state.kind != "clock" else 1 - state.data
+    d = pulse("vd", data * vdd, data * vdd, 0, NEVER)
+    if state.kind == "input":
+        return [d, pulse("vclk", 0, vdd, CAPTURE, CLOCK_FALL - CLOCK_RISE - EDGE)]
+    level = state.level * vdd
+    return [d, pulse("vclk", level, level, 0, NEVER)]
+
+
+# CASES
+def cases(nodes, table=None):
+    """Storage nodes at both data values, clock nodes at their CLK levels, input nodes at both captured values."""
+    found = []
+    for index, node in enumerate(nodes):
+        for data in (0, 1):
+            found.append(Case(node.net, f"iqc{index}", State("storage", node.holds_at_clk, data)))
+    if table is not None:
+        for index, node in enumerate(table.clock_nodes):
+            for level in node.at_clk:
+                for data in (0, 1):
+                    found.append(Case(node.net, f"iqk{index}", State("clock", level, data)))
+        for index, net in enumerate(table.input_nodes):
+            for data in (0, 1):
+                found.append(Case(net, f"iqi{index}", State("input", 0, data)))
+    return found
+
+
+def states_of(case_list):
+    return list(dict.fromkeys(case.state for case in case_list))
+
+
+def strike_times(case, shape):
+    """Start of each strike of CASE with SHAPE, and the time at which its outcome is read."""
+    if case.state.kind == "input":
+        return [CAPTURE + EDGE / 2 + offset for offset in STRIKE_OFFSETS[shape]], CAPTURE_JUDGED
+    return [STRIKE], STRIKE + JUDGED_AFTER
+
+
+# DECKS
+def circuit_lines(header, netlist, cell, ports, ties, vdd, held, case_list=(), save=()):
+    """The cell with D and CLK sources, an idle strike source on each struck net, and every held net saved."""
     lines = [
         f"* critical charge of {cell}",
         f".include {header}",
         f".include {netlist}",
         f"vsupply vdd 0 {vdd:g}",
-        "vd d 0 0",
-        f"vclk clk 0 pulse(0 {vdd:g} {CLOCK_RISE:g} {EDGE:g} {EDGE:g} 1e-06 2e-06)",
+        "vd d 0 pulse(0 0 0 1e-11 1e-11 1 2)",
+        "vclk clk 0 pulse(0 0 0 1e-11 1e-11 1 2)",
         f"xdut {connections(cell, ports, ties)} {cell}",
     ]
-    for index, node in enumerate(nodes):
-        lines.append(f"iqc{index} xdut.{node.net.lower()} 0 exp(0 0 {STRIKE:g} 5e-12 {STRIKE:g} 5e-11)")
-    probes = " ".join(f"v(xdut.{node.net.lower()})" for node in nodes)
-    lines.append(f".save {probes} {' '.join(save)}".rstrip())
+    sources = dict.fromkeys((case.source, case.net) for case in case_list)
+    for source, net in sources:
+        lines.append(f"{source} xdut.{net.lower()} 0 exp(0 0 {STRIKE:g} 5e-12 {STRIKE:g} 5e-11)")
+    currents = [f"@{source}[current]" for source, _ in sources]
+    lines.append(f".save {' '.join(f'v({node})' for node in held)} {' '.join(currents + list(save))}".rstrip())
     return lines
 
 
-def control_start():
+def initial_lines(held):
+    """Each held net starts from a parameter, which a strike case sets to the net's settled value."""
+    lines = [".param " + " ".join(f"qc_ic{index}=0" for index, _ in enumerate(held))]
+    lines.append(".ic " + " ".join(f"v({node})={{qc_ic{index}}}" for index, node in enumerate(held)))
+    return lines
+
+
+def control_start(held):
     """Control vectors made before the first run, so that they live in the const plot across runs."""
     names = ("qc_pre", "qc_sign", "qc_q", "qc_amp", "qc_n", "qc_end", "qc_flip", "qc_lo", "qc_hi",
-             "qc_lowflip", "qc_highflip", "qc_out")
+             "qc_lowflip", "qc_highflip", "qc_low", "qc_high", "qc_given")
+    names += tuple(f"qc_v{index}" for index, _ in enumerate(held))
     return ["set num_threads=1"] + [f"let {name} = 0" for name in names]
 
 
-def settle_lines(index, node, data, vdd):
-    """Writes DATA by the clock sequence and reads the node at the strike time; sets the strike's sign."""
-    width = CLOCK_FALL - CLOCK_RISE - EDGE if node.holds_at_clk == 0 else 1e-6
-    net = f"v(xdut.{node.net.lower()})"
+def read_lines(held, record):
+    """Prints every held net at the end of the run just made."""
+    lines = [f"let qc_n = length(v({held[0]}))"]
+    lines += [f"let qc_v{index} = v({node})[qc_n - 1]" for index, node in enumerate(held)]
+    values = " ".join(f"$&qc_v{index}" for index, _ in enumerate(held))
+    return lines + [f'echo "{record} {values}"']
+
+
+def settle_lines(number, state, held, vdd):
+    """Writes STATE, holds it for a tenth of HOLD and for HOLD, and prints every held net at both ends."""
+    lines = [f"* STATE {number}: {state.kind.upper()}, CLK {state.level}, DATA {state.data}",
+             *write_sources(state, vdd)]
+    for stop, record in ((HOLD / 10, "qc_decade"), (HOLD, "qc_final")):
+        lines += [f"let qc_v{index} = {SENTINEL:g}" for index, _ in enumerate(held)]
+        lines += [f"tran 1e-11 {stop:g} 0 {HOLD_STEP:g}", *read_lines(held, f"{record} {number}"), "destroy all"]
+    return lines
+
+
+def settle_deck(header, netlist, cell, ports, ties, vdd, held, states):
+    lines = circuit_lines(header, netlist, cell, ports, ties, vdd, held)
+    # trapezoidal steps of 10 ms leave quiet nets ringing by tens of mV from point to point, and Gear does not
+    lines += [".option method=gear", ".control", *control_start(held)]
+    for number, state in enumerate(states):
+        lines += settle_lines(number, state, held, vdd)
+    lines += ["quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def hold_lines(number, case, held, final, vdd):
+    """Starts from the settled values FINAL, prints every held net at STRIKE and sets the strike's sign."""
+    lines = [f"* CASE {number}: {case.net.upper()}, {case.state.kind.upper()}, CLK {case.state.level}, "
+             f"DATA {case.state.data}"]
+    lines += [f"alterparam qc_ic{index} = {value:.9g}" for index, value in enumerate(final)]
+    lines += ["reset", *hold_sources(case.state, vdd), f"let qc_pre = {SENTINEL:g}"]
+    lines += [f"let qc_v{index} = {SENTINEL:g}" for index, _ in enumerate(held)]
+    lines += [f"tran {READ_STEP:g} {STRIKE:g}", *read_lines(held, f"qc_hold {number}")]
+    lines += [f"let qc_pre = {probe(case.net)}[qc_n - 1]", "destroy all"]
+    return lines + sign_lines(vdd)
+
+
+def sign_lines(vdd):
+    """A positive strike pulls its node down: it strikes a node that holds 1 with qc_sign = 1."""
     return [
-        f"* NODE {node.net.upper()}, DATA {data}",
-        f"alter @vd[dc] = {data * vdd:g}",
-        f"alter @vclk[pulse] = [ 0 {vdd:g} {CLOCK_RISE:g} {EDGE:g} {EDGE:g} {width:g} 2e-06 ]",
-        f"alter @iqc{index}[exp] = [ 0 0 {STRIKE:g} 5e-12 {STRIKE:g} 5e-11 ]",
-        f"let qc_pre = {SENTINEL:g}",
-        f"tran {SHAPES['long'][2]:g} {STRIKE:g}",
-        f"let qc_n = length({net})",
-        f"let qc_pre = {net}[qc_n - 1]",
-        f'echo "qc_settle {index} {data} $&qc_pre"',
-        "destroy all",
         f"if qc_pre > {vdd / 2:g}",
         "let qc_sign = 1",
         "else",
@@ -259,31 +401,46 @@ def settle_lines(index, node, data, vdd):
     ]
 
 
-def strike_lines(index, node, data, shape, vdd, keep=()):
-    """One strike of charge qc_q; sets qc_flip from the node's voltage JUDGED_AFTER the strike."""
+def strike_lines(case, shape, start, stop, judged, expected, record, vdd, keep=(), swing=None):
+    """One strike of charge qc_q from START; sets qc_flip when JUDGED at STOP is not EXPECTED.
+
+    Prints the charge, the judged voltage, the least and greatest voltage of the struck net while the strike lasts,
+    and the charge that the source delivered. With SWING, the level of the struck net, qc_flip is set instead when
+    the strike drives that net past mid-supply.
+    """
     rise, fall, step = SHAPES[shape]
-    net = f"v(xdut.{node.net.lower()})"
+    struck = probe(case.net)
     return [
         f"let qc_amp = qc_sign * qc_q / {fall - rise:g}",
-        f"alter @iqc{index}[exp] = [ 0 $&qc_amp {STRIKE:g} {rise:g} {STRIKE:g} {fall:g} ]",
+        f"alter @{case.source}[exp] = [ 0 $&qc_amp {start:g} {rise:g} {start:g} {fall:g} ]",
         f"let qc_end = {SENTINEL:g}",
-        f"tran {step:g} {STRIKE + JUDGED_AFTER:g}",
-        f"let qc_n = length({net})",
-        f"let qc_end = {net}[qc_n - 1]",
-        f'echo "qc_run {index} {data} {shape} $&qc_q $&qc_end"',
+        f"let qc_low = {SENTINEL:g}",
+        f"let qc_high = {SENTINEL:g}",
+        f"let qc_given = {SENTINEL:g}",
+        f"tran {step:g} {stop:g}",
+        f"let qc_n = length({judged})",
+        f"let qc_end = {judged}[qc_n - 1]",
+        f"let qc_window = (time ge {start:g}) * (time le {start + DURATION * fall:g})",
+        f"let qc_low = vecmin({struck} + 1e3 * (1 - qc_window))",
+        f"let qc_high = vecmax({struck} - 1e3 * (1 - qc_window))",
+        f"let qc_charge = integ(@{case.source}[current])",
+        "let qc_given = qc_charge[qc_n - 1]",
+        f'echo "{record} $&qc_q $&qc_end $&qc_low $&qc_high $&qc_given"',
         *keep,
         "destroy all",
         "let qc_flip = 0",
-        "if qc_sign > 0",
-        f"if qc_end < {vdd / 2:g}",
+        flip_test(expected, vdd) if swing is None else swing_test(swing, vdd),
         "let qc_flip = 1",
-        "end",
-        "else",
-        f"if qc_end > {vdd / 2:g}",
-        "let qc_flip = 1",
-        "end",
         "end",
     ]
+
+
+def flip_test(expected, vdd):
+    return f"if qc_end {'<' if expected else '>'} {vdd / 2:g}"
+
+
+def swing_test(level, vdd):
+    return f"if qc_low < {vdd / 2:g}" if level else f"if qc_high > {vdd / 2:g}"
 
 
 def bracket_lines(strike):
@@ -313,185 +470,53 @@ def bracket_lines(strike):
     ]
 
 
-def idle_lines(source):
-    return [f"alter @{source}[exp] = [ 0 0 {STRIKE:g} 5e-12 {STRIKE:g} 5e-11 ]"]
+def judged_level(case, final, held, vdd):
+    """Net judged after a strike of CASE, and the level that it holds when the strike does not upset the cell."""
+    if case.state.kind == "storage":
+        return probe(case.net), level_of(case, final, held, case.net, vdd)
+    return "v(q)", case.state.data
 
 
-def bisection_lines(index, node, data, shape, vdd):
-    strike = strike_lines(index, node, data, shape, vdd)
-    return [f"* {shape.upper()} PULSE", *bracket_lines(strike), *idle_lines(f"iqc{index}")]
-
-
-# CLOCK AND INPUT DECK
-def clock_circuit_lines(table):
-    """Idle strike sources on the clock and input nodes, timed as those on the storage nodes."""
-    sources = [(f"iqk{index}", node.net) for index, node in enumerate(table.clock_nodes)]
-    sources += [(f"iqi{index}", net) for index, net in enumerate(table.input_nodes)]
-    return [f"{source} xdut.{net.lower()} 0 exp(0 0 {STRIKE:g} 5e-12 {STRIKE:g} 5e-11)" for source, net in sources]
-
-
-def clock_probes(table):
-    nets = [node.net for node in table.clock_nodes] + list(table.input_nodes)
-    return ("v(q)", *(f"v(xdut.{net.lower()})" for net in nets))
-
-
-def read_lines(net, stop, record, vdd):
-    """Runs to STOP without a strike, prints NET and Q there, and sets the strike's sign from NET."""
-    probe = f"v(xdut.{net.lower()})"
-    return [
-        f"let qc_pre = {SENTINEL:g}",
-        f"let qc_out = {SENTINEL:g}",
-        f"tran {SHAPES['long'][2]:g} {stop:g}",
-        f"let qc_n = length({probe})",
-        f"let qc_pre = {probe}[qc_n - 1]",
-        "let qc_out = v(q)[qc_n - 1]",
-        f'echo "{record} $&qc_pre $&qc_out"',
-        "destroy all",
-        f"if qc_pre > {vdd / 2:g}",
-        "let qc_sign = 1",
-        "else",
-        "let qc_sign = -1",
-        "end",
-    ]
-
-
-def clock_settle_lines(index, node, level, data, vdd):
-    """Writes DATA on a rising edge, turns D to the opposite and leaves CLK at LEVEL until past the judgement."""
-    width = CLOCK_FALL - CLOCK_RISE - EDGE if level == 0 else 1e-6
-    return [
-        f"* CLOCK NODE {node.net.upper()}, CLK {level}, DATA {data}",
-        f"alter @vd[pulse] = [ {data * vdd:g} {(1 - data) * vdd:g} {DATA_CHANGE:g} {EDGE:g} {EDGE:g} 1e-06 2e-06 ]",
-        f"alter @vclk[pulse] = [ 0 {vdd:g} {CLOCK_RISE:g} {EDGE:g} {EDGE:g} {width:g} 2e-06 ]",
-        *idle_lines(f"iqk{index}"),
-        *read_lines(node.net, STRIKE, f"qc_clock_settle {index} {level} {data}", vdd),
-    ]
-
-
-def input_settle_lines(index, net, data, vdd):
-    """Writes the opposite of DATA on a first edge and sets D to DATA well before the capturing edge."""
-    width = CLOCK_FALL - CLOCK_RISE - EDGE
-    return [
-        f"* INPUT NODE {net.upper()}, DATA {data}",
-        f"alter @vd[pulse] = [ {(1 - data) * vdd:g} {data * vdd:g} {DATA_CHANGE:g} {EDGE:g} {EDGE:g} 1e-06 2e-06 ]",
-        f"alter @vclk[pulse] = [ 0 {vdd:g} {CLOCK_RISE:g} {EDGE:g} {EDGE:g} {width:g} {CAPTURE - CLOCK_RISE:g} ]",
-        *idle_lines(f"iqi{index}"),
-        *read_lines(net, CAPTURE, f"qc_input_settle {index} {data}", vdd),
-    ]
-
-
-def judged_strike_lines(source, start, shape, stop, data, record, vdd):
-    """One strike of charge qc_q from START; sets qc_flip when Q at STOP is not DATA."""
-    rise, fall, step = SHAPES[shape]
-    return [
-        f"let qc_amp = qc_sign * qc_q / {fall - rise:g}",
-        f"alter @{source}[exp] = [ 0 $&qc_amp {start:g} {rise:g} {start:g} {fall:g} ]",
-        f"let qc_end = {SENTINEL:g}",
-        f"tran {step:g} {stop:g}",
-        "let qc_n = length(v(q))",
-        "let qc_end = v(q)[qc_n - 1]",
-        f'echo "{record} $&qc_q $&qc_end"',
-        "destroy all",
-        "let qc_flip = 0",
-        f"if qc_end {'<' if data else '>'} {vdd / 2:g}",
-        "let qc_flip = 1",
-        "end",
-    ]
-
-
-def clock_deck_lines(table, vdd):
-    lines = []
-    for index, node in enumerate(table.clock_nodes):
-        for level in node.at_clk:
-            for data in (0, 1):
-                lines += clock_settle_lines(index, node, level, data, vdd)
-                for shape in SHAPES:
-                    strike = judged_strike_lines(f"iqk{index}", STRIKE, shape, STRIKE + JUDGED_AFTER, data,
-                                                 f"qc_clock_run {index} {level} {data} {shape}", vdd)
-                    lines += [f"* {shape.upper()} PULSE", *bracket_lines(strike), *idle_lines(f"iqk{index}")]
-    for index, net in enumerate(table.input_nodes):
-        for data in (0, 1):
-            lines += input_settle_lines(index, net, data, vdd)
-            for shape in SHAPES:
-                for step, offset in enumerate(STRIKE_OFFSETS[shape]):
-                    strike = judged_strike_lines(f"iqi{index}", CAPTURE + EDGE / 2 + offset, shape, CAPTURE_JUDGED,
-                                                 data, f"qc_input_run {index} {data} {shape} {step}", vdd)
-                    lines += [f"* {shape.upper()} PULSE, STRIKE {offset * 1e12:+g} PS", *bracket_lines(strike),
-                              *idle_lines(f"iqi{index}")]
+def case_lines(number, case, held, final, vdd):
+    judged, expected = judged_level(case, final, held, vdd)
+    lines = hold_lines(number, case, held, final, vdd)
+    for shape in SHAPES:
+        starts, stop = strike_times(case, shape)
+        for step, start in enumerate(starts):
+            strike = strike_lines(case, shape, start, stop, judged, expected, f"qc_strike {number} {shape} {step}",
+                                  vdd)
+            lines += [f"* {shape.upper()} PULSE FROM {start * 1e12:g} PS", *bracket_lines(strike)]
     return lines
 
 
-def strike_deck(header, netlist, cell, ports, nodes, ties, vdd, table=None):
-    """Storage nodes first, D held by a dc source; the clock and input nodes then turn D into a pulse."""
-    if table is None:
-        lines = circuit_lines(header, netlist, cell, ports, nodes, ties, vdd)
-    else:
-        lines = circuit_lines(header, netlist, cell, ports, nodes, ties, vdd, save=clock_probes(table))
-        lines += clock_circuit_lines(table)
-    lines += [".control", *control_start()]
-    for index, node in enumerate(nodes):
-        for data in (0, 1):
-            lines += settle_lines(index, node, data, vdd)
-            for shape in SHAPES:
-                lines += bisection_lines(index, node, data, shape, vdd)
-    if table is not None:
-        lines += clock_deck_lines(table, vdd)
+def strike_deck(header, netlist, cell, ports, ties, vdd, held, case_list, finals):
+    """One case after another, each from the settled values of its state in FINALS."""
+    lines = circuit_lines(header, netlist, cell, ports, ties, vdd, held, case_list)
+    lines += initial_lines(held)
+    lines += [".control", *control_start(held)]
+    for number, case in enumerate(case_list):
+        lines += case_lines(number, case, held, finals[case.state], vdd)
     lines += ["quit", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def run_ngspice(deck, workdir, name):
-    workdir = Path(workdir)
-    path = workdir / f"{name}.sp"
-    path.write_text(deck)
+def run_ngspice(deck, workdir, name, spiceinit=False):
+    """One ngspice process through the characteriser's runner; a time step too small voids the run."""
     try:
-        run = subprocess.run(["ngspice", "-b", path.name], cwd=workdir, stdin=subprocess.DEVNULL,
-                             capture_output=True, text=True)
-    except OSError as error:
-        raise QcritError(f"ngspice did not run: {error}") from None
-    (workdir / f"{name}.log").write_text(run.stdout + run.stderr)
-    if run.returncode != 0:
-        raise QcritError(f"ngspice failed on {path} ({run.returncode}): {run.stderr.strip()[-400:]}")
-    for line in (run.stdout + run.stderr).splitlines():
-        lowered = line.strip().lower()
-        if lowered.startswith(("error", "fatal")) or "aborted" in lowered or "too small" in lowered:
-            raise QcritError(f"ngspice on {path}: {line.strip()}")
-    return run.stdout
+        return run_deck(deck, workdir, name, spiceinit=spiceinit, fatal=("aborted", "too small"))
+    except CharError as error:
+        raise QcritError(str(error)) from None
 
 
 # RECORDS
-def parse_records(text):
-    """Settled node voltages by (node, data) and strike records (C, V) by (node, data, shape)."""
-    settled, strikes = {}, {}
-    for line in text.splitlines():
-        words = line.split()
-        if not words or words[0] not in ("qc_settle", "qc_run"):
-            continue
-        try:
-            if words[0] == "qc_settle" and len(words) == 4:
-                key, values = (int(words[1]), int(words[2])), [float(words[3])]
-            elif words[0] == "qc_run" and len(words) == 6 and words[3] in SHAPES:
-                key, values = (int(words[1]), int(words[2]), words[3]), [float(words[4]), float(words[5])]
-            else:
-                raise ValueError
-        except ValueError:
-            raise QcritError(f"unreadable ngspice record: {line.strip()}") from None
-        if not all(math.isfinite(value) for value in values):
-            raise QcritError(f"ngspice record is not finite: {line.strip()}")
-        if words[0] == "qc_settle":
-            if key in settled:
-                raise QcritError(f"ngspice printed a second settled state: {line.strip()}")
-            settled[key] = values[0]
-        else:
-            strikes.setdefault(key, []).append(tuple(values))
-    return settled, strikes
-
-
-RECORD_KEYS = {                  # words between a record's name and its two values: i an integer, s a shape
-    "qc_clock_settle": "iii",    # clock node, CLK level, data; node and Q voltages
-    "qc_clock_run": "iiis",      # clock node, CLK level, data, shape; charge and Q voltage
-    "qc_input_settle": "ii",     # input node, captured data; node and Q voltages
-    "qc_input_run": "iisi",      # input node, captured data, shape, strike time; charge and Q voltage
+RECORD_KEYS = {                  # words between a record's name and its values: i an integer, s a shape
+    "qc_decade": "i",            # state; every held net a tenth of the hold after the write
+    "qc_final": "i",             # state; every held net at the end of the hold
+    "qc_hold": "i",              # case; every held net at the strike time
+    "qc_strike": "isi",          # case, shape, strike time; charge, judged voltage, least and greatest
+                                 # voltage of the struck net during the strike, delivered charge
 }
+STRIKE_VALUES = 5
 
 
 def key_word(kind, word):
@@ -502,32 +527,34 @@ def key_word(kind, word):
     return word
 
 
-def parse_clock_records(text):
-    """Records of the clock and input nodes by name: settled pairs by key, lists of strikes by key."""
+def parse_records(text, count):
+    """Records by name: net records of COUNT values by key, lists of strike records by key."""
     records = {name: {} for name in RECORD_KEYS}
     for line in text.splitlines():
         words = line.split()
         if not words or words[0] not in RECORD_KEYS:
             continue
         kinds = RECORD_KEYS[words[0]]
+        values_due = STRIKE_VALUES if words[0] == "qc_strike" else count
         try:
-            if len(words) != len(kinds) + 3:
+            if len(words) != 1 + len(kinds) + values_due:
                 raise ValueError
             key = tuple(key_word(kind, word) for kind, word in zip(kinds, words[1:]))
-            values = (float(words[-2]), float(words[-1]))
+            values = tuple(float(word) for word in words[1 + len(kinds):])
         except ValueError:
             raise QcritError(f"unreadable ngspice record: {line.strip()}") from None
         if not all(math.isfinite(value) for value in values):
             raise QcritError(f"ngspice record is not finite: {line.strip()}")
-        if words[0].endswith("_settle"):
-            if key in records[words[0]]:
-                raise QcritError(f"ngspice printed a second settled state: {line.strip()}")
-            records[words[0]][key] = values
-        else:
+        if words[0] == "qc_strike":
             records[words[0]].setdefault(key, []).append(values)
+        elif key in records[words[0]]:
+            raise QcritError(f"ngspice printed a second {words[0]} record: {line.strip()}")
+        else:
+            records[words[0]][key] = values
     return records
 
 
+# STATES
 def stored_state(voltage, vdd):
     if voltage == SENTINEL or not -0.5 * vdd < voltage < 1.5 * vdd:
         raise QcritError(f"the simulation gave no node voltage ({voltage:g})")
@@ -544,35 +571,120 @@ def flipped(voltage, state, vdd):
     return voltage < vdd / 2 if state == 1 else voltage > vdd / 2
 
 
-# BISECTION
-def bisect(flips, low=LOW_FC, high=HIGH_FC, steps=STEPS):
-    """Least charge in fC that flips, to (HIGH - LOW) / 2**STEPS; None when HIGH does not flip."""
-    if flips(low):
-        raise QcritError(f"the lower end of the bracket, {low:g} fC, already flips the state")
-    if not flips(high):
-        return None
-    for _ in range(steps):
-        middle = (low + high) / 2
-        if flips(middle):
-            high = middle
-        else:
-            low = middle
-    return high
+def level_of(case, final, held, net, vdd):
+    """Rail on which NET settled in the state of CASE."""
+    node = f"xdut.{net.lower()}" if net != "Q" else "q"
+    voltage = final[held.index(node)]
+    state = stored_state(voltage, vdd)
+    if state is None:
+        raise QcritError(f"the {case.state.kind} write of D = {case.state.data} with CLK at {case.state.level} left "
+                         f"{net} at {voltage:.3f} V, off both rails")
+    return state
 
 
-def replay(records, state, vdd):
-    """A stand-in simulator that answers each charge from ngspice's record of the same strike."""
+def settled_finals(cell, states, held, records, vdd):
+    """Final value of every held net in each state, once every net has settled over the last decade of the hold."""
+    finals = {}
+    for number, state in enumerate(states):
+        decade, final = records["qc_decade"].get((number,)), records["qc_final"].get((number,))
+        if decade is None or final is None:
+            raise QcritError(f"ngspice printed no settled values of {cell} in state {number}")
+        for node, early, late in zip(held, decade, final):
+            if abs(late - early) > SETTLE_TOLERANCE * vdd:
+                raise QcritError(f"{node} of {cell} moved from {early:.3f} V to {late:.3f} V over the last decade of "
+                                 f"the {state.kind} hold with CLK at {state.level} and D = {state.data}, so it has "
+                                 "not settled")
+        finals[state] = final
+    return finals
+
+
+def check_hold(name, held, final, hold, vdd):
+    """Every held net lies within SETTLE_TOLERANCE of VDD of its settled value at the strike time."""
+    if hold is None:
+        raise QcritError(f"{name}: ngspice printed no voltages at the strike time")
+    off = [f"{node} is at {voltage:.3f} V against a settled {settled:.3f} V"
+           for node, settled, voltage in zip(held, final, hold) if abs(voltage - settled) > SETTLE_TOLERANCE * vdd]
+    if off:
+        raise QcritError(f"{name}: at the strike time {', '.join(off)}")
+
+
+# STRIKES
+def delivered_share(shape, duration):
+    """Share of a strike's charge that it delivers within DURATION of its start."""
+    rise, fall, _ = SHAPES[shape]
+    return (fall * (1 - math.exp(-duration / fall)) - rise * (1 - math.exp(-duration / rise))) / (fall - rise)
+
+
+def check_strike(name, record, state, share=1.0):
+    """The source delivered SHARE of the stated charge, within DELIVERED_TOLERANCE, towards the rail that STATE is
+    not on. SHARE falls short of 1 where the run ends before the strike's tail, by 0.94% for the last long strike
+    on an input node."""
+    charge, _, _, _, given = record
+    if given == SENTINEL:
+        raise QcritError(f"{name}: ngspice gave no delivered charge")
+    toward = 1 if state == 1 else -1
+    if given * toward <= 0:
+        raise QcritError(f"{name}: a strike of {charge * 1e15:.4g} fC drove the node holding {state} towards its own "
+                         "rail")
+    if abs(abs(given) / (charge * share) - 1) > DELIVERED_TOLERANCE:
+        raise QcritError(f"{name}: a strike of {charge * 1e15:.4g} fC delivered {abs(given) * 1e15:.4g} fC where "
+                         f"{charge * share * 1e15:.4g} fC were due by the end of the run")
+
+
+def moved(record, state, vdd):
+    """The struck net passed mid-supply, towards the rail that STATE is not on, while the strike lasted."""
+    _, _, low, high, _ = record
+    if SENTINEL in (low, high):
+        raise QcritError("ngspice gave no voltage of the struck node during the strike")
+    return low < vdd / 2 if state == 1 else high > vdd / 2
+
+
+def replay(records, state, expected, vdd, swing=False, share=1.0):
+    """A stand-in simulator that answers each charge from ngspice's record of the same strike.
+
+    STATE is the struck net's level before the strike, EXPECTED the judged net's level when nothing flips. With
+    SWING a strike counts when it drives the struck net past mid-supply. SHARE is the share of each charge due
+    by the end of the run.
+    """
     queue = list(records)
 
     def flips(charge_fc):
         if not queue:
             raise QcritError(f"ngspice stopped before a strike of {charge_fc:.6g} fC")
-        charge, voltage = queue.pop(0)
-        if not math.isclose(charge * 1e15, charge_fc, rel_tol=2e-5):
-            raise QcritError(f"ngspice struck {charge * 1e15:.6g} fC where the bisection asks {charge_fc:.6g} fC")
-        return flipped(voltage, state, vdd)
+        record = queue.pop(0)
+        if not math.isclose(record[0] * 1e15, charge_fc, rel_tol=2e-5):
+            raise QcritError(f"ngspice struck {record[0] * 1e15:.6g} fC where the bisection asks {charge_fc:.6g} fC")
+        check_strike(f"strike of {charge_fc:.6g} fC", record, state, share)
+        return moved(record, state, vdd) if swing else flipped(record[1], expected, vdd)
 
     return flips, queue
+
+
+def bisect(flips, low=LOW_FC, high=HIGH_FC):
+    """Least charge in fC that flips, to (HIGH - LOW) / 2**STEPS; None when HIGH does not flip."""
+    try:
+        return bisect_bracket(lambda charge: not flips(charge), low, high, STEPS, failing=True)
+    except TableError as error:
+        raise QcritError(f"no bracket from {low:g} to {high:g} fC: {error}") from None
+
+
+def bisected(name, records, state, expected, vdd, share=1.0):
+    """Critical charge from ngspice's strikes of one case, or None when the top charge does not upset the cell.
+
+    The strike of HIGH_FC must drive the struck net past mid-supply, else the strike does not act on its node.
+    """
+    flips, left = replay(records, state, expected, vdd, share=share)
+    try:
+        charge = bisect(flips)
+    except QcritError as error:
+        raise QcritError(f"{name}: {error}") from None
+    if left:
+        raise QcritError(f"{name}: ngspice ran {len(left)} strikes past the bisection")
+    if not moved(records[1], state, vdd):
+        _, _, low, high, _ = records[1]
+        raise QcritError(f"{name}: a strike of {HIGH_FC:g} fC left the struck node between {low:.3f} V and "
+                         f"{high:.3f} V, short of mid-supply, so the strike does not act on its node")
+    return charge
 
 
 def least(figures):
@@ -581,18 +693,6 @@ def least(figures):
         raise QcritError("no critical charge to take the least of")
     name = min(figures, key=lambda key: figures[key])
     return name, figures[name]
-
-
-def bisected(name, records, state, vdd):
-    """Critical charge from ngspice's strikes of one case, or None when the upper end does not flip."""
-    flips, left = replay(records, state, vdd)
-    try:
-        charge = bisect(flips)
-    except QcritError as error:
-        raise QcritError(f"{name}: {error}") from None
-    if left:
-        raise QcritError(f"{name}: ngspice ran {len(left)} strikes past the bisection")
-    return charge
 
 
 def least_over_offsets(charges):
@@ -605,96 +705,75 @@ def least_over_offsets(charges):
 
 
 def with_least(figures, notes, name, struck):
-    """FIGURES followed by NAME, their least; HIGH_FC with a note when no strike flips."""
-    if figures:
-        return {**figures, name: least(figures)[1]}, notes
-    note = f"{name} is a lower bound: no strike up to {HIGH_FC:g} fC flips {struck}"
-    return {**figures, name: HIGH_FC}, notes + [note]
+    """FIGURES followed by NAME, their least, which is judged on the cases that were upset."""
+    if not figures:
+        raise QcritError(f"no strike up to {HIGH_FC:g} fC upsets {struck}, so {name} has nothing to be judged on")
+    return {**figures, name: least(figures)[1]}, notes
 
 
-def left_out(name):
-    return f"{name} left out: {HIGH_FC:g} fC does not flip it, so its critical charge is above {HIGH_FC:g} fC"
+def not_upset(name, net):
+    return (f"{name} not upset: {HIGH_FC:g} fC drove {net} past mid-supply and the cell recovered, so its "
+            f"critical charge lies above {HIGH_FC:g} fC and the least leaves it out")
 
 
 # FIGURES
-def judge(cell, nodes, settled, strikes, vdd):
-    """Figures in fC by name, and notes on bisections whose upper end did not flip."""
-    figures, notes = {}, []
-    for index, node in enumerate(nodes):
-        states = set()
-        for data in (0, 1):
-            if (index, data) not in settled:
-                raise QcritError(f"ngspice printed no settled state of {node.net} with D = {data}")
-            state = stored_state(settled[(index, data)], vdd)
-            if state is None:
-                raise QcritError(f"the write of D = {data} left {node.net} of {cell} at "
-                                 f"{settled[(index, data)]:.3f} V, off both rails")
-            states.add(state)
-            for shape in SHAPES:
-                # STATE is the node's own level before the strike
-                name = f"{cell}_qcrit_{node.net.lower()}_{state}_{shape}_fc"
-                charge = bisected(name, strikes.get((index, data, shape), []), state, vdd)
-                if charge is None:
-                    notes.append(left_out(name))
+def case_name(cell, case, state):
+    net = case.net.lower()
+    if case.state.kind == "storage":
+        return f"{cell}_qcrit_{net}_{state}"
+    if case.state.kind == "clock":
+        return f"{cell}_qcrit_{net}_clk{case.state.level}_q{case.state.data}"
+    return f"{cell}_qcrit_{net}_d{case.state.data}"
+
+
+def judge(cell, case_list, held, finals, records, vdd):
+    """Storage figures and clock figures in fC by name, and notes."""
+    figures, clock_figures, notes, levels = {}, {}, [], {}
+    for number, case in enumerate(case_list):
+        final = finals[case.state]
+        state = level_of(case, final, held, case.net, vdd)
+        name = case_name(cell, case, state)
+        check_hold(name, held, final, records["qc_hold"].get((number,)), vdd)
+        _, expected = judged_level(case, final, held, vdd)
+        if case.state.kind == "storage":
+            levels.setdefault(case.net, set()).add(state)
+        else:
+            q = level_of(case, final, held, "Q", vdd)
+            q_written = case.state.data if case.state.kind == "clock" else 1 - case.state.data
+            if q != q_written:
+                raise QcritError(f"{name}: Q settled at {q} where the write leaves {q_written}")
+        for shape in SHAPES:
+            starts, stop = strike_times(case, shape)
+            charges = {}
+            for step, start in enumerate(starts):
+                label = f"{name}_{shape}_fc" + (f" from {start * 1e12:g} ps" if len(starts) > 1 else "")
+                charges[step] = bisected(label, records["qc_strike"].get((number, shape, step), []), state,
+                                         expected, vdd, delivered_share(shape, stop - start))
+            target = figures if case.state.kind == "storage" else clock_figures
+            figure = f"{name}_{shape}_fc"
+            if len(starts) == 1:
+                if charges[0] is None:
+                    notes.append(not_upset(figure, case.net))
                 else:
-                    figures[name] = charge
-        if states != {0, 1}:
-            raise QcritError(f"{node.net} of {cell} holds {states.pop()} for both values of D")
-    return figures, notes
+                    target[figure] = charges[0]
+                continue
+            found = least_over_offsets(charges)
+            if found is None:
+                notes.append(f"{figure} not upset at any strike time: {HIGH_FC:g} fC drove {case.net} past "
+                             "mid-supply each time and the cell recovered")
+                continue
+            step, target[figure] = found
+            offset = STRIKE_OFFSETS[shape][step] * 1e12
+            notes.append(f"{figure} is least with the strike {offset:+g} ps from the capturing edge")
+            if step in (0, len(starts) - 1):
+                notes.append(f"{figure} is least at an end of the strike times; the sweep may not bracket it")
+    for net, seen in levels.items():
+        if seen != {0, 1}:
+            raise QcritError(f"{net} of {cell} holds {seen.pop()} for both values of D")
+    return figures, clock_figures, notes
 
 
-def check_settled(case, settled, q_expected, vdd):
-    """The struck node lies on a rail and Q holds Q_EXPECTED before the strike."""
-    if settled is None:
-        raise QcritError(f"{case}: ngspice printed no settled state")
-    node, q = settled
-    if stored_state(node, vdd) is None:
-        raise QcritError(f"{case}: the struck node is at {node:.3f} V before the strike, off both rails")
-    if stored_state(q, vdd) != q_expected:
-        raise QcritError(f"{case}: Q is at {q:.3f} V before the strike where the write leaves {q_expected}")
-
-
-def judge_clock(cell, table, records, vdd):
-    """Figures in fC of the clock and input nodes by name, and notes; Q is judged in every case."""
-    figures, notes = {}, []
-    for index, node in enumerate(table.clock_nodes):
-        for level in node.at_clk:
-            for data in (0, 1):
-                case = f"{cell}_qcrit_{node.net.lower()}_clk{level}_q{data}"
-                check_settled(case, records["qc_clock_settle"].get((index, level, data)), data, vdd)
-                for shape in SHAPES:
-                    name = f"{case}_{shape}_fc"
-                    charge = bisected(name, records["qc_clock_run"].get((index, level, data, shape), []), data, vdd)
-                    if charge is None:
-                        notes.append(left_out(name))
-                    else:
-                        figures[name] = charge
-    for index, net in enumerate(table.input_nodes):
-        for data in (0, 1):
-            case = f"{cell}_qcrit_{net.lower()}_d{data}"
-            # Q holds the opposite of DATA until the capturing edge
-            check_settled(case, records["qc_input_settle"].get((index, data)), 1 - data, vdd)
-            for shape in SHAPES:
-                name = f"{case}_{shape}_fc"
-                charges = {}
-                for step, offset in enumerate(STRIKE_OFFSETS[shape]):
-                    charges[offset] = bisected(f"{name} at {offset * 1e12:+g} ps",
-                                               records["qc_input_run"].get((index, data, shape, step), []), data, vdd)
-                found = least_over_offsets(charges)
-                if found is None:
-                    notes.append(f"{name} left out: {HIGH_FC:g} fC flips it at no strike time")
-                    continue
-                offset, figures[name] = found
-                notes.append(f"{name} is least with the strike {offset * 1e12:+g} ps from the capturing edge")
-                if offset in (min(charges), max(charges)):
-                    notes.append(f"{name} is least at an end of the strike times; the sweep may not bracket it")
-    return figures, notes
-
-
-def cell_figures(cell, netlist, header, vdd, workdir, nodes_path=None, clock_path=None):
-    nodes, ties = load_nodes(nodes_path or nodes_file(cell))
-    clock_path = clock_path or clock_nodes_file(cell)
-    table = load_clock_nodes(clock_path) if clock_path else None
+def check_cell(cell, netlist, nodes, table):
     ports, nets = netlist_nets(netlist, cell)
     missing = [node.net for node in nodes if node.net.lower() not in nets]
     if missing:
@@ -709,14 +788,31 @@ def cell_figures(cell, netlist, header, vdd, workdir, nodes_path=None, clock_pat
             raise QcritError(f"clock or input node {', '.join(driven)} is a port of {cell}; strike inner nets")
         if "Q" not in ports:
             raise QcritError(f"{cell} has no port Q to judge the clock and input strikes by")
-    deck = strike_deck(header, netlist, cell, ports, nodes, ties, vdd, table)
-    text = run_ngspice(deck, workdir, f"qcrit_{cell}")
-    figures, notes = with_least(*judge(cell, nodes, *parse_records(text), vdd), f"{cell}_qcrit_min_fc", "a node")
+    return ports, nets
+
+
+def settle(cell, netlist, header, vdd, workdir, ports, ties, held, states, spiceinit=False):
+    """Final values of every held net in each state, from one ngspice run of the settle deck."""
+    deck = settle_deck(header, netlist, cell, ports, ties, vdd, held, states)
+    text = run_ngspice(deck, workdir, f"qcrit_settle_{cell}", spiceinit)
+    return settled_finals(cell, states, held, parse_records(text, len(held)), vdd)
+
+
+def cell_figures(cell, netlist, header, vdd, workdir, nodes_path=None, clock_path=None, spiceinit=False):
+    nodes, ties = load_nodes(nodes_path or nodes_file(cell))
+    clock_path = clock_path or clock_nodes_file(cell)
+    table = load_clock_nodes(clock_path) if clock_path else None
+    ports, nets = check_cell(cell, netlist, nodes, table)
+    held = held_nodes(ports, nets)
+    case_list = cases(nodes, table)
+    finals = settle(cell, netlist, header, vdd, workdir, ports, ties, held, states_of(case_list), spiceinit)
+    deck = strike_deck(header, netlist, cell, ports, ties, vdd, held, case_list, finals)
+    text = run_ngspice(deck, workdir, f"qcrit_{cell}", spiceinit)
+    figures, clock_figures, notes = judge(cell, case_list, held, finals, parse_records(text, len(held)), vdd)
+    figures, notes = with_least(figures, notes, f"{cell}_qcrit_min_fc", "a storage node")
     if table is not None:
-        clock_figures, clock_notes = with_least(*judge_clock(cell, table, parse_clock_records(text), vdd),
-                                                f"{cell}_qcrit_clock_min_fc", "the stored state")
-        figures, notes = {**figures, **clock_figures}, notes + clock_notes
-    return figures, notes
+        clock_figures, notes = with_least(clock_figures, notes, f"{cell}_qcrit_clock_min_fc", "the stored state")
+    return {**figures, **clock_figures}, notes
 
 
 def main(argv=None):

@@ -66,11 +66,16 @@ def write_spiceinit(folder):
     (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-def run_deck(deck, folder, name):
-    """Runs one deck in FOLDER and returns its standard output."""
+def run_deck(deck, folder, name, spiceinit=True, fatal=()):
+    """Runs one deck in FOLDER and returns its standard output.
+
+    With SPICEINIT false the folder gets no .spiceinit, so that ngspice reads the caller's own (signoff's, in a
+    bench). A line holding any of the lower-case words FATAL voids the run as well.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    write_spiceinit(folder)
+    if spiceinit:
+        write_spiceinit(folder)
     path = folder / f"{name}.sp"
     path.write_text(deck)
     try:
@@ -84,6 +89,8 @@ def run_deck(deck, folder, name):
     for line in (run.stdout + run.stderr).splitlines():
         lowered = line.strip().lower()
         if lowered.startswith(("error", "fatal", "warning")) or "measurement failed" in lowered:
+            raise CharError(f"ngspice on {path}: {line.strip()}")
+        if any(word in lowered for word in fatal):
             raise CharError(f"ngspice on {path}: {line.strip()}")
     return run.stdout
 

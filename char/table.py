@@ -50,17 +50,20 @@ def worst(tables, key):
     return picked, chosen
 
 
-def bisect(passes, good, bad, steps):
+def bisect(passes, good, bad, steps, failing=False):
     """Edge between a passing GOOD and a failing BAD value, in a fixed number of STEPS.
 
     Both ends are tried first: a bracket with no pass, or with no failure, has no edge in it.
-    Returns the last passing value.
+    Returns the last passing value. With FAILING it returns the first failing value instead, and None
+    in place of the error when BAD passes too, for a search whose edge may lie past the bracket.
     """
     if steps < 1:
         raise TableError("a bisection needs at least one step")
     if not passes(good):
         raise TableError(f"the bracket end {good} does not pass, so the bracket holds no edge")
     if passes(bad):
+        if failing:
+            return None
         raise TableError(f"the bracket end {bad} passes too, so the edge lies outside the bracket")
     for _ in range(steps):
         middle = (good + bad) / 2
@@ -68,4 +71,4 @@ def bisect(passes, good, bad, steps):
             good = middle
         else:
             bad = middle
-    return good
+    return bad if failing else good
