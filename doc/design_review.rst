@@ -29,7 +29,7 @@ First review of the plan
      - lclayout reads only M devices and takes the channel type from the model name's first letter, so the kit's ``XN0 ... sg13_lv_nmos`` gives no transistors or an all-PMOS layout.
      - high
      - lclayout is fed a generated copy with M devices and models ``nmos`` and ``pmos``; the committed schematic stays in the kit's form.
-     - ``tests/test_lclayout_copy.py`` (device count, types, nets and sizes kept; garbled, unknown and missing input refused); ``make lclayout-trial``, whose lvs passes on lclayout's rhd_inv_1. The committed rhd_inv_1 is drawn by klayout.db, so signoff ``lvs`` in CI does not exercise the copy.
+     - ``tests/test_lclayout_copy.py`` (device count, types, nets and sizes kept; garbled, unknown and missing input refused); ``make lclayout-trial`` at commit fe75790, whose lvs passed on lclayout's rhd_inv_1 (8 of 8 items) while its drc failed M1.b. The committed rhd_inv_1 is drawn by klayout.db, so signoff ``lvs`` in CI does not exercise the copy.
    * - DR4
      - The cut-feedback patch renames a net in the schematic only, so the layout build aborts and signoff counts the crash as no catch.
      - high
@@ -69,7 +69,7 @@ First review of the plan
      - The guard-ring fault regenerated every layout, and an energy deck with a 10 ps step costs about 100 CPU minutes.
      - medium
      - lclayout results and drawn cores are kept in ``build/``, so the template pass reruns alone; the energy deck lets its step grow.
-     - ``make templates`` reruns the template pass alone on ``build/core`` and ``build/lclayout``. ``benches/energy.sp`` sets no maximum step (8,098 solver points over 163 cycles, 25 s at tt on one core), and a 100 ps maximum step moved its prbs figure by 0.2%. The fault itself is not built (``release1:fault:narrow_guard_ring``).
+     - ``make templates`` reruns the template pass alone on ``build/core`` and ``build/lclayout``. ``benches/energy.sp`` sets no maximum step and runs at ``reltol=1e-4`` (10,392 solver points over 163 cycles, 38 s at tt on one core, in the runs of the energy repairs on the tree that became commit d398a6d). Its clock part then agrees within 1% over the four patterns, which the rows ``dfftg_energy_clock_spread`` and ``dfrbpq_energy_clock_spread`` hold on every run. The fault itself is not built (``release1:fault:narrow_guard_ring``).
 
 Second review of the plan
 -------------------------
@@ -87,7 +87,7 @@ These cases were found by reading the plan and the specification. Each held for 
    * - 1
      - A strike on the inverted clock made inside rhd_dfftg_1 opens the master's input gate while CLK is high, and D overwrites the master. The qcrit bench strikes only storage nodes, so a small clock inverter passes every row.
      - fixed
-     - The qcrit bench now strikes CLKB at both CLK levels and DB across the capturing edge, and the project's rows ``dfftg_qcrit_clock`` (18 fC at tt) and ``dfftg_qcrit_clock_ss`` (14 fC at ss) hold the least of them: 37.72 fC and 27.48 fC in the ``signoff run`` of 2026-12-20 at commit 83db62f, with the weakest case a short strike on DB 75 ps before the capturing edge. The case as written (CLKB pulled high while CLK is high) needs 68.75 fC at tt.
+     - The qcrit bench now strikes CLKB at both CLK levels and DB across the capturing edge, and the project's rows ``dfftg_qcrit_clock`` (18 fC at tt) and ``dfftg_qcrit_clock_ss`` (14 fC at ss) hold the least of them: 37.72 fC and 27.48 fC in the ``signoff run`` of 2026-12-20 at commit 83db62f, and again in the CI run of commit 0b8f02d, which strikes from the settled holding state, with the weakest case a short strike on DB 75 ps before the capturing edge. The case as written (CLKB pulled high while CLK is high) needs 68.75 fC at tt.
    * - 2
      - In divide-by-3 mode a TSPC output stage gives a short false pulse at the edge where Q should stay low. Mid-cycle samples miss it, and the rhd_div2_1 that Q clocks in the block toggles twice.
      - not built yet
@@ -129,15 +129,15 @@ The changes in ``doc/plan_changes.md`` were reviewed with only the plan, the loc
    * - PC3
      - Two stripe contacts 0.09 from each edge of rhd_fill_1 overlap and form a contact bar.
      - medium
-     - Already handled: a one-site cell has a single centred contact, and signoff ``drc`` and ``abutment`` pass. The change note now says so.
+     - Already handled: a one-site cell has a single centred contact, and signoff ``drc`` and ``abutment`` passed in the CI run of commit 0b8f02d. The change note now says so.
    * - PC4
      - A PMOS finger 0.23 from the edge with pSD drawn around it leaves pSD.b gaps between abutted cells.
      - medium
-     - Already handled: the template draws the PMOS pSD from edge to edge, and signoff ``abutment`` passes in every flip. The change note now says so.
+     - Already handled: the template draws the PMOS pSD from edge to edge, and signoff ``abutment`` passed in every flip in the CI run of commit 0b8f02d. The change note now says so.
    * - PC5
      - Rows without taps at their ends would fail NW.c, NW.e and pSD.c1 at the open edges.
      - medium
-     - Already handled for signoff: its ``abutment`` rows pass. The hardening deck is not built; its abutted row must end in rhd_tap (``rhd:spec:hardening_rules``).
+     - Already handled for signoff: its ``abutment`` rows passed in the CI run of commit 0b8f02d. The hardening deck is not built; its abutted row must end in rhd_tap (``rhd:spec:hardening_rules``).
    * - PC6
      - The tap's pSD, 0.03 past its edge over the whole NMOS height, would sit 0.075 from a neighbour's NMOS Activ at 0.105, under pSD.d.
      - low
@@ -145,7 +145,7 @@ The changes in ``doc/plan_changes.md`` were reviewed with only the plan, the loc
    * - PC7
      - A strike on an input inverter with CLK static never meets a capture edge and reads no flip up to 200 fC, and with CLK toggling every run flips at the floor. Folding clock nodes into CELL_qcrit_min_fc departs from the locked figure.
      - medium
-     - Not built yet. The rule now holds CLK static for clock nodes, sweeps the strike across the capture edge for input nodes, and prints a figure of its own (``review2:case1:qcrit_clock_nodes``).
+     - Built at commit 83db62f, and its open row is gone. CLK is held static for the clock node CLKB, the strike on DB is swept across the capturing edge, and the least is the figure ``rhd_dfftg_1_qcrit_clock_min_fc`` of the project's rows ``dfftg_qcrit_clock`` and ``dfftg_qcrit_clock_ss``.
    * - PC8
      - Fixed windows fail a correct prescaler after a change of MC, a 0.35 to 0.75 V swing passes, and a 5 ps pulse is lost at a coarse print step.
      - medium
@@ -207,7 +207,7 @@ The section on cell wiring in ``doc/plan_changes.md`` was reviewed in the same w
    * - CW7
      - Full-width clock devices make about 30 fJ a cycle from the clock alone, so the energy row (55 fJ) is at risk.
      - medium
-     - Still open: the energy bench gives 70.8 fJ a cycle at tt, and the CLK pin alone 26 fJ (``rhd:spec:dfftg_energy``). The clock devices are full width in rhd_dfftg_1; narrower clock strips are the next step.
+     - Still open: the energy bench gives 72.0 fJ a cycle at tt, and the CLK pin alone 27.3 fJ, in the CI run of commit 0b8f02d (``rhd:spec:dfftg_energy``). The clock devices are full width in rhd_dfftg_1; narrower clock strips are the next step.
    * - CW8
      - A single inner strap on a supply column cannot hold RH.GR.d in cells wider than 22.26 um, and a supply column may not fall in the window.
      - low
@@ -220,3 +220,61 @@ The section on cell wiring in ``doc/plan_changes.md`` was reviewed in the same w
      - The kit platform's Metal2 tracks have a 0.42 um x pitch, unlike the 0.48 um site grid.
      - low
      - Not built yet: the block's own tracks file (``rhd:routed``).
+
+Review of the first flip-flop
+-----------------------------
+
+The tests, benches, characteriser, configuration, open list and documents at commit ab9dd44 were read, a few one-line changes were planted in a copy and reverted, and an independent bench was run on the same extracted netlists. Each finding was mended at its cause. The last column names what now fails where the old code passed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 56
+
+   * - item
+     - failing case
+     - test or run that covers it
+   * - 1
+     - A strike that flips nothing gave 200 fC and passed the qcrit rows, with the clock or input strike's sign inverted or its charge halved.
+     - ``tests/test_qcrit.py``: ``test_planted_inverted_strike_sign_fails_the_bench``, ``test_planted_halved_strike_charge_fails_the_bench`` (patches ``qcrit_sign_inverted`` and ``qcrit_amp_halved`` on a copy), ``test_delivered_charge_past_the_tolerance_fails`` in both stored states, ``test_top_strike_that_moves_nothing_fails``. The old bench with the sign inverted printed ``rhd_dfftg_1_qcrit_clock_min_fc = 200.00``.
+   * - 2
+     - The clock and input strikes had no second method.
+     - ``test_hand_check_of_db_across_the_capturing_edge_at_tt``: delivered charge, and the charge that swings DB to mid-supply from its extracted capacitance against the driving inverter.
+   * - 3
+     - The storage-node hand check had no upper bound.
+     - ``test_hand_check_of_node_s_at_tt`` and ``test_ratio_bounds_let_no_factor_of_two_through``: the figure over its estimate must lie within 1/1.4 to 1.4.
+   * - 4
+     - The ring bench passed with its strap term doubled or its stripe width halved.
+     - ``tests/test_ring.py``: ``test_filler_pstripe_beside_its_hand_sum`` (28.79 ohm from the drawn sizes, within 0.5%) and ``test_planted_ring_bugs_miss_the_hand_sum`` on both planted patches.
+   * - 5
+     - The D-Q check passed with ``cell_rise`` and ``cell_fall`` swapped, and with clock-to-Q halved.
+     - ``tests/test_dq_check.py``: ``test_clock_to_q_at_a_grid_point`` and ``test_planted_clock_to_q_bugs_miss_the_grid``.
+   * - 6
+     - Only the all-ones energy parts had a second method, and a garbled or repeated value in the log was skipped or overwritten.
+     - ``tests/test_energy_check.py``: ``test_data_part_either_side_of_the_bound``, ``test_log_with_a_bad_line_fails``, ``test_log_value_that_is_no_finite_number_fails``.
+   * - 7
+     - The least D-Q and the greatest pin capacitance were picked without a test in both orders.
+     - The pick moved to ``benches/dq_pick.py``, with ``test_least_fine_point_in_either_order``, ``test_least_coarse_point_in_either_order`` and ``test_least_at_an_end_of_the_coarse_range_fails``; ``tests/test_char.py``: ``test_greatest_capacitance_in_either_order``.
+   * - 8
+     - The clock part of the energy moved with the data pattern by up to 5% and with the time step.
+     - The rows ``dfftg_energy_clock_spread`` and ``dfrbpq_energy_clock_spread`` (at most 1%), which the old deck missed at 5.17% and 7.92% at tt.
+   * - 9
+     - The kit's flip-flop was struck before its feedback stack had settled (net9 at 0.75 V of 1.03 V).
+     - ``test_kit_feedback_stack_settles_far_later_than_the_old_strike``, and ``test_node_at_the_strike_time_against_its_settled_value`` just inside and past 2% of VDD in both directions.
+   * - 10
+     - ``tests/test_sequential.py`` ran OpenSTA, Yosys and iverilog, which signoff's liberty and logic checks run.
+     - Those tests are deleted. The midpoint and kit bounds are named as the project's own.
+   * - 11
+     - Figures were credited to runs that did not make them.
+     - Each figure in ``doc/`` now names its commit and command.
+   * - 12
+     - pip's egg-info was committed, and the LEF files did not name their writer.
+     - ``tests/test_lef.py``: ``test_committed_lef_names_its_writer``. ``*.egg-info/`` is ignored.
+   * - 13
+     - ``.ci/run`` failed on an empty open list.
+     - ``tests/test_ci.py``: ``test_empty_list_is_no_error`` on the print step, which the old ``grep`` under ``set -e`` failed.
+   * - 14
+     - ``make lclayout-trial`` left rhd_dfftg_1 out, and lclayout left a Gat.b notch.
+     - ``tests/test_lclayout_copy.py``: ``test_notch_layers_take_kit_spacings``, ``test_lclayout_inverter_has_no_gatpoly_notch``, ``test_trial_places_every_library_cell``; ``make lclayout-trial`` at commit fe75790.
+   * - 15
+     - Duplicated runner, bisection, node-list reader, hand-check command lines, Liberty table writers and test setups.
+     - ``test_shared_bisection_gives_the_failing_end_only_when_asked``; ``tests/test_handcheck.py``: ``test_unknown_corner_fails``; the Liberty of every corner is rebuilt byte for byte by signoff ``rebuilt``.

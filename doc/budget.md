@@ -42,6 +42,8 @@ The study's D-Q and energy benches and the critical-charge bench run inside `sig
 | `energy` | both, 163 cycles | 25 s | tt, ss, ff |
 | `qcrit` | both, 14 bisection steps for each node, state and shape, and for our cell's clock and input nodes | about 9.5 min (6 min ours, 3 min the kit's) | tt, ss, ff |
 
+The repairs after the review of the first flip-flop changed two of these. The energy deck now runs at `reltol=1e-4`, which took 38 s of ngspice a corner against 26.5 s before, both timed with `/usr/bin/time ngspice -b run.sp` on the same deck run side by side. The qcrit bench now settles each written state in a run of its own and strikes 0.1 ns into each case instead of 1 ns, which took 6.5 min of one core a corner (user time of `signoff sim ... qcrit` at tt, ss and ff) against 9.8 min before, with other simulations on the machine in both runs.
+
 The clock and input strikes, added after the timed runs above, brought the whole `signoff run` to 566 s on 8 cores at commit 83db62f. The plan runs the critical-charge bench at tt and ss only. signoff cannot limit a bench to some corners, so it runs at ff as well, which costs about 5 minutes of one core.
 
 ## CI, whole
@@ -49,3 +51,5 @@ The clock and input strikes, added after the timed runs above, brought the whole
 At commit afe641b, with rhd_dfftg_1, its characterisation and the three study benches in place, `bash .ci/run` on a clean clone with an empty HOME took 964 s on 8 cores (other work shared the machine for part of the run) and 1381 s on 2 cores (`taskset -c 6,7`), within the 60 minute budget. The stage table at the top of this note predates the flip-flop.
 
 The block is not built yet, so it has no time here. Its budget of 5 minutes stands until it is timed.
+
+At commit 0b8f02d, after the repairs of the review of the first flip-flop, `bash .ci/run` on a clean clone with an empty HOME took 1312 s (21.9 min) on 2 cores (`taskset -c 0,1`), within the 60 minute budget. Other simulations ran on the remaining six cores during the run. Inside it, 477 unit tests took 124 s, and signoff's drc, abutment, logic, arcs and spec checks took 261 s, 270 s, 330 s, 725 s and 769 s, partly side by side.

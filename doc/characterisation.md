@@ -2,7 +2,7 @@
 
 Our characteriser (`char/`) writes ngspice decks around the netlist that `signoff extract` writes for each cell, with the kit's PSP models at the three locked corners, and writes one Liberty file a corner. Each cell and corner runs in one ngspice process with one thread, which loops over every arc, side state and grid point in its `.control` section with `alterparam` and `reset`. `make liberty` builds `build/lib/CORNER/rhd_CORNER.lib`, and `make verilog` writes the Verilog models from the typical file. The committed copies in `lib/` and `verilog/` are compared with the rebuilt ones on every signoff run.
 
-All figures below were made on 2026-12-20 at commit 0b88d60.
+The figures of rhd_inv_1 and sg13g2_inv_1 below were first made on 2026-12-20 at commit 0b88d60, and the same commands (`python -m char.midpoints rhd_inv_1 --corner C` for each corner, `python -m char.reference`, `python -m char.handcheck` and `python -m char.beside rhd_inv_1 sg13g2_inv_1`) gave the same values again on 2026-12-20 at commit d398a6d. The Liberty tables they read are the ones `make liberty` built from the code of commit ab9dd44, which the later commits rewrote without changing a byte of the output. The flip-flop figures name their own run.
 
 ## Method
 
@@ -78,11 +78,11 @@ Each bound catches a factor of 2. Swapped rise and fall delays would move the ri
 | minimum pulse width | high and low, by bisection of the pulse that still captures, the larger of the two Q edges |
 | pin capacitance, energy, leakage | as for combinational cells; energy for CLK edges with Q steady and for Q edges, leakage in every state of CLK, D and Q |
 
-A bisection whose pass end fails or whose fail end passes has no edge in its bracket, and the characterisation stops with an error rather than report the bracket end. At tt the hold times of rhd_dfftg_1 are negative for sharp clock edges (−0.046 ns for D rising at 0.07 ns data and 0.005 ns clock slew) and reach +0.032 ns for D rising under the slowest clock edge (0.45 ns).
+A bisection whose pass end fails or whose fail end passes has no edge in its bracket, and the characterisation stops with an error rather than report the bracket end. In the typical Liberty that `make liberty` built at commit ab9dd44, the hold times of rhd_dfftg_1 are negative for sharp clock edges (−0.046 ns for D rising at 0.07 ns data and 0.005 ns clock slew) and reach +0.032 ns for D rising under the slowest clock edge (0.45 ns).
 
 ### Second methods for rhd_dfftg_1
 
-`python -m char.handcheck_ff` gave, on 2026-12-20 on the tree committed as 9aa2680 (the one-finger layout), at tt:
+`python -m char.handcheck_ff` gave, on 2026-12-20 on the tree committed as 9aa2680 (the one-finger layout), and again at commit d398a6d with the same values, at tt:
 
 | figure | second method | Liberty | bound in the test |
 |---|---|---|---|
