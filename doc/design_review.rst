@@ -278,3 +278,43 @@ The tests, benches, characteriser, configuration, open list and documents at com
    * - 15
      - Duplicated runner, bisection, node-list reader, hand-check command lines, Liberty table writers and test setups.
      - ``test_shared_bisection_gives_the_failing_end_only_when_asked``; ``tests/test_handcheck.py``: ``test_unknown_corner_fails``; the Liberty of every corner is rebuilt byte for byte by signoff ``rebuilt``.
+
+Review of the narrow edge straps
+--------------------------------
+
+The change of the edge straps in "Changes to the plan" (section Template) was reviewed by a fresh reviewer who had only the plan's Template, Tap policy and Hardening rules sections, the kit's rule values and decks, the template table and the change. The reviewer drew scratch rows of the changed cells (tap, inverter and one-site filler in every flip, and a second row sharing the VDD rail) and ran the kit's KLayout deck on them. The change as reviewed drew the inverter's pins up to y = 4.60 beside source columns starting 0.105 inside the Activ keep-out. The inverter was then drawn as the status column says.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 46
+
+   * - id
+     - failing case
+     - severity
+     - status
+   * - SC1
+     - A PMOS source column at x = 0.175..0.335 joined to its strap and running to the VDD rail leaves no room for both pins across the PMOS zone: A at 0.43 stands 0.095 from it (M1.b), and a 1.44 um cell needs 1.445 um for the column, two pins and their spaces.
+     - high
+     - Fixed in the drawn inverter: A ends at its PMOS gate pad (y = 3.23), the source columns stand at 0.25..0.41 over their contacts only and reach the rails through the straps, and only Y runs up to 4.60. The change note now says that signals keep M1.b from supply Metal1 joined to a strap as well.
+   * - SC2
+     - Via1 pads on A and Y at the same height, each against its pin's outer edge, stand 0.16 apart (M1.b) and their vias 0.18 apart (V1.b); the two vias need 0.375 between their heights.
+     - medium
+     - Open until the block routes: the pins of rhd_inv_1 run over 1.78 um (A) and 3.45 um (Y), so the router can stagger them, but only detailed routing shows that it does (``rhd:routed``).
+   * - SC3
+     - On the kit's Metal2 tracks (0.48 pitch, offset 0) an on-track via on A or Y breaks M1.b to a strap; only off-track access at the pins' edges works.
+     - medium
+     - Open until the block routes (``rhd:routed``); the block uses its own tracks file, and the access must be shown by detailed routing of rhd_inv_1 at odd and even sites in both flips.
+   * - SC4
+     - A tap column ending at the top of its P+ stripe contact (y = 2.03) and starting at the bottom of its N+ stripe contact (2.65) breaks M1.c1.
+     - low
+     - Already handled: the tap's column ends at 2.08 and starts at 2.60, as every strap does, and signoff ``drc`` passes on rhd_tap.
+   * - SC5
+     - A signal wire wider than 0.30 beside a strap for more than 1.0 needs M1.e (0.22), not M1.b.
+     - low
+     - The change note now says so.
+   * - SC6
+     - ``tech/template.py`` still gave the old strap (0.25 from the edge, clearance 0.22), and its padding of 0.24 is narrower than the strap's reach.
+     - low
+     - Fixed: the table gives the strap's edge (0.09) and reach (0.25) and a clearance of 0.18, and the padding is named as the core's offset, not as the strap zone.
+
+One finding is not from the review: the Activ of a row cell must start 0.18 from a side edge (pSD.c and pSD.d against the tap's implant), which signoff ``drc`` and ``abutment`` found on the first drawing of the new inverter. The change note now carries it.

@@ -74,7 +74,7 @@ def draw_stack(layout, cell, stack):
                     add_box(layout, cell, "Cont", cont_x, y, cont_x + R["Cnt.a"], y + R["Cnt.a"])
                 metal_low = cont_rows[0] - R["M1.c1"]
                 metal_high = cont_rows[-1] + R["Cnt.a"] + R["M1.c1"]
-                if item == row["supply"]:
+                if item == row["supply"] and stack.get("rail", True):
                     metal_low, metal_high = min(metal_low, row["rail"]), max(metal_high, row["rail"])
                 add_box(layout, cell, "Metal1", cont_x, metal_low, cont_x + R["Cnt.a"], metal_high)
             x += span

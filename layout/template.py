@@ -41,8 +41,8 @@ def _contacts_along(low, high, spacing):
 
 def strap_contacts(width, inner=()):
     """Cont left edges on each guard stripe: one in each side padding, and at each inner strap."""
-    left = T.STRAP_WIDTH - R["Cnt.a"]
-    right = width - T.STRAP_WIDTH
+    left = T.STRAP_EDGE
+    right = width - T.STRAP_REACH
     if right - left < R["Cnt.a"] + R["Cnt.b"]:
         lefts = [(width - R["Cnt.a"]) / 2]
     else:
@@ -77,20 +77,20 @@ def _stripes(layout, cell, width, x_from=0.0):
 
 
 def _straps(layout, cell, width, inner=(), contacts=True):
-    """Edge straps on Metal1 from each stripe to its rail, with their stripe contacts."""
+    """Straps on Metal1 from each stripe to its rail, each exactly over its column of stripe contacts.
+
+    Abutted edge straps stand M1.b apart and never merge, so none is wide metal for M1.e. Without
+    CONTACTS (the tap) one strap runs up the centre, over the contacts that the tap draws itself.
+    """
     p_cont = _stripe_cont_y(T.PSTRIPE)
     n_cont = _stripe_cont_y(T.NSTRIPE)
     p_top = p_cont + R["Cnt.a"] + R["M1.c1"]
     n_bottom = n_cont - R["M1.c1"]
-    lefts = strap_contacts(width, inner) if contacts else [0.0, width]
+    lefts = strap_contacts(width, inner) if contacts else [(width - R["Cnt.a"]) / 2]
     for left in lefts if contacts else []:
         add_box(layout, cell, "Cont", left, p_cont, left + R["Cnt.a"], p_cont + R["Cnt.a"])
         add_box(layout, cell, "Cont", left, n_cont, left + R["Cnt.a"], n_cont + R["Cnt.a"])
-    spans = [(0.0, T.STRAP_WIDTH), (width - T.STRAP_WIDTH, width)]
-    if len(lefts) == 1 or not contacts:
-        spans = [(0.0, width)]
-    spans += [(x - R["M1.a"] / 2, x + R["M1.a"] / 2) for x in inner]
-    for x0, x1 in spans:
+    for x0, x1 in [(left, left + R["Cnt.a"]) for left in lefts]:
         add_box(layout, cell, "Metal1", x0, T.VSS_Y, x1, p_top)
         add_box(layout, cell, "Metal1", x0, n_bottom, x1, T.VDD_Y)
 
@@ -138,7 +138,7 @@ def apply_template(layout, core, name, sites, inner_straps=(), strap_contacts=Tr
 
 
 def draw_tap(layout, name, sites):
-    """Row-end cell: full-width straps on vertical P+ and N+ strips, so both rings close in it.
+    """Row-end cell: a centre strap on vertical P+ and N+ strips, so both rings close in it.
 
     NWell reaches past the side edges by NW.e, and pSD by pSD.c1 beside the P+ tie and stripe only,
     because a tap at a row end has its stripes and ties ending at an edge with no neighbour.

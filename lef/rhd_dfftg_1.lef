@@ -43,14 +43,14 @@ MACRO rhd_dfftg_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 2.6 0.25 4.82 ;
+        RECT 0.09 2.6 0.25 4.82 ;
         RECT 0.47 3.47 0.63 4.82 ;
         RECT 3.67 3.47 3.83 4.82 ;
         RECT 4.98 3.47 5.14 4.82 ;
         RECT 8.18 3.47 8.34 4.82 ;
         RECT 9.49 3.47 9.65 4.82 ;
-        RECT 0 4.82 10.79 5.26 ;
-        RECT 10.79 2.6 11.04 5.26 ;
+        RECT 0 4.82 11.04 5.26 ;
+        RECT 10.79 2.6 10.95 4.82 ;
     END
   END VDD
   PIN VSS
@@ -64,9 +64,9 @@ MACRO rhd_dfftg_1
         RECT 4.98 0.22 5.14 1.22 ;
         RECT 8.18 0.22 8.34 1.22 ;
         RECT 9.49 0.22 9.65 1.22 ;
-        RECT 0 0.22 0.25 2.08 ;
-        RECT 10.79 -0.22 11.04 2.08 ;
-        RECT 0 -0.22 10.79 0.22 ;
+        RECT 0.09 0.22 0.25 2.08 ;
+        RECT 10.79 0.22 10.95 2.08 ;
+        RECT 0 -0.22 11.04 0.22 ;
     END
   END VSS
   OBS

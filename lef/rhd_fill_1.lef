@@ -16,7 +16,8 @@ MACRO rhd_fill_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 2.6 0.48 5.26 ;
+        RECT 0 4.82 0.48 5.26 ;
+        RECT 0.16 2.6 0.32 4.82 ;
     END
   END VDD
   PIN VSS
@@ -25,7 +26,8 @@ MACRO rhd_fill_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.22 0.48 2.08 ;
+        RECT 0.16 0.22 0.32 2.08 ;
+        RECT 0 -0.22 0.48 0.22 ;
     END
   END VSS
 END rhd_fill_1

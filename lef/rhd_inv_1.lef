@@ -15,7 +15,7 @@ MACRO rhd_inv_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.47 1.45 0.63 3.23 ;
+        RECT 0.43 1.45 0.59 3.23 ;
     END
   END A
   PIN Y
@@ -23,7 +23,9 @@ MACRO rhd_inv_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.81 0.55 0.97 4.41 ;
+        RECT 0.76 3.47 0.85 4.41 ;
+        RECT 0.85 1.15 1.01 4.6 ;
+        RECT 0.76 0.55 1.01 1.15 ;
     END
   END Y
   PIN VDD
@@ -32,10 +34,10 @@ MACRO rhd_inv_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 2.6 0.25 4.82 ;
-        RECT 0.25 3.47 0.46 4.82 ;
+        RECT 0.25 3.47 0.41 4.41 ;
+        RECT 0.09 2.6 0.25 4.82 ;
         RECT 0 4.82 1.44 5.26 ;
-        RECT 1.19 2.6 1.44 4.82 ;
+        RECT 1.19 2.6 1.35 4.82 ;
     END
   END VDD
   PIN VSS
@@ -44,10 +46,10 @@ MACRO rhd_inv_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 0.22 0.46 1.15 ;
-        RECT 0 1.15 0.25 2.08 ;
-        RECT 1.19 -0.22 1.44 2.08 ;
-        RECT 0 -0.22 1.19 0.22 ;
+        RECT 0.25 0.55 0.41 1.15 ;
+        RECT 0.09 0.22 0.25 2.08 ;
+        RECT 1.19 0.22 1.35 2.08 ;
+        RECT 0 -0.22 1.44 0.22 ;
     END
   END VSS
 END rhd_inv_1

@@ -16,7 +16,8 @@ MACRO rhd_tap
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 2.6 0.96 5.26 ;
+        RECT 0 4.82 0.96 5.26 ;
+        RECT 0.4 2.6 0.56 4.82 ;
     END
   END VDD
   PIN VSS
@@ -25,7 +26,8 @@ MACRO rhd_tap
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.22 0.96 2.08 ;
+        RECT 0.4 0.22 0.56 2.08 ;
+        RECT 0 -0.22 0.96 0.22 ;
     END
   END VSS
 END rhd_tap

@@ -64,7 +64,8 @@ def template_violations(values, rules):
     vss = _number(values, "VSS_Y")
     vdd = _number(values, "VDD_Y")
     tie_height = _number(values, "TIE_HEIGHT")
-    strap_width = _number(values, "STRAP_WIDTH")
+    strap_reach = _number(values, "STRAP_REACH")
+    strap_edge = _number(values, "STRAP_EDGE")
     nmos_zone = _span(values, "NMOS_ZONE")
     nmos_pad = _span(values, "NMOS_PAD")
     pstripe = _span(values, "PSTRIPE")
@@ -109,9 +110,10 @@ def template_violations(values, rules):
     # CELL AND STRAPS
     if abs(cell_height - TRACKS * TRACK_PITCH) > SLACK:
         violations.append(f"cell height {_um(cell_height)} is not {TRACKS} Metal1 tracks of {_um(TRACK_PITCH)}")
-    strap = rule("Cnt.b") / 2 + rule("Cnt.a")
-    if abs(strap_width - strap) > SLACK:
-        violations.append(f"strap width {_um(strap_width)} is not Cnt.b/2 {_um(rule('Cnt.b') / 2)} "
+    if abs(strap_edge - rule("Cnt.b") / 2) > SLACK:
+        violations.append(f"strap edge {_um(strap_edge)} is not Cnt.b/2 {_um(rule('Cnt.b') / 2)}")
+    if abs(strap_reach - strap_edge - rule("Cnt.a")) > SLACK:
+        violations.append(f"strap reach {_um(strap_reach)} is not the strap edge {_um(strap_edge)} "
                           f"+ Cnt.a {_um(rule('Cnt.a'))}")
     return violations
 

@@ -4,7 +4,7 @@
 SITE_NAME = "rhdSite"
 SITE_WIDTH = 0.48
 CELL_HEIGHT = 5.04                # 12 Metal1 pitches of 0.42
-PADDING = SITE_WIDTH / 2          # strap zone at each side edge
+PADDING = SITE_WIDTH / 2          # offset of a core from the side edge
 
 # RAILS
 RAIL_WIDTH = 0.44
@@ -38,5 +38,6 @@ ROUTING_PITCH = 0.48              # Metal2 tracks that reach the pins
 BOUNDARY_LAYER = "prBoundary"
 
 # EDGE STRAPS
-STRAP_WIDTH = 0.25                # Metal1 from the side edge; its contact keeps Cnt.b/2 from the edge
-STRAP_CLEARANCE = 0.22            # signal Metal1 to a strap, M1.e, as abutted straps merge into wide metal
+STRAP_EDGE = 0.09                 # Cnt.b/2, so the stripe contacts of abutted cells keep Cnt.b
+STRAP_REACH = 0.25                # inner edge of the strap and its contact, Cnt.b/2 + Cnt.a
+STRAP_CLEARANCE = 0.18            # M1.b, since abutted straps stand apart and are no wide metal

@@ -92,7 +92,7 @@ def test_built_cells_give_both_figures(gds_dir, name):
     assert all(math.isfinite(value) and value > CONT_OHM for value in figures.values())
 
 
-# The inverter's straps are 0.25 wide at the P+ contacts, at x 0..0.25 and 1.19..1.44
+# The inverter's straps are 0.16 wide at the P+ contacts, at x 0.09..0.25 and 1.19..1.35
 @pytest.mark.parametrize("widened", [(1.00, 1.80, 1.19, 2.10), (0.25, 1.80, 0.44, 2.10)])
 def test_narrower_strap_is_worst_on_either_side(gds_dir, tmp_path, widened):
     plain = cell_figures(gds_dir / "rhd_inv_1.gds", "rhd_inv_1")["rhd_inv_1_pstripe_ohm"]
@@ -143,12 +143,12 @@ def test_stripe_without_contact(gds_dir, tmp_path):
 
 # HAND SUM OF THE FILLER'S P+ STRIPE
 # Drawn sizes of rhd_fill_1, in um: stripe Activ 0.48 long and 0.30 high (y 1.80..2.10), one contact
-# centred at x 0.24, y 1.95, strapped by Metal1 0.48 wide down to the VSS rail centre at y 0.
+# centred at x 0.24, y 1.95, strapped by Metal1 0.16 wide (x 0.16..0.32) down to the VSS rail centre at y 0.
 FILL_STRIPE = 0.24 * 7.8 / 0.30                   # half the stripe on each side of the contact, one path
-FILL_STRAP = 0.135 * 1.95 / 0.48
-FILL_HAND = FILL_STRIPE + 22.0 + FILL_STRAP       # 28.79 ohm
+FILL_STRAP = 0.135 * 1.95 / 0.16
+FILL_HAND = FILL_STRIPE + 22.0 + FILL_STRAP       # 29.89 ohm
 
-# Tighter than the strap term, which is 1.9% of the sum, so a doubled strap fails as well.
+# Tighter than the strap term, which is 5.5% of the sum, so a doubled strap fails as well.
 HAND_TOLERANCE = 0.005
 
 

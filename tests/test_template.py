@@ -43,8 +43,10 @@ def test_template_keeps_budget():
     ({"NWELL": (2.34, 5.42)}, "NW.e", "NWell top 5.42"),
     ({"TIE_HEIGHT": 0.29}, "RH.GR.a", "tie height 0.29"),
     ({"CELL_HEIGHT": 5.05}, "Metal1 tracks", "cell height 5.05"),
-    ({"STRAP_WIDTH": 0.26}, "Cnt.b", "strap width 0.26"),
-    ({"STRAP_WIDTH": 0.24}, "Cnt.b", "strap width 0.24"),
+    ({"STRAP_REACH": 0.26}, "Cnt.a", "strap reach 0.26"),
+    ({"STRAP_REACH": 0.24}, "Cnt.a", "strap reach 0.24"),
+    ({"STRAP_EDGE": 0.08, "STRAP_REACH": 0.24}, "Cnt.b/2", "strap edge 0.08"),
+    ({"STRAP_EDGE": 0.10, "STRAP_REACH": 0.26}, "Cnt.b/2", "strap edge 0.1"),
 ])
 def test_line_past_its_limit(changes, rule, wording):
     violations = template_violations(moved(**changes), RULES)

@@ -8,6 +8,6 @@ module rhd_inv_1 (A, Y);
 
   specify
     // rise and fall at 0.025 ns input slew and 0.004 pF load
-    (A => Y) = (0.0322, 0.0307);
+    (A => Y) = (0.0320, 0.0305);
   endspecify
 endmodule

@@ -4,12 +4,13 @@ The plan of the library is the architecture note that the project started from. 
 
 ## Template
 
-- **Edge straps are 0.25 um wide.** Each strap is Metal1 from the side edge inwards, with its guard-stripe contact at 0.09 (half of Cnt.b) from the edge, so that the contacts of two abutted cells keep Cnt.b (0.18). This puts the strap 0.01 past the half-site padding. Two abutted straps merge into 0.50 um of Metal1, which is wide metal for M1.e, so every signal wire keeps 0.22 (M1.e) from a strap, that is at least 0.47 from a side edge.
-- **A one-site cell has one stripe contact.** Its two edge straps merge into one Metal1 column over the full width, with a single contact on each stripe at the centre, because two contacts 0.09 from each edge would overlap.
+- **Edge straps are 0.16 um wide and stand apart.** Each edge strap is Metal1 exactly over its guard-stripe contact column, 0.09 to 0.25 from the side edge (0.09 is half of Cnt.b, so the contacts of two abutted cells keep Cnt.b), from the rail to M1.c1 past the stripe contact. Two abutted straps stand 0.18 apart (M1.b) and never merge, so neither is wide metal for M1.e. Signal Metal1 keeps M1.b from a strap and from supply Metal1 joined to it, and M1.e (0.22) where the signal wire itself is wider than 0.30 over a run of more than 1.0. A source contact column may join its strap, and it then reaches its rail through the strap, so the joined Metal1 is wider than 0.30 only over the contacts, for less than 1.0. The first straps ran from the side edge to 0.25 and merged with their neighbours' into 0.50 of wide metal, so every signal wire kept 0.22 from them. That left 0.50 between the straps of rhd_inv_1 for two pins and no room for a Via1 pad on A, and OpenROAD's detailed router found no access point for it.
+- **Activ starts 0.18 from a side edge where a tap can stand beside it.** The tap's pSD reaches its edge over the whole NMOS height, so NMOS Activ keeps pSD.d (0.18) from the edge, and PMOS Activ keeps pSD.c (0.18) inside the cell's own pSD, which the tap does not continue. Half of Act.b (0.105) is not enough there.
+- **A one-site cell has one stripe contact.** A single contact on each stripe sits at the centre, with one Metal1 column 0.16 wide over it from each rail, because two contacts 0.09 from each edge would overlap. A neighbour's strap stands 0.25 from it.
 - **The PMOS implant runs from edge to edge.** pSD covers the PMOS zone over the full cell width, from pSD.i below the PMOS zone to pSD.d1 short of the N+ rail tie, so that abutted cells never leave a pSD gap narrower than pSD.b.
 - **Rail tie contacts lie on one grid in every cell.** Their centres are at 0.24 + 0.48 k from the cell origin, in row cells, fillers and taps alike. Rows that share a rail overlap their tie contacts, and two contacts that overlap with an offset merge into a contact bar, which breaks the CntB rules.
-- **rhd_tap is two sites wide and the same from both sides.** It is a filler whose Metal1 runs over the full width from each rail to its stripe, on top of a vertical P+ strip (VSS tie to P+ stripe) and a vertical N+ strip (N+ stripe to VDD tie). The strips are 0.30 wide (RH.GR.a), centred, and contacted along their length between the rail tie contacts. Its NWell reaches 0.24 (NW.e) past both side edges, and its pSD 0.03 (pSD.c1) past them beside the P+ tie and the P+ stripe only, because at a row end its stripes and ties stop at an edge with no neighbour. Limiting the pSD overhang keeps it pSD.d from a neighbour's NMOS Activ. A one-site tap cannot hold a 0.30 strip with 0.105 of Activ space to each edge. Being symmetric, the tap closes the rings in either flip at either row end.
-- **Row cells take NW.c from their neighbours at the side edges.** A PMOS finger may start 0.23 from the side edge, where the cell's own NWell gives less than NW.c (0.31). In any row the NWell runs on through the neighbour, tap or filler, and signoff's drc places each row cell between two taps.
+- **rhd_tap is two sites wide and the same from both sides.** It is a filler with one Metal1 column 0.16 wide up its centre from each rail to its stripe, on top of a vertical P+ strip (VSS tie to P+ stripe) and a vertical N+ strip (N+ stripe to VDD tie). The strips are 0.30 wide (RH.GR.a), centred, and contacted along their length between the rail tie contacts. Its NWell reaches 0.24 (NW.e) past both side edges, and its pSD 0.03 (pSD.c1) past them beside the P+ tie and the P+ stripe only, because at a row end its stripes and ties stop at an edge with no neighbour. Limiting the pSD overhang keeps it pSD.d from a neighbour's NMOS Activ. A one-site tap cannot hold a 0.30 strip with 0.105 of Activ space to each edge. Being symmetric, the tap closes the rings in either flip at either row end.
+- **Row cells take NW.c from their neighbours at the side edges.** A PMOS finger may start 0.18 from the side edge, where the cell's own NWell gives less than NW.c (0.31). In any row the NWell runs on through the neighbour, tap or filler, and signoff's drc places each row cell between two taps.
 
 ## Cell wiring
 

@@ -48,4 +48,17 @@ lclayout was tried first. With our technology file it places the NMOS and PMOS i
 
 lclayout draws one of two mirror-image layouts of the inverter from run to run on the same input. Both were judged and gave the same result.
 
-In the drawn layout, both gate contact pads sit under one Metal1 wire for A that crosses the guard band, and the output wire Y runs from the NMOS drain to the PMOS drain at 0.22 um (M1.e) from the right strap.
+## Layout and pin access
+
+Each source contact column lies against its edge strap and reaches the rail through it. The joined Metal1 is 0.32 um wide over the contacts only (0.60 um of the NMOS and 0.94 um of the PMOS), which is under the 1.0 um parallel run that makes it wide metal for M1.e, so a neighbour's strap 0.18 um away is legal. The Activ starts 0.18 um from the side edge, because the tap's implant beside it needs pSD.c and pSD.d.
+
+Both gate contact pads sit under one Metal1 wire for A (x = 0.43 to 0.59 um) that crosses the guard band, and Y (x = 0.85 to 1.01 um) runs from the NMOS drain past the PMOS drain up to y = 4.60 um. Each keeps M1.b (0.18 um) from the straps and 0.26 um from the other pin, so a Via1 pad (0.21 by 0.29 um) fits on either pin with M1.b on both sides:
+
+| pin | Via1 pad, x (um) | y (um) |
+|---|---|---|
+| A | 0.43 to 0.64, against the pin's left edge | anywhere from 1.45 to 3.23 |
+| A | 0.405 to 0.615, centred | 2.17 to 2.51, where the left strap is broken by the guard band |
+| Y | 0.80 to 1.01, against the pin's right edge | anywhere from 1.15 to 4.60 |
+| Y | 0.825 to 1.035, centred | 2.17 to 2.51, where the right strap is broken by the guard band |
+
+Before the straps were narrowed (see "Changes to the plan", section Template), the straps of two abutted cells merged into wide metal, signal Metal1 kept 0.22 um from them, and the 0.50 um left between them held both pins 0.18 um apart with no room for a pad on A. OpenROAD's detailed router then found no access point for A.
