@@ -39,7 +39,7 @@ The cell is drawn by our klayout.db generator (`layout/draw.py`) from `placement
 
 lclayout was tried first. With our technology file it places the NMOS and PMOS inside the template zones and keeps GatPoly out of the guard band (its gate contacts are joined by Metal1 across the band). Where it joins a gate contact pad to its gate it leaves a notch, which failed Gat.b until the technology file listed GatPoly and Metal1 in `minimum_notch` (Gat.b and M1.b, 0.18 um) and in `connectable_layers`, so that lclayout fills it. Its result still fails M1.b after the template pass, because its routing grid does not keep wires clear of the edge straps, which lclayout does not see. Its Metal1 comes within 0.085 um to 0.15 um of the straps.
 
-`make lclayout-trial` runs lclayout, the template pass on the kept result (`build/lclayout/rhd_inv_1/`), copies the library's other cells from `build/gds` beside it into `build/trial/gds`, and runs signoff's drc and lvs on that folder. The signoff run is made on a copy of `signoff/rhd.toml` renamed to rhd_trial, so it keeps its logs apart from the library's run. On 2026-12-20 at commit fe75790, `make lclayout-trial` gave:
+`make lclayout-trial` runs lclayout, the template pass on the kept result (`build/lclayout/rhd_inv_1/`), copies the library's other cells from `build/gds` beside it into `build/trial/gds`, and runs signoff's drc and lvs on that folder. The signoff run is made on a copy of `signoff/rhd.toml` renamed to rhd_trial, so it keeps its logs apart from the library's run. On 2026-12-20 at commit fe75790, and again at commit 5d373f7 after the edge straps were narrowed, `make lclayout-trial` gave:
 
 | check | result |
 |---|---|
