@@ -143,6 +143,8 @@ def assemble(cell, corner, inputs, arc_list, records, slews, loads):
     vdd = corner.vdd
     leaks = [record for record in records if "leak" in record]
     states = list(itertools.product((0, 1), repeat=len(inputs)))
+    if len(leaks) != len(states):
+        raise CharError(f"{cell}: {len(leaks)} leakage records where {len(states)} input states were due")
     leakage = []
     for record in leaks:
         state = dict(zip(inputs, states[int(record["leak"])]))
@@ -192,7 +194,7 @@ def assemble(cell, corner, inputs, arc_list, records, slews, loads):
         nominal = per_state[0][min(NOMINAL[0], len(slews) - 1)][min(NOMINAL[1], len(loads) - 1)]
         nominal_capacitance.append((arc.related, nominal["cap_rise"], nominal["cap_fall"]))
         results.append(tables)
-    capacitance = greatest_capacitance(nominal_capacitance)
+    capacitance = greatest_capacitance(nominal_capacitance) if inputs else {}
     return CellResult(cell, corner, tuple(slews), tuple(loads), results, capacitance, leakage)
 
 

@@ -116,7 +116,8 @@ def _head(result):
     powers = [power for _, power in result.leakage]
     lines.append(f"    cell_leakage_power : {_number(sum(powers) / len(powers))};")
     for state, power in result.leakage:
-        lines += ["    leakage_power () {", f"      value : {_number(power)};", f'      when : "{_when(state)}";', "    }"]
+        if state:
+            lines += ["    leakage_power () {", f"      value : {_number(power)};", f'      when : "{_when(state)}";', "    }"]
     return lines
 
 
@@ -150,7 +151,7 @@ def _cell(result, size, slews, loads):
     lines = _head(result)
     for pin, capacitance in sorted(result.capacitance.items()):
         lines += _input(pin, capacitance, slews) + ["    }"]
-    for output in sorted({arc.output for arc in result.arcs}):
+    for output in sorted(set(result.functions) | {arc.output for arc in result.arcs}):
         lines += _output(output, result.functions[output], loads)
         for arc in (arc for arc in result.arcs if arc.output == output):
             lines += _arc(arc.related, arc.sense, "combinational", arc, size, slews, loads)

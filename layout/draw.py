@@ -29,6 +29,17 @@ def _diffusion_width(position, count, contacted, gap):
     return end if position in (0, count - 1) else 2 * gap + R["Cnt.a"]
 
 
+def _diffusion_sides(position, count, contacted, sides):
+    """Width of a diffusion and its gap before the contact, with a gap of its own on each side of a gate."""
+    before = sides[2 * position - 1] if position > 0 else R["Cnt.c"]
+    after = sides[2 * position] if position < count - 1 else R["Cnt.c"]
+    if not contacted:
+        if position in (0, count - 1):
+            raise DrawError("a diffusion at the end of a stack must be contacted")
+        return R["Gat.b"], before
+    return before + R["Cnt.a"] + after, before
+
+
 def _contact_column(bottom, top):
     """Cont lower edges centred in [bottom, top] at Cnt.a + Cnt.b pitch, Cnt.c inside."""
     pitch = R["Cnt.a"] + R["Cnt.b"]
@@ -60,6 +71,10 @@ def draw_stack(layout, cell, stack):
     if len(pads) != len(items[1::2]):
         raise DrawError(f"stack {items} needs one pad position for each gate")
 
+    sides = stack.get("gaps")
+    if sides is not None and (len(sides) != 2 * len(pads) or min(sides) < R["Cnt.f"]):
+        raise DrawError(f"stack {items} needs two contact to gate gaps of at least Cnt.f for each gate")
+
     x = stack["x"]
     pad_y0, pad_y1 = row["pad"]
     cont_rows = _contact_column(bottom, top)
@@ -67,9 +82,13 @@ def draw_stack(layout, cell, stack):
         if index % 2 == 0:
             position = index // 2
             contacted = not item.startswith("~")
-            span = _diffusion_width(position, len(diffusions), contacted, gap)
+            if sides is None:
+                span = _diffusion_width(position, len(diffusions), contacted, gap)
+                before = gap
+            else:
+                span, before = _diffusion_sides(position, len(diffusions), contacted, sides)
             if contacted:
-                cont_x = x + (R["Cnt.c"] if position == 0 else gap)
+                cont_x = x + (R["Cnt.c"] if position == 0 else before)
                 for y in cont_rows:
                     add_box(layout, cell, "Cont", cont_x, y, cont_x + R["Cnt.a"], y + R["Cnt.a"])
                 metal_low = cont_rows[0] - R["M1.c1"]

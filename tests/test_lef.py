@@ -95,7 +95,8 @@ def test_missing_label(gds_dir, tmp_path):
         inv_lef(gds)
 
 
-@pytest.mark.parametrize("name", ["rhd_dfftg_1", "rhd_inv_1", "rhd_tap", "rhd_fill_1", "rhd_site"])
+@pytest.mark.parametrize("name", ["rhd_dfftg_1", "rhd_inv_1", "rhd_buf_1", "rhd_tiehi", "rhd_tielo", "rhd_tap",
+                                  "rhd_fill_1", "rhd_fill_2", "rhd_fill_4", "rhd_site"])
 def test_committed_lef_names_its_writer(name):
     first = (REPOSITORY / "lef" / f"{name}.lef").read_text().splitlines()[0]
 

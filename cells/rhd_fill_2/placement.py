@@ -1,0 +1,2 @@
+KIND = "fill"
+SITES = 2
