@@ -12,7 +12,7 @@ CELLS := $(DRAWN) $(NO_DEVICE)
 KIT_CELLS := sg13g2_inv_1
 JOBS ?= 2
 
-.PHONY: all setup library layouts templates lef extract liberty verilog test unit signoff lclayout-trial sizing-inv clean
+.PHONY: all setup library layouts templates lef extract liberty verilog block dense test unit signoff lclayout-trial sizing-inv clean
 
 all: library
 
@@ -26,7 +26,7 @@ $(VENV)/.installed: pyproject.toml
 	touch $@
 
 # BUILD
-library: layouts lef extract liberty verilog
+library: layouts lef extract liberty verilog block
 
 layouts: setup
 	$(PY) -m layout.draw $(CELLS)
@@ -47,6 +47,14 @@ liberty: extract
 
 verilog: liberty
 	$(PY) -m char.verilog $(CELLS)
+
+# the routed block through OpenROAD-flow-scripts, on the platform assembled in build/platform
+block: verilog
+	$(MAKE) -f block/block.mk block
+
+# the same cells at 70% utilisation, to the detailed route
+dense: verilog
+	$(MAKE) -f block/block.mk dense
 
 # CHECKS
 test: unit signoff

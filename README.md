@@ -32,8 +32,11 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 |---|---|---|---|---|
 | rhd_dfftg_1 | D flip-flop, rising edge, static transmission-gate latches | 23 | 55.64 | klayout.db (`layout/draw.py`) |
 | rhd_inv_1 | Y = !A | 3 | 7.26 | klayout.db (`layout/draw.py`) |
+| rhd_buf_1 | X = A, the block's clock and output buffer | 5 | 12.10 | klayout.db (`layout/draw.py`) |
+| rhd_tiehi | HI = 1 | 3 | 7.26 | klayout.db (`layout/draw.py`) |
+| rhd_tielo | LO = 0 | 4 | 9.68 | klayout.db (`layout/draw.py`) |
 | rhd_tap | ring closure at each row end | 2 | 4.84 | klayout.db (`layout/template.py`) |
-| rhd_fill_1 | rails, ties, stripes and straps | 1 | 2.42 | klayout.db (`layout/template.py`) |
+| rhd_fill_1, rhd_fill_2, rhd_fill_4 | rails, ties, stripes and straps | 1, 2, 4 | 2.42, 4.84, 9.68 | klayout.db (`layout/template.py`) |
 
 The remaining cells of releases 1 and 2 are listed in `signoff/pending`. Each cell folder under `cells/` holds the schematic, the placement description and a README with the sizing and the choice of generator.
 
