@@ -25,11 +25,11 @@ from char.table import TableError, interpolate  # noqa: E402
 
 # BENCH SLEWS AT THE PINS, 20-80% in ns, tt
 # tg_*_slew of benches/dq.sp at its 300 ps point, from 'signoff sim signoff/rhd.toml dq --corner tt'
-# at commit 339736b
-D_RISE_SLEW = 0.066
-D_FALL_SLEW = 0.044
+# inside 'make test' at commit 3e1074f, with the redrawn rhd_inv_1 as driver
+D_RISE_SLEW = 0.062
+D_FALL_SLEW = 0.042
 CLK_SLEW_D_RISE = 0.060           # the clock edge that takes D rising
-CLK_SLEW_D_FALL = 0.067           # the clock edge that takes D falling
+CLK_SLEW_D_FALL = 0.068           # the clock edge that takes D falling
 LOAD_GATES = 2                    # rhd_inv_1 inputs on Q
 
 # BOUNDS

@@ -19,7 +19,7 @@ First review of the plan
      - Guard stripes contacted only in rhd_tap break the kit's LU.d and LU.d1 (tie Activ at most 6.00 from a contact) in any cell of 25 sites or more and in rows tapped every 28 um.
      - high
      - Every row cell and filler contacts both stripes and straps them to the rails in its side paddings. A cell wider than 11.04 um needs inner straps, and the template pass refuses it without them.
-     - signoff ``drc`` and ``abutment`` on every cell; the ring benches (``ring_tap``, ``ring_fill``, ``ring_inv``, at most 70 mV at 1 mA); ``tests/test_template.py`` (24 and 26 sites without an inner strap are refused). The test with one strap removed in the hardening deck waits for that deck (``plan:test:dr1_strap_removed``), and the routed block for the block (``rhd:routed``).
+     - signoff ``drc`` and ``abutment`` on every cell; the ring benches (``ring_tap``, ``ring_fill``, ``ring_inv``, at most 70 mV at 1 mA); ``tests/test_template.py`` (24 and 26 sites without an inner strap are refused). The test with one strap removed in the hardening deck waits for that deck (``plan:test:dr1_strap_removed``). signoff ``routed`` passed on the block in the CI run of commit 3e1074f, with rhd_tap at both ends of every row and no tap inside.
    * - DR2
      - lclayout leaves edge Activ 0.075 from the cell side, so two mirrored cells meet with 0.15 of Activ space against Act.b 0.21.
      - high
@@ -54,7 +54,7 @@ First review of the plan
      - The kit platform sets the tie cells after the design's file, and the flow deletes an unloaded rhd_tielo.
      - high
      - The assembled platform's ``config.mk`` names the rhd ties and buffer, and rhd_tielo drives a second prescaler.
-     - Not built: the block (``rhd:routed``).
+     - The assembled platform's ``config.mk`` takes our part after the kit's, and the block's rhd_tielo drives the D of a flip-flop whose output reaches a port. With the ties named in the design's configuration alone, the flow asked for sg13g2_tielo and stopped at the floorplan. signoff ``routed`` passed on the block with both ties in the CI run of commit 3e1074f.
    * - DR9
      - The qcrit bench as separate ngspice runs costs about 1.7 hours on 2 cores.
      - high
@@ -121,7 +121,7 @@ The changes in ``doc/plan_changes.md`` were reviewed with only the plan, the loc
    * - PC1
      - In a three-site rhd_inv_1 the wires A and Y fill the 0.50 um between the strap keep-outs with no margin, so a Via1 pad (0.21 wide) on either pin comes nearer than M1.b to the other pin or to a strap at Metal2 tracks of 0.48 pitch, offset 0 or 0.24.
      - high
-     - Open. A pad on Y below the A wire, off the track grid, keeps M1.b, but a pad on A does not. Whether the router reaches A is shown only by the block, which is not built (``review3:pc1:inv_pin_access``). A likely fix is one strap per stripe in cells narrower than 5.52 um, which RH.GR.d allows.
+     - Fixed by the narrow edge straps and the redrawn rhd_inv_1 (review of the narrow edge straps, below), with Metal1 tracks at a 0.36 um pitch in the block, because the detailed router places access vias on Metal1 tracks and A takes a centred pad only at 2.34 um from the cell's bottom edge. The router reached A in all four orientations, and signoff ``routed`` passed in the CI run of commit 3e1074f.
    * - PC2
      - In a 30-site flip-flop the inner straps cut every horizontal Metal1 wire in the NMOS and PMOS zones, leaving only the 0.52 um gap between the VSS and VDD strap ends, where a wire fits with M1.b on both sides and no more.
      - medium
@@ -183,7 +183,7 @@ The section on cell wiring in ``doc/plan_changes.md`` was reviewed in the same w
    * - CW1
      - Horizontal cell Metal2 blocks the router's vertical Metal2 over the cell, and a block at about 5% utilisation routes anyway, so it cannot show the cost.
      - medium
-     - Not built yet: the block (``rhd:routed``). The block must also be routed once at a realistic utilisation (``review4:cw1:dense_block``).
+     - The dense trial (``make dense``) placed 114 rhd_dfftg_1 with buffers, inverters and ties at 70% utilisation and routed them with no violation after detailed routing, with 728 um of Metal2 and 505 um of Metal4 (run on the tree that became commit 3e1074f, see the block README, section Dense trial). It is a measurement and does not run in CI.
    * - CW2
      - A pin Via1 near y = 4.45 has a window of about 0.045 um between the Metal2 ceiling of 4.14 and the VDD rail, off every track.
      - high
@@ -191,7 +191,7 @@ The section on cell wiring in ``doc/plan_changes.md`` was reviewed in the same w
    * - CW3
      - Pin vias on neighbouring 0.40 um columns break V1.b and Mn.b, and most columns lie off the Metal2 tracks.
      - medium
-     - Rule added: pins stand at least 0.80 um apart; rhd_dfftg_1's pins are 1.2 um or more apart. Whether the router takes pin access off its track grid is shown only by the block (``rhd:routed``).
+     - Rule added: pins stand at least 0.80 um apart; rhd_dfftg_1's pins are 1.2 um or more apart. The router reached every pin of rhd_dfftg_1 in the block of the CI run of commit 3e1074f (``rhd:routed`` is closed).
    * - CW4
      - In a flipped row, Metal2 leaving a pin upwards runs towards the shared VDD rail and the neighbouring row's pin vias.
      - medium
@@ -207,7 +207,7 @@ The section on cell wiring in ``doc/plan_changes.md`` was reviewed in the same w
    * - CW7
      - Full-width clock devices make about 30 fJ a cycle from the clock alone, so the energy row (55 fJ) is at risk.
      - medium
-     - Still open: the energy bench gives 72.0 fJ a cycle at tt, and the CLK pin alone 27.3 fJ, in the CI run of commit 0b8f02d (``rhd:spec:dfftg_energy``). The clock devices are full width in rhd_dfftg_1; narrower clock strips are the next step.
+     - Still open: the energy bench gives 71.9 fJ a cycle at tt, and the CLK pin alone 27.3 fJ, in the CI run of commit 3e1074f (``rhd:spec:dfftg_energy``). The clock devices are full width in rhd_dfftg_1; narrower clock strips are the next step.
    * - CW8
      - A single inner strap on a supply column cannot hold RH.GR.d in cells wider than 22.26 um, and a supply column may not fall in the window.
      - low
@@ -219,7 +219,7 @@ The section on cell wiring in ``doc/plan_changes.md`` was reviewed in the same w
    * - CW10
      - The kit platform's Metal2 tracks have a 0.42 um x pitch, unlike the 0.48 um site grid.
      - low
-     - Not built yet: the block's own tracks file (``rhd:routed``).
+     - Fixed: ``block/platform/make_tracks.tcl`` gives every vertical layer a 0.48 um pitch and the horizontal ones pitches that divide the 5.04 um row (Metal1 0.36, Metal2 to Metal5 0.42).
 
 Review of the first flip-flop
 -----------------------------
@@ -299,11 +299,11 @@ The change of the edge straps in "Changes to the plan" (section Template) was re
    * - SC2
      - Via1 pads on A and Y at the same height, each against its pin's outer edge, stand 0.16 apart (M1.b) and their vias 0.18 apart (V1.b); the two vias need 0.375 between their heights.
      - medium
-     - Open until the block routes: the pins of rhd_inv_1 run over 1.78 um (A) and 3.45 um (Y), so the router can stagger them, but only detailed routing shows that it does (``rhd:routed``).
+     - Closed by routing: the detailed router reached A and Y of rhd_inv_1 in the block and in the dense trial, where 12 inverters were placed, with no violation, and signoff ``routed`` passed in the CI run of commit 3e1074f.
    * - SC3
      - On the kit's Metal2 tracks (0.48 pitch, offset 0) an on-track via on A or Y breaks M1.b to a strap; only off-track access at the pins' edges works.
      - medium
-     - Open until the block routes (``rhd:routed``); the block uses its own tracks file, and the access must be shown by detailed routing of rhd_inv_1 at odd and even sites in both flips.
+     - Closed by routing: on Metal1 tracks at 0.42 um the router found no access point for A in any orientation (DRT-0073), and on the block's own Metal1 tracks at 0.36 um, offset 0.18, it reached every pin of every row cell in R0, MX, MY and R180 in a probe of the block flow.
    * - SC4
      - A tap column ending at the top of its P+ stripe contact (y = 2.03) and starting at the bottom of its N+ stripe contact (2.65) breaks M1.c1.
      - low

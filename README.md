@@ -7,7 +7,7 @@ rhd is a small radiation-hardened divider cell library for IHP SG13G2, for the r
 On a fresh machine, from the repository root:
 
 ```
-make library    # sets up .venv, builds layouts, LEF, extracted netlists, Liberty and Verilog
+make library    # sets up .venv, builds layouts, LEF, extracted netlists, Liberty, Verilog and the routed block
 make test       # sets up and builds the same, then runs the unit tests and signoff run signoff/rhd.toml
 ```
 
@@ -22,6 +22,7 @@ The project needs these tools on the machine, besides Python 3.11 and GNU make:
 | `signoff` | the project's sign-off: DRC, abutment, LVS, extraction, LEF, Liberty and spec checks |
 | ngspice 45 | benches and characterisation |
 | Magic, Netgen, KLayout | run by `signoff` |
+| OpenROAD-flow-scripts in `$FLOW_HOME`, with OpenROAD and Yosys | the routed block `rhd_block` (`make block`) |
 | the IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2` | rules, device models, reference cells |
 
 Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`, the list of open items that CI prints.
@@ -48,6 +49,7 @@ The remaining cells of releases 1 and 2 are listed in `signoff/pending`. Each ce
 | `layout/` | lclayout driver, template pass, klayout.db generator, LEF writer |
 | `cells/CELL/` | schematic, placement description, README |
 | `benches/` | the study's D-Q and energy benches, the critical-charge bench, and benches of our own rows, each with its hand check |
+| `block/` | the block's netlist, flow configuration and platform files, and the dense trial |
 | `signoff/` | configuration, locked limits, open list |
 | `char/` | characteriser, Liberty and Verilog writers, checks against the kit and second methods |
 | `lef/`, `lib/`, `verilog/` | committed views, rebuilt and compared on every run |

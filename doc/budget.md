@@ -50,6 +50,8 @@ The clock and input strikes, added after the timed runs above, brought the whole
 
 At commit afe641b, with rhd_dfftg_1, its characterisation and the three study benches in place, `bash .ci/run` on a clean clone with an empty HOME took 964 s on 8 cores (other work shared the machine for part of the run) and 1381 s on 2 cores (`taskset -c 6,7`), within the 60 minute budget. The stage table at the top of this note predates the flip-flop.
 
-The block is not built yet, so it has no time here. Its budget of 5 minutes stands until it is timed.
+The block (`make -f block/block.mk block`: platform assembly, then the flow from the netlist to `6_final.gds`) took 87 s, 97 s and 88 s in three runs on 2 cores (`taskset -c 6,7`) on the tree that became commit 3e1074f, within its 5 minute budget. The flow's own steps took 21 s to 30 s of that. signoff's routed check adds 28 s on 2 cores. The dense trial (`make dense`, to the detailed route) took 100 s and is not part of CI.
 
 At commit 0b8f02d, after the repairs of the review of the first flip-flop, `bash .ci/run` on a clean clone with an empty HOME took 1312 s (21.9 min) on 2 cores (`taskset -c 0,1`), within the 60 minute budget. Other simulations ran on the remaining six cores during the run. Inside it, 477 unit tests took 124 s, and signoff's drc, abutment, logic, arcs and spec checks took 261 s, 270 s, 330 s, 725 s and 769 s, partly side by side.
+
+At commit 3e1074f, with the five new row cells and the routed block, `bash .ci/run` on a clean clone with an empty HOME took 1610 s (26.8 min) on 2 cores (`taskset -c 0,1`), within the 60 minute budget, while other simulations ran on the remaining six cores. Inside it, 527 unit tests took 153 s, and signoff's logic, arcs and spec checks took 767 s, 774 s and 836 s, partly side by side.

@@ -2,7 +2,7 @@
 
 Our characteriser (`char/`) writes ngspice decks around the netlist that `signoff extract` writes for each cell, with the kit's PSP models at the three locked corners, and writes one Liberty file a corner. Each cell and corner runs in one ngspice process with one thread, which loops over every arc, side state and grid point in its `.control` section with `alterparam` and `reset`. `make liberty` builds `build/lib/CORNER/rhd_CORNER.lib`, and `make verilog` writes the Verilog models from the typical file. The committed copies in `lib/` and `verilog/` are compared with the rebuilt ones on every signoff run.
 
-The figures of rhd_inv_1 and sg13g2_inv_1 below were first made on 2026-12-20 at commit 0b88d60, and the same commands (`python -m char.midpoints rhd_inv_1 --corner C` for each corner, `python -m char.reference`, `python -m char.handcheck` and `python -m char.beside rhd_inv_1 sg13g2_inv_1`) gave the same values again on 2026-12-20 at commit d398a6d. The Liberty tables they read are the ones `make liberty` built from the code of commit ab9dd44, which the later commits rewrote without changing a byte of the output. The flip-flop figures name their own run.
+The figures of rhd_inv_1 and sg13g2_inv_1 below were first made on 2026-12-20 at commit 0b88d60, and the same commands (`python -m char.midpoints rhd_inv_1 --corner C` for each corner, `python -m char.reference`, `python -m char.handcheck` and `python -m char.beside rhd_inv_1 sg13g2_inv_1`) gave them again on 2026-12-20 at commit 3e1074f, after rhd_inv_1 was redrawn for the narrow edge straps, on the Liberty that `make liberty` built at that commit. The tables below give the figures of that run. The flip-flop figures name their own run.
 
 ## Method
 
@@ -29,9 +29,9 @@ The grid was chosen so that a point between grid points is also within 5% or 2 p
 
 | corner | centres within 5% or 2 ps | nearest the bound |
 |---|---|---|
-| tt | 64 of 64 | delay_rise at 0.315 ns, 0.014 pF: table 149.4 ps, ngspice 157.0 ps |
-| ss | 64 of 64 | delay_rise at 0.315 ns, 0.00525 pF: table 141.1 ps, ngspice 148.1 ps |
-| ff | 64 of 64 | delay_rise at 0.315 ns, 0.014 pF: table 105.7 ps, ngspice 111.1 ps |
+| tt | 64 of 64 | delay_rise at 0.315 ns, 0.014 pF: table 149.3 ps, ngspice 156.9 ps |
+| ss | 64 of 64 | delay_rise at 0.315 ns, 0.00525 pF: table 141.2 ps, ngspice 148.1 ps |
+| ff | 64 of 64 | delay_rise at 0.315 ns, 0.014 pF: table 105.8 ps, ngspice 111.2 ps |
 
 The margin is small: the delay at the slow end of the slew range bends, and the worst centre sits at 97% of the bound. A coarser grid (0.005 to 0.9 ns, 0.0005 to 0.07 pF) missed at 17 of 64 centres at tt by up to 6.6%. The test `tests/test_reference.py` repeats the midpoint check at all three corners on every run.
 
@@ -59,11 +59,11 @@ Our values are lower than the kit's at 170 of the 196 entries. The largest error
 
 | figure | second method | Liberty | Liberty / second method | bound in the test |
 |---|---|---|---|---|
-| fall delay at 0.005 ns, 0.02 pF | 47.0 ps | 57.7 ps | 1.23 | 0.8 to 1.5 |
-| rise delay at 0.005 ns, 0.02 pF | 53.7 ps | 64.6 ps | 1.20 | 0.8 to 1.5 |
+| fall delay at 0.005 ns, 0.02 pF | 47.2 ps | 57.4 ps | 1.22 | 0.8 to 1.5 |
+| rise delay at 0.005 ns, 0.02 pF | 54.0 ps | 64.2 ps | 1.19 | 0.8 to 1.5 |
 | rise over fall | 1.143 | 1.120 | 0.98 | within 8% |
-| rise capacitance of A | 4.98 fF | 4.14 fF | 0.83 | 0.7 to 1.3 |
-| fall capacitance of A | 4.97 fF | 4.15 fF | 0.83 | 0.7 to 1.3 |
+| rise capacitance of A | 4.64 fF | 3.91 fF | 0.84 | 0.7 to 1.3 |
+| fall capacitance of A | 4.64 fF | 3.91 fF | 0.84 | 0.7 to 1.3 |
 
 Each bound catches a factor of 2. Swapped rise and fall delays would move the rise-over-fall ratio by 22%, beyond its 8%. The slow ramp of the second capacitance method gives the output more time to swing while the input is still moving, which raises the Miller charge, so it reads higher than charge over swing at a 0.025 ns edge.
 
@@ -82,15 +82,15 @@ A bisection whose pass end fails or whose fail end passes has no edge in its bra
 
 ### Second methods for rhd_dfftg_1
 
-`python -m char.handcheck_ff` gave, on 2026-12-20 on the tree committed as 9aa2680 (the one-finger layout), and again at commit d398a6d with the same values, at tt:
+`python -m char.handcheck_ff` gave, on 2026-12-20 at commit 3e1074f, at tt:
 
 | figure | second method | Liberty | bound in the test |
 |---|---|---|---|
 | setup of D rising at 0.07 ns data and 0.005 ns clock slew | 129.6 ps | 131.6 ps | within 10% or 5 ps |
-| clock-to-Q, Q rising, 0.005 ns clock slew, 0.0025 pF | 141.6 ps | 163.5 ps | Liberty over estimate 0.9 to 1.6 |
+| clock-to-Q, Q rising, 0.005 ns clock slew, 0.0025 pF | 138.3 ps | 163.5 ps | Liberty over estimate 0.9 to 1.6 |
 
 - **Setup.** A second deck sweeps the data edge in 5 ps steps from 300 ps before the clock edge to the clock edge, measures clock-to-Q at each point, and interpolates where it grows by 10% over its value with the data edge 1 ns early. It shares no code with the bisection. The falling-data setup at the same point is 156.6 ps, 19% more, so a swapped data edge would miss the bound.
-- **Clock-to-Q.** The stage sum runs through CLKB falling, S charging from MB through the slave's input gate, SB falling and Q rising. Each stage is taken as an rhd_inv_1 stage, with the intrinsic delay and drive resistance read from the inverter's typical tables, and a load of the node's extracted wiring capacitance plus its gates, from the device widths in the extracted netlist at rhd_inv_1's gate capacitance an um (its pin capacitance less its own input wiring, over its gate width). It leaves out junction capacitance and the fight with the slave's feedback until CLKB has fallen, so it is expected to read low. A Q falling delay swapped in for the rising one would give 124 ps against the estimate, a ratio of 0.87, under the bound, and so would a table at half its value.
+- **Clock-to-Q.** The stage sum runs through CLKB falling, S charging from MB through the slave's input gate, SB falling and Q rising. Each stage is taken as an rhd_inv_1 stage, with the intrinsic delay and drive resistance read from the inverter's typical tables, and a load of the node's extracted wiring capacitance plus its gates, from the device widths in the extracted netlist at rhd_inv_1's gate capacitance an um (its pin capacitance less its own input wiring, over its gate width). It leaves out junction capacitance and the fight with the slave's feedback until CLKB has fallen, so it is expected to read low. A Q falling delay swapped in for the rising one would give 123.9 ps against the estimate, a ratio of 0.896, only just under the bound of 0.9, and a table at half its value would fall well under it. The margin against a swapped edge has shrunk from 0.87 since the inverter was redrawn, because the stage sum reads the inverter's tables.
 - A first version of the estimate, run on the earlier two-finger layout, read no wiring capacitance, because the extracted netlist spells internal nets in lower case, and it left out the CLKB stage; it came to 92.8 ps against 194.4 ps. The netlist is now read without case, and CLKB is on the path because the slave's input gate conducts fully only once CLKB has fallen. On that layout the corrected estimate, still counting each node's gates as inverter inputs, gave 163.5 ps against 194.4 ps (a ratio of 1.19); the gates are now read from the netlist, because the one-finger layout changed how many the latch nodes drive.
 
 ## Beside the kit
@@ -101,11 +101,11 @@ A bisection whose pass end fails or whose fail end passes has no edge in its bra
 |---|---|---|
 | area (um2) | 7.26 | 5.44 |
 | leakage, mean of states (pW) | 61.4 | 63.0 |
-| input capacitance (fF) | 4.15 | 2.87 |
-| cell rise (ps) | 111.9 | 127.4 |
-| cell fall (ps) | 106.0 | 117.8 |
-| rise transition (ps) | 98.5 | 110.2 |
-| fall transition (ps) | 81.5 | 88.9 |
-| rise plus fall energy (fJ) | 5.16 | 3.46 |
+| input capacitance (fF) | 3.91 | 2.87 |
+| cell rise (ps) | 111.6 | 127.4 |
+| cell fall (ps) | 105.7 | 117.8 |
+| rise transition (ps) | 98.9 | 110.2 |
+| fall transition (ps) | 81.9 | 88.9 |
+| rise plus fall energy (fJ) | 5.19 | 3.46 |
 
-The kit's figures come from its own characterisation, which runs about 5% slower than ours on its own cell (see above). Our inverter has a wider PMOS (1.24 um against 1.12 um), so it drives a little harder and loads its driver with 45% more input capacitance. Its energy per cycle is higher. This goes with its larger gates and its longer wires across the guard band, but the energy has not been split further.
+The kit's figures come from its own characterisation, which runs about 5% slower than ours on its own cell (see above). Our inverter has a wider PMOS (1.24 um against 1.12 um), so it drives a little harder and loads its driver with 36% more input capacitance. Its energy per cycle is higher. This goes with its larger gates and its longer wires across the guard band, but the energy has not been split further.
