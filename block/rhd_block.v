@@ -1,11 +1,12 @@
-// Routed block of the rhd row cells: a shift register with buffered and inverted outputs and two tied flip-flops.
-module rhd_block (clk, d, q, qn, high, low);
+// Routed block of the rhd row cells: a shift register with buffered and inverted outputs, two tied flip-flops and a divider.
+module rhd_block (clk, d, q, qn, high, low, half);
   input clk;
   input d;
   output q;
   output qn;
   output high;
   output low;
+  output half;
 
   wire [3:0] stage;
   wire tie_high;
@@ -31,4 +32,7 @@ module rhd_block (clk, d, q, qn, high, low);
   rhd_tielo low_tie (.LO(tie_low));
   rhd_dfftg_1 low_flop (.CLK(clk), .D(tie_low), .Q(held_low));
   rhd_buf_1 low_buffer (.A(held_low), .X(low));
+
+  // DIVIDER
+  rhd_div2_1 divider (.CLK(clk), .Q(half));
 endmodule

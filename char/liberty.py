@@ -1,6 +1,7 @@
 """Liberty writer for the rhd cells."""
 
 from char.combinational import LOADS, SLEWS
+from char.divider import DividerResult
 from char.sequential import FlipFlopResult
 
 OUTPUT_TABLES = (("cell_rise", "delay_rise"), ("rise_transition", "slew_rise"),
@@ -80,11 +81,11 @@ def library(corner, results, others, command, slews=SLEWS, loads=LOADS):
                        ("input_net_transition", "total_output_net_capacitance"), (slews, loads))
     lines += _template("power_lut_template", f"energy_{size}",
                        ("input_transition_time", "total_output_net_capacitance"), (slews, loads))
-    sequential = [result for result in results if isinstance(result, FlipFlopResult)]
+    sequential = [result for result in results if isinstance(result, (FlipFlopResult, DividerResult))]
     if sequential:
         constraint_slews = sequential[0].constraint_slews
         if any(result.constraint_slews != constraint_slews for result in sequential):
-            raise ValueError("flip-flops of one library must share their constraint slews")
+            raise ValueError("flip-flops and dividers of one library must share their constraint slews")
         width = len(constraint_slews)
         lines += _template("lu_table_template", f"constraint_{width}x{width}",
                            ("constrained_pin_transition", "related_pin_transition"),
@@ -97,6 +98,8 @@ def library(corner, results, others, command, slews=SLEWS, loads=LOADS):
             lines += _plain(*item)
         elif isinstance(item, FlipFlopResult):
             lines += _flipflop(item, size, slews, loads)
+        elif isinstance(item, DividerResult):
+            lines += _divider(item, size, slews, loads)
         else:
             lines += _cell(item, size, slews, loads)
     lines += ["}", ""]
@@ -189,6 +192,30 @@ def _flipflop(result, size, slews, loads):
     lines.append("    }")
 
     for output, state in sorted(result.flipflop["output"].items()):
+        lines += _output(output, state, loads)
+        lines += _arc(result.clock, "non_unate", "rising_edge", result, size, slews, loads) + ["    }"]
+    return lines + ["  }"]
+
+
+def _min_pulse_width(result):
+    pulse = f"width_{len(result.constraint_slews)}"
+    lines = ["      timing () {", f'        related_pin : "{result.clock}";', "        timing_type : min_pulse_width;"]
+    lines += _table("rise_constraint", pulse, (result.constraint_slews,), result.pulse["high"], 8)
+    lines += _table("fall_constraint", pulse, (result.constraint_slews,), result.pulse["low"], 8)
+    return lines + ["      }"]
+
+
+def _divider(result, size, slews, loads):
+    lines = _head(result)
+    lines += ["    ff (IQ, IQN) {", f'      clocked_on : "{result.clock}";', '      next_state : "IQN";', "    }"]
+
+    # Every rising clock edge moves Q, so its energy is in the output's arc and the clock pin has falling edges alone.
+    lines += _input(result.clock, result.capacitance[result.clock], slews) + ["      clock : true;"]
+    lines += (["      internal_power () {"]
+              + _table("fall_power", f"energy_{len(slews)}", (slews,), result.clock_energy["fall"], 8) + ["      }"])
+    lines += _min_pulse_width(result) + ["    }"]
+
+    for output, state in sorted(result.output.items()):
         lines += _output(output, state, loads)
         lines += _arc(result.clock, "non_unate", "rising_edge", result, size, slews, loads) + ["    }"]
     return lines + ["  }"]

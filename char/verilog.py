@@ -5,8 +5,10 @@ import sys
 from pathlib import Path
 
 from char.corners import CornerError, load_corners
+from char.divider import CONFIG, declared_start
 from char.liberty_read import LibertyError, read, table
 from char.logic import LogicError, parse
+from char.spice import CharError
 from char.table import TableError, interpolate
 from layout.cells import CellError, load_cell
 
@@ -98,8 +100,53 @@ def flipflop(cell_group, description):
     return "\n".join(lines + ["endmodule", ""])
 
 
-def module(cell_group, description):
+def divides(cell_group):
+    """Whether the cell's one ff group takes the inverse of its own state at each clock edge."""
+    groups = cell_group.find("ff")
+    return len(groups) == 1 and len(groups[0].args) == 2 and groups[0].attributes.get("next_state") == groups[0].args[1]
+
+
+def divider(cell_group, description, start):
+    """A divide-by-2 whose state starts at the parameter START, by default the declared start (state 0)."""
     name = cell_group.args[0]
+    if not start:
+        raise VerilogError(f"{name}: a divider with no declared start has no defined initial state")
+    ff = cell_group.one("ff")
+    clock, (state, inverse) = ff.attributes.get("clocked_on"), ff.args
+    pins = cell_group.find("pin")
+    inputs = [pin.args[0] for pin in pins if pin.attributes.get("direction") == "input"]
+    outputs = [pin.args[0] for pin in pins if pin.attributes.get("direction") == "output"]
+    if not clock or inputs != [clock]:
+        raise VerilogError(f"{name}: inputs {', '.join(inputs)} are not the clock {clock} alone")
+    nets = ", ".join(f"{net} at {level}" for net, level in start.items())
+    lines = [f"// {description}, written by char/verilog.py from the typical Liberty; do not edit.",
+             "`timescale 1ns/1ps", f"module {name} ({', '.join(inputs + outputs)});"]
+    lines += [f"  input {pin};" for pin in inputs] + [f"  output {pin};" for pin in outputs]
+    lines += [f"  parameter START = 1'b0;          // {state} at power-up; 0 is the declared start, {nets}",
+              f"  reg {state};", f"  wire {inverse} = ~{state};", "",
+              f"  initial {state} = START;", f"  always @(posedge {clock})", f"    {state} <= {inverse};"]
+    paths = []
+    for pin in pins:
+        if pin.attributes.get("direction") != "output":
+            continue
+        function = pin.attributes.get("function")
+        if function not in (state, inverse):
+            raise VerilogError(f"{name}: output {pin.args[0]} reads {function!r}, not {state} or {inverse}")
+        lines.append(f"  buf ({pin.args[0]}, {function});")
+        for timing in pin.find("timing"):
+            if timing.attributes.get("timing_type") == "rising_edge":
+                rise, fall = _delay(timing, "cell_rise"), _delay(timing, "cell_fall")
+                paths.append(f"    (posedge {clock} => ({pin.args[0]} : {inverse})) = ({rise:.4f}, {fall:.4f});")
+    if not paths:
+        raise VerilogError(f"{name}: Liberty lacks a rising_edge arc")
+    lines += ["", "  specify", f"    // delays at {NOMINAL_SLEW} ns clock slew and {NOMINAL_LOAD} pF load", *paths, "  endspecify"]
+    return "\n".join(lines + ["endmodule", ""])
+
+
+def module(cell_group, description, start=None):
+    name = cell_group.args[0]
+    if divides(cell_group):
+        return divider(cell_group, description, start)
     if cell_group.find("ff"):
         return flipflop(cell_group, description)
     pins = cell_group.find("pin")
@@ -130,15 +177,16 @@ def module(cell_group, description):
     return "\n".join(lines + ["endmodule", ""])
 
 
-def write(liberty, cells, out_dir):
+def write(liberty, cells, out_dir, config=CONFIG):
     library = read(liberty)
     for cell in cells:
         groups = library.find("cell", cell)
         if len(groups) != 1:
             raise VerilogError(f"{liberty} has no cell {cell}")
+        start = declared_start(cell, config) if divides(groups[0]) else None
         out = Path(out_dir) / f"{cell}.v"
         out.parent.mkdir(parents=True, exist_ok=True)
-        out.write_text(module(groups[0], load_cell(cell).description))
+        out.write_text(module(groups[0], load_cell(cell).description, start))
 
 
 def main(argv=None):
@@ -146,14 +194,15 @@ def main(argv=None):
     parser.add_argument("cells", nargs="+")
     parser.add_argument("--lib", help="Liberty file (default build/lib/tt/ of the typical corner)")
     parser.add_argument("--out", default="build/verilog")
+    parser.add_argument("--config", default=str(CONFIG), help="signoff configuration that declares each divider's start")
     args = parser.parse_args(argv)
     try:
         corners = load_corners()
         if "tt" not in corners:
             raise VerilogError("the locked specification has no typical corner tt")
         liberty = args.lib or f"build/lib/tt/{corners['tt'].liberty}.lib"
-        write(liberty, args.cells, args.out)
-    except (VerilogError, LibertyError, LogicError, TableError, CellError, CornerError) as error:
+        write(liberty, args.cells, args.out, args.config)
+    except (VerilogError, LibertyError, LogicError, TableError, CellError, CornerError, CharError) as error:
         print(f"verilog: {error}", file=sys.stderr)
         return 1
     return 0

@@ -12,12 +12,16 @@ class ColumnError(Exception):
     pass
 
 
-def place(strips, start, n_width, p_width):
+def place(strips, start, n_width, p_width, widths=None):
     """Stacks for layout.draw and the x of every column, keyed by strip and column index.
 
     STRIPS are lists of columns; each begins and ends with a diffusion. START is the core x of the
-    first Activ edge. Strips are separated by Act.b.
+    first Activ edge. Strips are separated by Act.b. WIDTHS, if given, holds an (NMOS, PMOS) finger
+    width for each strip in place of N_WIDTH and P_WIDTH. A row may leave columns at either end of a
+    strip empty (None), so that its diffusion is shorter than the other row's.
     """
+    if widths is not None and len(widths) != len(strips):
+        raise ColumnError(f"{len(widths)} widths given for {len(strips)} strips")
     stacks, centres = [], {}
     edge = start
     for number, strip in enumerate(strips):
@@ -29,11 +33,27 @@ def place(strips, start, n_width, p_width):
             centres[(number, index)] = round(x, 4)
             x += PITCH
         end = centres[(number, len(strip) - 1)] + R["Cnt.a"] / 2 + R["Cnt.c"]
-        for row, width, position in (("n", n_width, 1), ("p", p_width, 2)):
-            stacks.append({"row": row, "x": round(edge, 4), "w": width, "gap": GAP,
-                           "items": [column[position] for column in strip]})
+        n_strip, p_strip = widths[number] if widths is not None else (n_width, p_width)
+        for row, width, position in (("n", n_strip, 1), ("p", p_strip, 2)):
+            first, last = _row_span(strip, position, number, row)
+            left = edge if first == 0 else centres[(number, first)] - R["Cnt.a"] / 2 - R["Cnt.c"]
+            stacks.append({"row": row, "x": round(left, 4), "w": width, "gap": GAP,
+                           "items": [column[position] for column in strip[first:last + 1]]})
         edge = end + R["Act.b"]
     return stacks, centres
+
+
+def _row_span(strip, position, number, row):
+    """First and last column of a strip where the row has a device, diffusion to diffusion."""
+    present = [index for index, column in enumerate(strip) if column[position] is not None]
+    if not present:
+        raise ColumnError(f"strip {number} has no {row}MOS device")
+    first, last = present[0], present[-1]
+    if any(column[position] is None for column in strip[first:last + 1]):
+        raise ColumnError(f"strip {number} leaves a {row}MOS column empty between devices")
+    if strip[first][0] != "d" or strip[last][0] != "d":
+        raise ColumnError(f"strip {number} must begin and end its {row}MOS row with a diffusion")
+    return first, last
 
 
 def rows():
