@@ -34,7 +34,7 @@ First review of the plan
      - The cut-feedback patch renames a net in the schematic only, so the layout build aborts and signoff counts the crash as no catch.
      - high
      - The patch also renames the net in the committed placement.
-     - Not built: comes with rhd_div2_1 and its ratio bench (``release1:fault:cut_div2_feedback``).
+     - signoff ``faults`` entry cut_div2_feedback, whose patch moves the gates of XP0 and XN0 from QB to a new net in the schematic and in the placement, so the layout rebuilds and lvs passes on it. The ratio bench then reads 32 wrong samples at tt, ss and ff, and spec row div2_ratio catches it in every ``signoff run``, the CI run of commit 04a1be0 included.
    * - DR5
      - Committed Verilog outside ``[[rebuilt]]`` lets stale specify delays pass after a resize.
      - medium
@@ -44,7 +44,7 @@ First review of the plan
      - A ratio figure that counts wrong output periods reads 0 for a stuck output.
      - high
      - Mid-cycle sampling against the expected sequence, with the lock time as its own figure.
-     - Not built: the ratio bench and its script tests (``rhd:spec:div2_ratio`` and the other ratio rows).
+     - ``tests/test_ratio.py``: stuck, divide-by-1 and divide-by-3 outputs, and a lock one period past the limit; div2_ratio and div2_lock met at tt, ss and ff in the CI run of commit 04a1be0. The prescaler's ratio rows wait for rhd_presc23_1.
    * - DR7
      - A minimum frequency at 50% duty misses rhd_div2_1 clocked by rhd_presc23_1 in divide-by-3 mode.
      - medium
@@ -90,8 +90,8 @@ These cases were found by reading the plan and the specification. Each held for 
      - The qcrit bench now strikes CLKB at both CLK levels and DB across the capturing edge, and the project's rows ``dfftg_qcrit_clock`` (18 fC at tt) and ``dfftg_qcrit_clock_ss`` (14 fC at ss) hold the least of them: 37.72 fC and 27.48 fC in the ``signoff run`` of 2026-12-20 at commit 83db62f, and again in the CI run of commit 0b8f02d, which strikes from the settled holding state, with the weakest case a short strike on DB 75 ps before the capturing edge. The case as written (CLKB pulled high while CLK is high) needs 68.75 fC at tt.
    * - 2
      - In divide-by-3 mode a TSPC output stage gives a short false pulse at the edge where Q should stay low. Mid-cycle samples miss it, and the rhd_div2_1 that Q clocks in the block toggles twice.
-     - not built yet
-     - ``review2:case2:ratio_waveform``
+     - built for rhd_div2_1
+     - The ratio script counts breaches of the whole waveform (row ``div2_glitches``, 0 at tt, ss and ff in the CI run of commit 04a1be0), and ``test_short_false_pulse_missed_by_the_samples_is_a_breach`` shows a pulse that the mid-cycle samples miss. The restart after each change of MC comes with rhd_presc23_1 (``review2:case2:mc_restart``).
    * - 3
      - With a slow CLK edge both clocked devices of a TSPC stage conduct, and Q can toggle twice on one edge. Every bench drives CLK with sharp edges and no slew limit is stated.
      - not built yet
@@ -102,8 +102,8 @@ These cases were found by reading the plan and the specification. Each held for 
      - ``review2:case4:mc_change_lock``
    * - 5
      - A divider without reset modelled from Liberty starts at X and stays at X in a user's simulation, though signoff is given a start state of its own.
-     - not built yet
-     - ``review2:case5:divider_verilog_init``
+     - built for rhd_div2_1
+     - ``verilog/rhd_div2_1.v`` holds a behavioural state with a parameter START, default the declared start, and ``tests/test_div2_char.py`` simulates it with iverilog from both states and checks the ratio. The prescaler's model, with several start states and no default, comes with it (``review2:case5:divider_verilog_init``).
 
 Review of the changes to the plan
 ---------------------------------
@@ -149,7 +149,7 @@ The changes in ``doc/plan_changes.md`` were reviewed with only the plan, the loc
    * - PC8
      - Fixed windows fail a correct prescaler after a change of MC, a 0.35 to 0.75 V swing passes, and a 5 ps pulse is lost at a coarse print step.
      - medium
-     - Not built yet. The rule now restarts the count after each MC lock window, defines a held level as within 10% of a rail, writes Q at every solver point with a 5 ps maximum step, and counts breaches as a figure of its own (``review2:case2:ratio_waveform``).
+     - Built for rhd_div2_1: a held level is within 10% of a rail, Q is written with a 5 ps maximum step, and the breaches are a figure of their own (``div2_glitches``). The restart after each MC lock window comes with rhd_presc23_1 (``review2:case2:mc_restart``).
    * - PC9
      - A CLK slew limit found at 500 MHz would allow edges longer than half a period at 4 GHz, and a 0 to 100% ramp written as a 20 to 80% slew allows 1.67 times the tested ramp.
      - medium
@@ -161,7 +161,7 @@ The changes in ``doc/plan_changes.md`` were reviewed with only the plan, the loc
    * - PC11
      - The initial state has no default when ``start`` lists several states, and a UDP's initial value cannot take a parameter.
      - low
-     - Not built yet. The rule now takes a behavioural state, a default only for a single declared start state, and a test over the whole state space (``review2:case5:divider_verilog_init``).
+     - Built for rhd_div2_1, which declares a single start state and so has a default; the prescaler's model has none (``review2:case5:divider_verilog_init``).
    * - PC12
      - The new runs, about 3,200 transients, have no budget.
      - medium

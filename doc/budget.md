@@ -41,6 +41,7 @@ The study's D-Q and energy benches and the critical-charge bench run inside `sig
 | `dq` | rhd_dfftg_1 and sg13g2_dfrbpq_1, 52 sweep points | about 3 min | tt, ss, ff |
 | `energy` | both, 163 cycles | 25 s | tt, ss, ff |
 | `qcrit` | both, 14 bisection steps for each node, state and shape, and for our cell's clock and input nodes | about 9.5 min (6 min ours, 3 min the kit's) | tt, ss, ff |
+| `ratio` | rhd_div2_1 from 8 start states, 74 cycles at 500 MHz, 5 ps largest step | about 1.9 min | tt, ss, ff |
 
 The repairs after the review of the first flip-flop changed two of these. The energy deck now runs at `reltol=1e-4`, which took 38 s of ngspice a corner against 26.5 s before, both timed with `/usr/bin/time ngspice -b run.sp` on the same deck run side by side. The qcrit bench now settles each written state in a run of its own and strikes 0.1 ns into each case instead of 1 ns, which took 6.5 min of one core a corner (user time of `signoff sim ... qcrit` at tt, ss and ff) against 9.8 min before, with other simulations on the machine in both runs.
 
@@ -55,3 +56,5 @@ The block (`make -f block/block.mk block`: platform assembly, then the flow from
 At commit 0b8f02d, after the repairs of the review of the first flip-flop, `bash .ci/run` on a clean clone with an empty HOME took 1312 s (21.9 min) on 2 cores (`taskset -c 0,1`), within the 60 minute budget. Other simulations ran on the remaining six cores during the run. Inside it, 477 unit tests took 124 s, and signoff's drc, abutment, logic, arcs and spec checks took 261 s, 270 s, 330 s, 725 s and 769 s, partly side by side.
 
 At commit 3e1074f, with the five new row cells and the routed block, `bash .ci/run` on a clean clone with an empty HOME took 1610 s (26.8 min) on 2 cores (`taskset -c 0,1`), within the 60 minute budget, while other simulations ran on the remaining six cores. Inside it, 527 unit tests took 153 s, and signoff's logic, arcs and spec checks took 767 s, 774 s and 836 s, partly side by side.
+
+The divider rhd_div2_1 adds one characterisation process a corner, which took 47.7 s for 82 transients and 2 operating points on one core (`taskset -c 2`), and `python -m char.run` for all ten cells at three corners with `--jobs 2` took 343.7 s on 2 cores (`taskset -c 2,3`), on the tree that became commit 04a1be0. The ratio bench took 111 s to 116 s a corner on one core, and the fault cut_div2_feedback reruns it at three corners, which took 238 s of the spec check on 2 cores.

@@ -93,6 +93,20 @@ A bisection whose pass end fails or whose fail end passes has no edge in its bra
 - **Clock-to-Q.** The stage sum runs through CLKB falling, S charging from MB through the slave's input gate, SB falling and Q rising. Each stage is taken as an rhd_inv_1 stage, with the intrinsic delay and drive resistance read from the inverter's typical tables, and a load of the node's extracted wiring capacitance plus its gates, from the device widths in the extracted netlist at rhd_inv_1's gate capacitance an um (its pin capacitance less its own input wiring, over its gate width). It leaves out junction capacitance and the fight with the slave's feedback until CLKB has fallen, so it is expected to read low. A Q falling delay swapped in for the rising one would give 123.9 ps against the estimate, a ratio of 0.896, only just under the bound of 0.9, and a table at half its value would fall well under it. The margin against a swapped edge has shrunk from 0.87 since the inverter was redrawn, because the stage sum reads the inverter's tables.
 - A first version of the estimate, run on the earlier two-finger layout, read no wiring capacitance, because the extracted netlist spells internal nets in lower case, and it left out the CLKB stage; it came to 92.8 ps against 194.4 ps. The netlist is now read without case, and CLKB is on the path because the slave's input gate conducts fully only once CLKB has fallen. On that layout the corrected estimate, still counting each node's gates as inverter inputs, gave 163.5 ps against 194.4 ps (a ratio of 1.19); the gates are now read from the netlist, because the one-finger layout changed how many the latch nodes drive.
 
+## Dividers
+
+`char/divider.py` characterises a divide-by-2 without reset from the start state that its `[[cell]]` entry in `signoff/rhd.toml` declares to signoff, which Liberty takes as state 0, set with `.ic` in every transient. The first rising CLK edge moves Q to state 1 and the second moves it back, so one run gives the Q rise and the Q fall at each grid point. Q is read before each edge and at the end, and a Q that misses a toggle stops the run. The minimum pulse widths are bisected until Q reaches its toggled rail and the next full edge restores it, because a marginal pulse can leave Q mid-rail. A width below zero (a clock dip that never reaches 50% and still toggles the cell) is stated as zero. The divider runs at a largest time step of 2 ps, because at 10 ps signoff's arcs check found the ff slew of Q rising 11% slow. Leakage is the DC operating point with the clock stopped at each level. With CLK stopped high, node B of the TSPC stage floats to about 0.63 V at tt and the third stage then draws 16.7 uW, which Liberty states. The charge that holds a state through one clock phase costs far less (0.3 to 40 nW on the schematic at tt). The CLK pin carries only its falling-edge energy, since every rising edge moves Q.
+
+The Verilog writer gives a divider a behavioural state register with a parameter START, whose default is the declared start state, and Q toggles on every rising CLK edge. `tests/test_div2_char.py` simulates the shipped model with iverilog from both values of START and checks the ratio and phase.
+
+| corner | CLK-to-Q rise / fall at 0.025 ns, 0.008 pF (ps) | least pulse high at 0.005 / 0.07 / 0.45 ns slew (ps) | least pulse low (ps) | leakage, CLK high / low |
+|---|---|---|---|---|
+| tt | 93.4 / 142.2 | 38.0 / 91.1 / 191.1 | 23.9 / 55.8 / 5.8 | 16.7 uW / 164 nW |
+| ss | 144.3 / 224.7 | 58.9 / 117.3 / 279.8 | 39.0 / 84.1 / 109.1 | 6.93 uW / 3.62 nW |
+| ff | 65.9 / 96.8 | 27.8 / 70.3 / 95.3 | 14.6 / 27.9 / 0 | 41.1 uW / 17.0 uW |
+
+These figures are from `python -m char.run` on the tree that became commit 04a1be0, whose Liberty that commit holds.
+
 ## Beside the kit
 
 `python -m char.beside rhd_inv_1 sg13g2_inv_1` reads both typical Liberty files at a point of the kit's grid (0.0966 ns, 0.0234 pF):

@@ -8,6 +8,9 @@ These are the figures of rhd_dfftg_1 beside the kit's sg13g2_dfrbpq_1, and of th
 |---|---|---|
 | rhd_dfftg_1 | 23 of 0.48 um, 5.04 um high | 55.64 |
 | sg13g2_dfrbpq_1 | 27 of 0.48 um, 3.78 um high | 48.99 |
+| rhd_div2_1 | 15 of 0.48 um, 5.04 um high | 36.29 |
+
+The kit has no divider, and a divide-by-2 built from its cells needs at least sg13g2_dfrbpq_1, so rhd_div2_1 takes 0.74 of that area.
 
 ## D-Q delay
 
@@ -66,24 +69,37 @@ Before the bench waited for the settled state, it struck 0.8 ns after the write 
 
 The same bench also strikes the clock node CLKB made inside rhd_dfftg_1, at both CLK levels, and the data inverter's output DB at five times across the capturing edge for each pulse shape. The least of these was 37.72 fC at tt and 27.48 fC at ss, a short strike on DB 75 ps before the capturing edge, against the project's rows of 18 fC and 14 fC. Some CLKB strikes are not upset at 200 fC (two cases at tt, three at ss). The run shows CLKB driven past mid-supply in each, so they are noted and left out of the least.
 
+## Divider
+
+rhd_div2_1 is clocked at 500 MHz through an rhd_inv_1 from 20 ps edges, with Q loaded by two rhd_inv_1 inputs, from each of the eight states of its nodes A, B and QB (`benches/ratio.sp`, `benches/ratio.py`). After a lock window of four output periods, Q is sampled in the middle of 64 input periods and the samples are set against divide-by-2 at its best phase. The figures are from the CI run of commit 04a1be0.
+
+| corner | wrong samples, worst start | lock, output periods | breaches of the waveform | rising edges in the window (expected) |
+|---|---|---|---|---|
+| tt | 0 | 0 | 0 | 32 (32) |
+| ss | 0 | 0 | 0 | 32 (32) |
+| ff | 0 | 0 | 0 | 32 (32) |
+
+The locked rows div2_ratio (0 samples) and div2_lock (4 periods) and the project's row div2_glitches (0) are met. With the feedback gates cut from QB (the planted fault cut_div2_feedback), Q sticks from six of the eight start states at tt and the bench reads 32 wrong samples, so the row catches it. The fmax and leakage benches are not built yet. The cell's own decks on the extracted netlist gave 5.5 GHz at tt and 3.5 GHz at ss with full swing (locked rows 4 and 2.5 GHz, stretch goal 6 GHz), and held a 200 ns clock phase either way at ff and 125 C (rows of 20 ns); see the cell's README.
+
 ## Routed block
 
-`rhd_block` (`block/rhd_block.v`) is a shift register of four rhd_dfftg_1 with a buffered output through rhd_buf_1 and an inverted one through rhd_inv_1, and two more flip-flops loaded from rhd_tiehi and rhd_tielo whose outputs reach ports through rhd_buf_1. OpenROAD-flow-scripts places and routes it on a core of 20 rows of 209 sites (100.32 by 100.8 um), with rhd_tap at both ends of every row and the fillers in every gap. The figures below are from the block built inside `.ci/run` on a clean clone of commit 3e1074f.
+`rhd_block` (`block/rhd_block.v`) is a shift register of four rhd_dfftg_1, with rhd_div2_1 on the clock driving the port `half`, with a buffered output through rhd_buf_1 and an inverted one through rhd_inv_1, and two more flip-flops loaded from rhd_tiehi and rhd_tielo whose outputs reach ports through rhd_buf_1. OpenROAD-flow-scripts places and routes it on a core of 20 rows of 209 sites (100.32 by 100.8 um), with rhd_tap at both ends of every row and the fillers in every gap. The figures below are from the block built inside `.ci/run` on a clean clone of commit 04a1be0. At commit 3e1074f, before the divider, it routed with 6 rhd_dfftg_1 and 1 rhd_inv_1 at 6% utilisation and LVS matched 162 devices.
 
 | cell | placed |
 |---|---|
 | rhd_dfftg_1 | 6 |
+| rhd_div2_1 | 1 |
 | rhd_buf_1 | 6 (3 in the netlist, 3 in the clock tree) |
-| rhd_inv_1 | 1 |
+| rhd_inv_1 | 2 (1 in the netlist, 1 from the clock tree) |
 | rhd_tiehi, rhd_tielo | 1 each |
 | rhd_tap | 40 |
-| rhd_fill_1, rhd_fill_2, rhd_fill_4 | 20, 5, 973 |
+| rhd_fill_1, rhd_fill_2, rhd_fill_4 | 20, 4, 969 |
 
 | figure | value |
 |---|---|
-| utilisation, taps included, fillers not | 6% (624 um2) |
-| wire length, Metal2 / Metal3 / Metal4 / Metal5 (um) | 104 / 273 / 16 / 0 |
+| utilisation, taps included, fillers not | 7% (668 um2) |
+| wire length, Metal2 / Metal3 / Metal4 / Metal5 (um) | 46 / 352 / 14 / 0 |
 | violations after detailed routing | 0 |
-| signoff `routed` (every row cell used as drawn, the kit's KLayout deck, LVS) | passed, 11 of 11 items, 162 devices matched |
+| signoff `routed` (every row cell used as drawn, the kit's KLayout deck, LVS) | passed, 12 of 12 items, 175 devices matched |
 
 The block's Metal1 tracks are 0.36 um apart in y, not the tech LEF's 0.42 um, because the detailed router places a pin's access via on a Metal1 track and rhd_inv_1's A takes a centred pad only 2.34 um above the cell's bottom edge (2.70 um in a flipped row). A dense trial of the same cells (`make dense`, 114 rhd_dfftg_1 at 70% utilisation, crossing chains) routed with no violation after detailed routing, with 728 um of Metal2 and 505 um of Metal4, on the tree that became commit 3e1074f. It is a measurement and is not part of CI.
