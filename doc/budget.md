@@ -58,3 +58,5 @@ At commit 0b8f02d, after the repairs of the review of the first flip-flop, `bash
 At commit 3e1074f, with the five new row cells and the routed block, `bash .ci/run` on a clean clone with an empty HOME took 1610 s (26.8 min) on 2 cores (`taskset -c 0,1`), within the 60 minute budget, while other simulations ran on the remaining six cores. Inside it, 527 unit tests took 153 s, and signoff's logic, arcs and spec checks took 767 s, 774 s and 836 s, partly side by side.
 
 The divider rhd_div2_1 adds one characterisation process a corner, which took 47.7 s for 82 transients and 2 operating points on one core (`taskset -c 2`), and `python -m char.run` for all ten cells at three corners with `--jobs 2` took 343.7 s on 2 cores (`taskset -c 2,3`), on the tree that became commit 04a1be0. The three sequential cells of release 1 that are not built yet (rhd_dffc2_1, rhd_dffmux_1 and rhd_presc23_1), taken at the measured flip-flop's 175 s a corner, would add 787 s on 2 jobs, 18.8 min in all, so the 15 min budget is still projected to be missed (`plan:budget:characterisation`). The ratio bench took 111 s to 116 s a corner on one core, and the fault cut_div2_feedback reruns it at three corners, which took 238 s of the spec check on 2 cores.
+
+At commit 62e9bcc, with rhd_div2_1, its characterisation, the ratio bench and the fault cut_div2_feedback added, `bash .ci/run` on a clean clone with an empty HOME took 1771 s (29.5 min) on 2 cores (`taskset -c 0,1`), within the 60 minute budget, while another CI run shared the machine's other cores. Inside it, 651 unit tests took 140 s, and signoff's logic, arcs and spec checks took 816 s, 828 s and 907 s, partly side by side.
