@@ -6,7 +6,7 @@ PY := $(VENV)/bin/python
 export PYTHONPATH := $(CURDIR)
 
 # CELLS, central cells first
-DRAWN := rhd_dfftg_1 rhd_inv_1 rhd_div2_1 rhd_buf_1 rhd_tiehi rhd_tielo
+DRAWN := rhd_dfftg_1 rhd_inv_1 rhd_div2_1 rhd_presc23_1 rhd_buf_1 rhd_tiehi rhd_tielo
 NO_DEVICE := rhd_tap rhd_fill_1 rhd_fill_2 rhd_fill_4
 CELLS := $(DRAWN) $(NO_DEVICE)
 KIT_CELLS := sg13g2_inv_1

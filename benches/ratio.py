@@ -41,24 +41,16 @@ class Start:
 
 
 # READING
-def read_waveforms(text):
-    """{start state: (times, CLK, Q)} from a file of wrdata with one time column and vector names."""
+def read_columns(text, max_step=MAX_STEP):
+    """Vector names and columns of a file of wrdata with one time column, the time steps checked."""
     lines = [line for line in text.split("\n") if line.strip()]
     if not lines:
         raise RatioError("the file is empty")
     names = lines[0].split()
     if not names or names[0] != "time":
         raise RatioError(f"line 1 is no header of vector names: {lines[0][:80]!r}")
-    if len(names) < 3 or len(names) % 2 == 0:
-        raise RatioError(f"the header holds {len(names) - 1} vectors, not pairs of CLK and Q")
-    starts = []
-    for clock, output in zip(names[1::2], names[2::2]):
-        clock_match, output_match = CLOCK.match(clock), OUTPUT.match(output)
-        if not clock_match or not output_match or clock_match.group(1) != output_match.group(1):
-            raise RatioError(f"header: {clock} {output} is not a pair v(clk_NAME) v(q_NAME)")
-        starts.append(clock_match.group(1))
-    if len(set(starts)) != len(starts):
-        raise RatioError("header: a start state appears twice")
+    if len(set(names)) != len(names):
+        raise RatioError("header: a vector appears twice")
 
     columns = [[] for _ in names]
     for line_number, line in enumerate(lines[1:], start=2):
@@ -77,15 +69,33 @@ def read_waveforms(text):
     if len(times) < 2:
         raise RatioError("the file holds fewer than two time points")
     for line_number, (before, after) in enumerate(zip(times, times[1:]), start=3):
-        if not 0 < after - before <= MAX_STEP + STEP_SLACK:
+        if not 0 < after - before <= max_step + STEP_SLACK:
             raise RatioError(f"line {line_number}: a time step of {after - before:g} s, "
-                             f"not within 0 and {MAX_STEP:g} s")
+                             f"not within 0 and {max_step:g} s")
+    return names, columns
+
+
+def read_waveforms(text):
+    """{start state: (times, CLK, Q)} from a file of wrdata with one time column and vector names."""
+    names, columns = read_columns(text)
+    if len(names) < 3 or len(names) % 2 == 0:
+        raise RatioError(f"the header holds {len(names) - 1} vectors, not pairs of CLK and Q")
+    starts = []
+    for clock, output in zip(names[1::2], names[2::2]):
+        clock_match, output_match = CLOCK.match(clock), OUTPUT.match(output)
+        if not clock_match or not output_match or clock_match.group(1) != output_match.group(1):
+            raise RatioError(f"header: {clock} {output} is not a pair v(clk_NAME) v(q_NAME)")
+        starts.append(clock_match.group(1))
+    if len(set(starts)) != len(starts):
+        raise RatioError("header: a start state appears twice")
+    times = columns[0]
     return {start: (times, columns[1 + 2 * index], columns[2 + 2 * index]) for index, start in enumerate(starts)}
 
 
-def check_starts(text, names, vdd):
+def check_starts(text, names, vdd, past_rail=False):
     """Checks that the start states of NAMES are every combination of levels of their nodes, and that each
-    began at the levels that the deck set, as it wrote them at 0 s."""
+    began at the levels that the deck set, as it wrote them at 0 s. With PAST_RAIL, a level may lie beyond its
+    rail by any amount, as a floating node does once CLK has coupled into it."""
     lines = [line.split() for line in text.split("\n") if line.strip()]
     if not lines or lines[0] != START_HEADER.split():
         raise RatioError(f"the start levels do not begin with the header {START_HEADER!r}")
@@ -101,7 +111,8 @@ def check_starts(text, names, vdd):
             raise RatioError(f"start levels, line {line_number}: {words[3]!r} is not a number")
         start, node, level = words[:3]
         target = vdd if level == "high" else 0.0
-        if abs(volts - target) > HELD * vdd:
+        away = (target - volts if level == "high" else volts - target) if past_rail else abs(volts - target)
+        if away > HELD * vdd:
             raise RatioError(f"start {start}: {node} began at {volts:g} V, not {level}")
         found.setdefault(start, {})[node] = level
     if set(found) != set(names):
@@ -193,16 +204,29 @@ def expected(cycle, phase, ratio, high):
     return 1 if (cycle + phase) % ratio < high else 0
 
 
-def start_figures(name, times, clock, output, vdd, ratio, high):
+def mid_samples(times, edges, output, vdd, count):
+    """Q at the middle of each of COUNT cycles from EDGES[0], 1 at or above half VDD."""
+    return [1 if value_at(times, output, (edges[cycle] + edges[cycle + 1]) / 2) >= HALF * vdd else 0
+            for cycle in range(count)]
+
+
+def start_figures(name, times, clock, output, vdd, ratio, high, sampled=SAMPLED):
+    edges = clock_edges(name, times, clock, vdd, LOCK_PERIODS * ratio + sampled + 2)
+    return edge_figures(name, times, edges, output, vdd, ratio, high, sampled)
+
+
+def edge_figures(name, times, edges, output, vdd, ratio, high, sampled=SAMPLED):
+    """Figures of Q over the cycles that begin at EDGES[0]: the lock window, then SAMPLED cycles."""
     window = LOCK_PERIODS * ratio
-    cycles = window + SAMPLED
-    edges = clock_edges(name, times, clock, vdd, cycles + 2)
+    cycles = window + sampled
+    if len(edges) < cycles + 2:
+        raise RatioError(f"{name}: {len(edges)} rising CLK edges, fewer than the {cycles + 2} that sampling needs")
     middles = [(edges[cycle] + edges[cycle + 1]) / 2 for cycle in range(cycles + 1)]
-    samples = [1 if value_at(times, output, middle) >= HALF * vdd else 0 for middle in middles]
+    samples = mid_samples(times, edges, output, vdd, cycles + 1)
 
     # RATIO AT THE BEST PHASE
-    sampled = range(window, cycles)
-    wrong = {phase: sum(samples[cycle] != expected(cycle, phase, ratio, high) for cycle in sampled)
+    judged = range(window, cycles)
+    wrong = {phase: sum(samples[cycle] != expected(cycle, phase, ratio, high) for cycle in judged)
              for phase in range(ratio)}
     phase = min(wrong, key=lambda candidate: (wrong[candidate], candidate))
 
@@ -214,7 +238,7 @@ def start_figures(name, times, clock, output, vdd, ratio, high):
     # WAVEFORM
     rises, falls = crossings(times, output, HALF * vdd)
     bad_periods = 0
-    for period in range(SAMPLED // ratio):
+    for period in range(sampled // ratio):
         begin, end = middles[window + period * ratio], middles[window + (period + 1) * ratio]
         inside_rises = sum(begin <= at < end for at in rises)
         inside_falls = sum(begin <= at < end for at in falls)

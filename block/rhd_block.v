@@ -1,11 +1,12 @@
-// Routed block of the rhd row cells: a shift register with buffered and inverted outputs, two tied flip-flops and a divider.
-module rhd_block (clk, d, q, qn, high, low, half);
+// Routed block of the rhd row cells: a shift register with buffered and inverted outputs, two tied flip-flops, two prescalers and a divider.
+module rhd_block (clk, d, q, qn, high, low, sixth, half);
   input clk;
   input d;
   output q;
   output qn;
   output high;
   output low;
+  output sixth;
   output half;
 
   wire [3:0] stage;
@@ -13,6 +14,8 @@ module rhd_block (clk, d, q, qn, high, low, half);
   wire tie_low;
   wire held_high;
   wire held_low;
+  wire third;
+  wire halved;
 
   // SHIFT REGISTER
   rhd_dfftg_1 chain0 (.CLK(clk), .D(d), .Q(stage[0]));
@@ -33,6 +36,9 @@ module rhd_block (clk, d, q, qn, high, low, half);
   rhd_dfftg_1 low_flop (.CLK(clk), .D(tie_low), .Q(held_low));
   rhd_buf_1 low_buffer (.A(held_low), .X(low));
 
-  // DIVIDER
-  rhd_div2_1 divider (.CLK(clk), .Q(half));
+  // DIVIDERS, one prescaler held in each mode by a tie
+  rhd_presc23_1 by_three (.CLK(clk), .MC(tie_high), .Q(third));
+  rhd_div2_1 divider (.CLK(third), .Q(sixth));
+  rhd_presc23_1 by_two (.CLK(clk), .MC(tie_low), .Q(halved));
+  rhd_buf_1 half_buffer (.A(halved), .X(half));
 endmodule

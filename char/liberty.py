@@ -2,6 +2,7 @@
 
 from char.combinational import LOADS, SLEWS
 from char.divider import DividerResult
+from char.prescaler import PrescalerResult
 from char.sequential import FlipFlopResult
 
 OUTPUT_TABLES = (("cell_rise", "delay_rise"), ("rise_transition", "slew_rise"),
@@ -81,7 +82,8 @@ def library(corner, results, others, command, slews=SLEWS, loads=LOADS):
                        ("input_net_transition", "total_output_net_capacitance"), (slews, loads))
     lines += _template("power_lut_template", f"energy_{size}",
                        ("input_transition_time", "total_output_net_capacitance"), (slews, loads))
-    sequential = [result for result in results if isinstance(result, (FlipFlopResult, DividerResult))]
+    sequential = [result for result in results
+                  if isinstance(result, (FlipFlopResult, DividerResult, PrescalerResult))]
     if sequential:
         constraint_slews = sequential[0].constraint_slews
         if any(result.constraint_slews != constraint_slews for result in sequential):
@@ -100,6 +102,8 @@ def library(corner, results, others, command, slews=SLEWS, loads=LOADS):
             lines += _flipflop(item, size, slews, loads)
         elif isinstance(item, DividerResult):
             lines += _divider(item, size, slews, loads)
+        elif isinstance(item, PrescalerResult):
+            lines += _prescaler(item, size, slews, loads)
         else:
             lines += _cell(item, size, slews, loads)
     lines += ["}", ""]
@@ -217,5 +221,46 @@ def _divider(result, size, slews, loads):
 
     for output, state in sorted(result.output.items()):
         lines += _output(output, state, loads)
+        lines += _arc(result.clock, "non_unate", "rising_edge", result, size, slews, loads) + ["    }"]
+    return lines + ["  }"]
+
+
+def _statetable(result):
+    inputs = f"{result.clock} {result.mode}"
+    rows = [" ".join(row[:2]) + " : " + " ".join(row[2:4]) + " : " + " ".join(row[4:]) for row in result.table]
+    lines = [f'    statetable ("{inputs}", "{" ".join(result.states)}") {{']
+    lines.append('      table : "' + rows[0] + (", \\" if len(rows) > 1 else '";'))
+    for number, row in enumerate(rows[1:], 1):
+        lines.append("               " + row + (", \\" if number < len(rows) - 1 else '";'))
+    lines.append("    }")
+    for state in result.states:
+        lines += [f"    pin ({state}) {{", "      direction : internal;", f'      internal_node : "{state}";', "    }"]
+    return lines
+
+
+def _prescaler(result, size, slews, loads):
+    width = len(result.constraint_slews)
+    constraint = f"constraint_{width}x{width}"
+    lines = _head(result) + _statetable(result)
+
+    # Q moves on every rising clock edge of the divide-by-2 mode that the tables come from, so the clock pin
+    # has falling edges alone.
+    lines += _input(result.clock, result.capacitance[result.clock], slews) + ["      clock : true;"]
+    lines += (["      internal_power () {"]
+              + _table("fall_power", f"energy_{len(slews)}", (slews,), result.clock_energy["fall"], 8) + ["      }"])
+    lines += _min_pulse_width(result) + ["    }"]
+
+    lines += _input(result.mode, result.capacitance[result.mode], slews)
+    lines += _pin_power(result.mode_energy, slews)
+    for kind, tables in (("setup_rising", result.setup), ("hold_rising", result.hold)):
+        lines += ["      timing () {", f'        related_pin : "{result.clock}";', f"        timing_type : {kind};"]
+        for edge in ("rise", "fall"):
+            lines += _table(f"{edge}_constraint", constraint, (result.constraint_slews, result.constraint_slews),
+                            tables[edge], 8)
+        lines.append("      }")
+    lines.append("    }")
+
+    for output, function in sorted(result.output.items()):
+        lines += _output(output, function, loads)
         lines += _arc(result.clock, "non_unate", "rising_edge", result, size, slews, loads) + ["    }"]
     return lines + ["  }"]

@@ -5,7 +5,7 @@ import sys
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from char import divider, sequential
+from char import divider, prescaler, sequential
 from char.combinational import characterise
 from char.corners import CornerError, load_corners
 from char.liberty import library
@@ -26,9 +26,11 @@ def area(spec):
 def _job(cell, corner, netlist_dir, work_dir, config):
     spec = load_cell(cell)
     netlist, folder = Path(netlist_dir) / f"{cell}.spice", Path(work_dir) / corner.name / cell
-    logic = divider.logic_view(cell)
+    logic, scaler = divider.logic_view(cell), prescaler.logic_view(cell)
     if logic:
         result = divider.characterise(cell, logic, divider.declared_start(cell, config), corner, netlist, folder)
+    elif scaler:
+        result = prescaler.characterise(cell, scaler, divider.declared_start(cell, config), corner, netlist, folder)
     else:
         run = sequential.characterise if spec.flipflop else characterise
         result = run(cell, spec, corner, netlist, folder)

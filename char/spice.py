@@ -66,11 +66,17 @@ def write_spiceinit(folder):
     (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-def run_deck(deck, folder, name, spiceinit=True, fatal=()):
+GMIN_FAILED = ("dynamic gmin stepping failed", "true gmin stepping failed")
+SOURCE_STEPPED = "source stepping completed"
+
+
+def run_deck(deck, folder, name, spiceinit=True, fatal=(), source_stepping=False):
     """Runs one deck in FOLDER and returns its standard output.
 
     With SPICEINIT false the folder gets no .spiceinit, so that ngspice reads the caller's own (signoff's, in a
-    bench). A line holding any of the lower-case words FATAL voids the run as well.
+    bench). A line holding any of the lower-case words FATAL voids the run as well. With SOURCE_STEPPING an
+    operating point may fail both gmin steppings, as one with floating dynamic nodes does, where source
+    stepping then completes it, once for each such failure.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -86,8 +92,15 @@ def run_deck(deck, folder, name, spiceinit=True, fatal=()):
     (folder / f"{name}.out").write_text(run.stdout + run.stderr)
     if run.returncode != 0:
         raise CharError(f"ngspice failed on {path} ({run.returncode}): {run.stderr.strip()[-300:]}")
+    lines = [line.strip().lower() for line in (run.stdout + run.stderr).splitlines()]
+    stepped = sum(SOURCE_STEPPED in line for line in lines)
+    if source_stepping and sum(GMIN_FAILED[1] in line for line in lines) > stepped:
+        raise CharError(f"ngspice on {path}: an operating point failed gmin stepping, and source stepping did not "
+                        "complete it")
     for line in (run.stdout + run.stderr).splitlines():
         lowered = line.strip().lower()
+        if source_stepping and lowered.startswith("warning") and any(text in lowered for text in GMIN_FAILED):
+            continue
         if lowered.startswith(("error", "fatal", "warning")) or "measurement failed" in lowered:
             raise CharError(f"ngspice on {path}: {line.strip()}")
         if any(word in lowered for word in fatal):

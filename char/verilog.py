@@ -143,10 +143,113 @@ def divider(cell_group, description, start):
     return "\n".join(lines + ["endmodule", ""])
 
 
+def statetable_rows(group):
+    """Inputs, internal nodes and the rows of a statetable group, each row as (inputs, now, next) word lists."""
+    if len(group.args) != 2:
+        raise VerilogError("a statetable names its inputs and its internal nodes")
+    inputs, nodes = group.args[0].split(), group.args[1].split()
+    rows = []
+    for text in group.attributes.get("table", "").strip('"').replace("\\", " ").split(","):
+        parts = [part.split() for part in text.split(":")]
+        if len(parts) != 3 or [len(part) for part in parts] != [len(inputs), len(nodes), len(nodes)]:
+            raise VerilogError(f"statetable row {text.strip()!r} does not read INPUTS : NODES : NEXT")
+        rows.append(tuple(parts))
+    if not rows:
+        raise VerilogError("the statetable has no rows")
+    return inputs, nodes, rows
+
+
+def prescaler(cell_group, description, start):
+    """A state machine on a rising clock edge, from a statetable whose rows other than rising ones keep the state.
+
+    Its state starts at the parameter START, by default state 0, the one start that signoff is told of.
+    """
+    name = cell_group.args[0]
+    inputs, nodes, rows = statetable_rows(cell_group.one("statetable"))
+    pins = cell_group.find("pin")
+    clocks = [pin.args[0] for pin in pins if pin.attributes.get("clock") == "true"]
+    if len(clocks) != 1 or clocks[0] not in inputs:
+        raise VerilogError(f"{name}: the statetable's inputs hold no single clock pin")
+    clock = clocks[0]
+    column = inputs.index(clock)
+    others = [pin for pin in inputs if pin != clock]
+    cases = {}
+    for row_inputs, now, after in rows:
+        if row_inputs[column] == "~R" and set(after) == {"N"}:
+            continue
+        if row_inputs[column] != "R" or any(word not in ("L", "H") for word in
+                                              [*row_inputs[:column], *row_inputs[column + 1:], *now, *after]):
+            raise VerilogError(f"{name}: statetable row {' '.join(row_inputs)} : {' '.join(now)} : {' '.join(after)} "
+                               "is neither a rising clock edge over known levels nor a row that keeps the state")
+        key = "".join("1" if word == "H" else "0" for word in [*(w for k, w in enumerate(row_inputs) if k != column), *now])
+        if key in cases:
+            raise VerilogError(f"{name}: statetable gives the state after {key} twice")
+        cases[key] = "".join("1" if word == "H" else "0" for word in after)
+    width = len(others) + len(nodes)
+    if len(cases) != 2 ** width:
+        raise VerilogError(f"{name}: statetable gives {len(cases)} of the {2 ** width} rising-edge rows")
+    if not start:
+        raise VerilogError(f"{name}: a prescaler with no declared start has no defined initial state")
+    inputs_ordered = [pin.args[0] for pin in pins if pin.attributes.get("direction") == "input"]
+    outputs = [pin.args[0] for pin in pins if pin.attributes.get("direction") == "output"]
+    size = len(nodes)
+    state = "{" + ", ".join(nodes) + "}"
+    declared = ", ".join(f"{net} at {level}" for net, level in start.items())
+    lines = [f"// {description}, written by char/verilog.py from the typical Liberty; do not edit.",
+             "`timescale 1ns/1ps", f"module {name} ({', '.join(inputs_ordered + outputs)});"]
+    lines += [f"  input {pin};" for pin in inputs_ordered] + [f"  output {pin};" for pin in outputs]
+    lines += [f"  // {state} at power-up. The cell has no reset and can power up in any state; the default is state 0,",
+              f"  // the start declared to signoff ({declared}).",
+              f"  parameter [{size - 1}:0] START = {size}'b{'0' * size};",
+              "  reg " + ", ".join(nodes) + ";", "",
+              f"  initial {state} = START;", "",
+              f"  always @(posedge {clock})",
+              f"    case ({{{', '.join(others + nodes)}}})"]
+    for key in sorted(cases):
+        lines.append(f"      {width}'b{key}: {state} <= {size}'b{cases[key]};")
+    lines += [f"      default: {state} <= {size}'b{'x' * size};", "    endcase"]
+    paths, checks = [], {}
+    for pin in pins:
+        direction = pin.attributes.get("direction")
+        if direction == "output":
+            function = pin.attributes.get("function")
+            if not function:
+                raise VerilogError(f"{name}: output {pin.args[0]} has no function")
+            text = expression(parse(function))
+            if text.startswith("(") and text.endswith(")"):
+                text = text[1:-1]
+            lines.append(f"  assign {pin.args[0]} = {text};")
+            for timing in pin.find("timing"):
+                if timing.attributes.get("timing_type") == "rising_edge":
+                    rise, fall = _delay(timing, "cell_rise"), _delay(timing, "cell_fall")
+                    paths.append(f"    (posedge {clock} => ({pin.args[0]} : {nodes[0]})) = ({rise:.4f}, {fall:.4f});")
+        elif direction == "input" and pin.args[0] != clock:
+            for timing in pin.find("timing"):
+                kind = timing.attributes.get("timing_type")
+                if kind in ("setup_rising", "hold_rising"):
+                    values = {edge: _constraint(timing, f"{edge}_constraint") for edge in ("rise", "fall")}
+                    checks.setdefault(pin.args[0], {})[kind] = latest(values)[0]
+    if not paths:
+        raise VerilogError(f"{name}: Liberty lacks a rising_edge arc")
+    for pin in others:
+        if set(checks.get(pin, {})) != {"setup_rising", "hold_rising"}:
+            raise VerilogError(f"{name}: Liberty lacks the setup_rising or hold_rising table of {pin}")
+    lines += ["", "  specify",
+              f"    // delays at {NOMINAL_SLEW} ns clock slew and {NOMINAL_LOAD} pF load; setup and hold at "
+              f"{NOMINAL_SLEW} ns slews, the later edge", *paths]
+    for pin in others:
+        lines.append(f"    $setuphold(posedge {clock}, {pin}, {checks[pin]['setup_rising']:.4f}, "
+                     f"{checks[pin]['hold_rising']:.4f});")
+    lines.append("  endspecify")
+    return "\n".join(lines + ["endmodule", ""])
+
+
 def module(cell_group, description, start=None):
     name = cell_group.args[0]
     if divides(cell_group):
         return divider(cell_group, description, start)
+    if cell_group.find("statetable"):
+        return prescaler(cell_group, description, start)
     if cell_group.find("ff"):
         return flipflop(cell_group, description)
     pins = cell_group.find("pin")
@@ -183,7 +286,7 @@ def write(liberty, cells, out_dir, config=CONFIG):
         groups = library.find("cell", cell)
         if len(groups) != 1:
             raise VerilogError(f"{liberty} has no cell {cell}")
-        start = declared_start(cell, config) if divides(groups[0]) else None
+        start = declared_start(cell, config) if divides(groups[0]) or groups[0].find("statetable") else None
         out = Path(out_dir) / f"{cell}.v"
         out.parent.mkdir(parents=True, exist_ok=True)
         out.write_text(module(groups[0], load_cell(cell).description, start))

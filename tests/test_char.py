@@ -1,5 +1,6 @@
 """Characteriser: tables, logic, ngspice runs, corners, Liberty and Verilog views."""
 
+import os
 import types
 from pathlib import Path
 
@@ -288,6 +289,39 @@ def test_deck_without_the_kit_raises(tmp_path, monkeypatch):
 
     with pytest.raises(CharError, match="PDK_ROOT"):
         run_deck(divider(), tmp_path, "divider")
+
+
+def fake_ngspice(tmp_path, monkeypatch, lines):
+    """An ngspice on PATH that prints LINES and a record."""
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    script = folder / "ngspice"
+    script.write_text("#!/bin/sh\n" + "".join(f"echo '{line}'\n" for line in lines + ["CHAR t1=1"]))
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{folder}:{os.environ['PATH']}")
+
+
+GMIN = ["Note: Starting dynamic gmin stepping", "Warning: Dynamic gmin stepping failed",
+        "Note: Starting true gmin stepping", "Warning: True gmin stepping failed", "Note: Starting source stepping"]
+
+
+def test_operating_point_that_source_stepping_completes_is_taken(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, GMIN + ["Note: Source stepping completed"])
+
+    assert parse_records(run_deck(divider(), tmp_path, "divider", source_stepping=True), 1)[0]["t1"] == 1
+
+
+@pytest.mark.parametrize("lines, stepping, message", [
+    (GMIN + ["Note: Source stepping completed"], False, "Warning: Dynamic gmin stepping failed"),
+    (GMIN, True, "source stepping did not complete it"),
+    (GMIN + ["Note: Source stepping completed"] + GMIN, True, "source stepping did not complete it"),
+    (["Warning: singular matrix", "Note: Source stepping completed"], True, "singular matrix"),
+])
+def test_gmin_failure_without_its_source_stepping_raises(tmp_path, monkeypatch, lines, stepping, message):
+    fake_ngspice(tmp_path, monkeypatch, lines)
+
+    with pytest.raises(CharError, match=message):
+        run_deck(divider(), tmp_path, "divider", source_stepping=stepping)
 
 
 def test_deck_without_ngspice_raises(tmp_path, monkeypatch):

@@ -469,3 +469,10 @@ def test_cut_feedback_patch_moves_only_the_first_stage_gates(tmp_path):
     spec = load_cell("rhd_div2_1", root=tmp_path)
     assert any(net == "QBCUT" for net, *_ in spec.wires)
     assert not any(net == "QBCUT" for net, *_ in spec.vias + spec.wires2)
+
+
+def test_vector_written_twice_fails():
+    text = " time v(clk_s0) v(q_s0) v(clk_s0) v(q_s0)\n 0 1.2 0 1.2 0\n 5e-12 1.2 0 1.2 0\n"
+
+    with pytest.raises(RatioError, match="appears twice"):
+        read_waveforms(text)

@@ -1,0 +1,87 @@
+import argparse
+import os
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from benches import ratio, ratio_presc  # noqa: E402
+from char.spice import CharError, run_deck  # noqa: E402
+
+DIV2_DECK = ROOT / "benches" / "ratio.sp"
+FATAL = ("aborted", "too small")
+
+
+def with_includes(deck, header, netlist):
+    """DECK with the models and cells of the run placed after its title line."""
+    title, _, body = deck.partition("\n")
+    return f"{title}\n.include {header}\n.include {netlist}\n{body}"
+
+
+def simulate(deck, folder, name, spiceinit, timings):
+    began = time.monotonic()
+    run_deck(deck, folder, name, spiceinit=spiceinit, fatal=FATAL)
+    timings.append(f"{name} {time.monotonic() - began:.0f} s")
+
+
+def read(folder, name):
+    return (Path(folder) / name).read_text()
+
+
+def run_bench(header, netlist, vdd, folder, spiceinit=False):
+    """Runs the decks one after another and returns the printed lines."""
+    timings = []
+
+    # DIVIDE-BY-2
+    simulate(with_includes(DIV2_DECK.read_text(), header, netlist), folder, "ratio_rhd_div2_1", spiceinit, timings)
+    starts = ratio.divider_figures(read(folder, "ratio_rhd_div2_1.txt"), read(folder, "ratio_rhd_div2_1_start.txt"),
+                                   vdd, 2, 1)
+    lines = ratio.report("rhd_div2_1", starts)
+
+    # PRESCALER FROM POWER-UP
+    cell = ratio_presc.CELL
+    power_up = {}
+    for mode in ratio_presc.MODES:
+        name = f"ratio_{cell}_{mode}"
+        simulate(ratio_presc.power_up_deck(header, netlist, mode), folder, name, spiceinit, timings)
+        power_up[mode] = ratio_presc.power_up_figures(read(folder, f"{name}.txt"), read(folder, f"{name}_start.txt"),
+                                                      read(folder, f"{name}_held.txt"), vdd, mode)
+
+    # PRESCALER AFTER EACH CHANGE OF MC
+    records = []
+    for direction in ratio_presc.DIRECTIONS:
+        name = f"ratio_{cell}_{direction}"
+        simulate(ratio_presc.change_deck(header, netlist, direction), folder, name, spiceinit, timings)
+        records.append(read(folder, f"{name}.txt"))
+    lines += ratio_presc.report(power_up, ratio_presc.changes_of(records, vdd))
+    lines.append("run times: " + ", ".join(timings))
+    return lines
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="divide ratio, lock and breaches of rhd_div2_1 and rhd_presc23_1, "
+                                                 "run under signoff as a command bench")
+    parser.parse_args(argv)
+    environment = {key: os.environ.get(f"SIGNOFF_{key}") for key in ("NETLIST", "HEADER", "VDD", "DIR")}
+    unset = [f"SIGNOFF_{key}" for key, value in environment.items() if not value]
+    if unset:
+        print(f"ratio: {', '.join(unset)} not set; the bench runs under signoff", file=sys.stderr)
+        return 1
+    try:
+        vdd = float(environment["VDD"])
+    except ValueError:
+        print(f"ratio: SIGNOFF_VDD is no number: {environment['VDD']}", file=sys.stderr)
+        return 1
+    try:
+        lines = run_bench(environment["HEADER"], environment["NETLIST"], vdd, environment["DIR"])
+    except (CharError, ratio.RatioError, OSError, UnicodeDecodeError) as error:
+        print(f"ratio: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

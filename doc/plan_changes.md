@@ -26,6 +26,6 @@ These rules come from the second review of the plan. Each part takes them when i
 - **Critical charge covers the clock and input nodes.** The qcrit bench also strikes every internal clock node (the inverted clock made inside a cell, and any buffered clock) with CLK held static, and judges the stored state before the next clock edge. It strikes the output of every input inverter at times swept across the capturing clock edge, with D at the opposite of the stored value. These results are printed as a figure of their own, CELL_qcrit_clock_min_fc, held by a row of the project to the locked bound of the cell's CELL_qcrit_min_fc row, because the locked figure is defined over storage nodes. The bench reads such nodes from `benches/qcrit_nodes/CELL_clock.toml`, apart from the storage nodes of `hardening.toml`, with the clock levels at which each is struck. The prescaler's MC inverter is struck across the MC setup and hold window. This part is built for rhd_dfftg_1: CLKB is struck at both CLK levels, and DB at five times across the capturing edge for each pulse shape.
 - **The ratio bench checks the whole output waveform.** Besides the mid-cycle samples, the bench writes Q at every solver point with a maximum step of 5 ps, and a script counts breaches as a figure of its own (CELL_glitches, at most 0): an expected output period without exactly one rise and one fall of Q through 50% of VDD, or a move of Q by more than 20% of VDD away from a level held within 10% of a rail. The count restarts after the lock window that follows each change of MC. The script has a test with a short false pulse that mid-cycle sampling misses.
 - **The dividers state a longest clock edge.** At every corner, `char/` finds the longest CLK ramp that keeps the right ratio in every mode at the corner's claimed fmax, and writes it to Liberty as `max_transition` on CLK in the library's 20% to 80% units. The slew tables of CLK stay within it.
-- **The prescaler's lock time covers a change of MC.** The ratio bench also steps MC both ways in every divider state, at eight offsets across the clock cycle, and the worst count goes into CELL_lock_periods. `char/` finds the MC setup and hold window by a bisection of both edges of the window, started from that coarse sweep, and writes it to Liberty as setup and hold of MC to CLK.
-- **The divider models start in a defined state.** The Verilog writer reads the cell's `start` declaration to signoff and gives the model a behavioural state with a parameter that sets its initial value. The default is the declared start state, and a cell that declares several start states has no default, so its user must choose. A test simulates the shipped model from every state of its state space, the unused ones included, with no forced internal signal, and checks the divide ratio.
+- **The prescaler's lock time covers a change of MC.** The ratio bench also steps MC both ways in every divider state, at eight offsets across the clock cycle, and the worst count goes into CELL_lock_periods. `char/` finds the MC setup and hold window by a bisection of both edges of the window, started from that coarse sweep, and writes it to Liberty as setup and hold of MC to CLK. This part is built for rhd_presc23_1, with one difference: each bisection starts from a fixed bracket (0.5 ns passing, 0.3 ns the other way failing) and then from the neighbouring grid point, because the bench's sweep runs inside signoff after the characterisation.
+- **The divider models start in a defined state.** The Verilog writer reads the cell's `start` declaration to signoff and gives the model a behavioural state with a parameter that sets its initial value. The default is the declared start state, and a cell that declares several start states has no default, so its user must choose. A test simulates the shipped model from every state of its state space, the unused ones included, with no forced internal signal, and checks the divide ratio. signoff takes one start state a cell, and its logic check simulates the model from its default, so every divider declares one state and its model defaults to it. rhd_presc23_1 declares state 00, and its other three power-up states are covered by the ratio bench and by the model test.
 - **Each new bench is timed before it gates.** The added qcrit, slew and MC runs come to about 3,200 transients across the release 1 cells. Each is timed on 2 cores when it is built and entered in `doc/budget.md` against the signoff and characterisation budgets.
