@@ -90,20 +90,20 @@ These cases were found by reading the plan and the specification. Each held for 
      - The qcrit bench now strikes CLKB at both CLK levels and DB across the capturing edge, and the project's rows ``dfftg_qcrit_clock`` (18 fC at tt) and ``dfftg_qcrit_clock_ss`` (14 fC at ss) hold the least of them: 37.72 fC and 27.48 fC in the ``signoff run`` of 2026-12-20 at commit 83db62f, and again in the CI run of commit 0b8f02d, which strikes from the settled holding state, with the weakest case a short strike on DB 75 ps before the capturing edge. The case as written (CLKB pulled high while CLK is high) needs 68.75 fC at tt.
    * - 2
      - In divide-by-3 mode a TSPC output stage gives a short false pulse at the edge where Q should stay low. Mid-cycle samples miss it, and the rhd_div2_1 that Q clocks in the block toggles twice.
-     - built for rhd_div2_1
-     - The ratio script counts breaches of the whole waveform (row ``div2_glitches``, 0 at tt, ss and ff in the CI run of commit 04a1be0), and ``test_short_false_pulse_missed_by_the_samples_is_a_breach`` shows a pulse that the mid-cycle samples miss. The restart after each change of MC comes with rhd_presc23_1 (``review2:case2:mc_restart``).
+     - fixed
+     - The ratio script counts breaches of the whole waveform (rows ``div2_glitches`` and ``presc23_glitches``), and ``test_short_false_pulse_missed_by_the_samples_is_a_breach`` shows a pulse that the mid-cycle samples miss. For rhd_presc23_1 the count restarts after the lock window that follows each change of MC, and ``test_false_pulse_after_the_lock_window_is_counted`` counts a pulse after that window and none inside it. Both rows read 0 at tt, ss and ff in the ``signoff run`` on the working tree that became commit 16f1ca7.
    * - 3
      - With a slow CLK edge both clocked devices of a TSPC stage conduct, and Q can toggle twice on one edge. Every bench drives CLK with sharp edges and no slew limit is stated.
      - not built yet
      - ``review2:case3:clk_max_transition``
    * - 4
      - presc23_lock covers a change of MC, but the planned bench holds MC fixed, so a change of MC while CLK is high is never simulated.
-     - not built yet
-     - ``review2:case4:mc_change_lock``
+     - fixed
+     - The ratio bench steps MC low to high in states 00 and 11 and high to low in states 00, 01 and 11, each at eight offsets across the clock cycle, 40 cases in all, and the worst lock after a change goes into ``rhd_presc23_1_lock_periods`` (row presc23_lock). It read 0 output periods at tt, ss and ff in the ``signoff run`` on the working tree that became commit 16f1ca7. The script reads S1 and S2 before each change and the MC crossing from its record, and fails a case in the wrong state, at the wrong offset or missing. ``test_change_taken_one_period_late_locks_one_period_later`` shows a change that the output takes one period late. The MC setup and hold of Liberty come from a bisection of both edges in ``char/prescaler.py``, started from a fixed bracket, not from the bench's coarse sweep.
    * - 5
      - A divider without reset modelled from Liberty starts at X and stays at X in a user's simulation, though signoff is given a start state of its own.
-     - built for rhd_div2_1
-     - ``verilog/rhd_div2_1.v`` holds a behavioural state with a parameter START, default the declared start, and ``tests/test_div2_char.py`` simulates it with iverilog from both states and checks the ratio. The prescaler's model, with several start states and no default, comes with it (``review2:case5:divider_verilog_init``).
+     - fixed
+     - ``verilog/rhd_div2_1.v`` and ``verilog/rhd_presc23_1.v`` hold a behavioural state with a parameter START, default the declared start, and ``tests/test_div2_char.py`` and ``tests/test_presc23_char.py`` simulate them with iverilog from every state, the prescaler's unused state 10 included, in both modes, and check the ratio. signoff takes one start a cell, so the prescaler declares one state (00) and its model defaults to it; signoff's logic check needs that default, and fails a model that starts unknown.
 
 Review of the changes to the plan
 ---------------------------------
@@ -149,7 +149,7 @@ The changes in ``doc/plan_changes.md`` were reviewed with only the plan, the loc
    * - PC8
      - Fixed windows fail a correct prescaler after a change of MC, a 0.35 to 0.75 V swing passes, and a 5 ps pulse is lost at a coarse print step.
      - medium
-     - Built for rhd_div2_1: a held level is within 10% of a rail, Q is written with a 5 ps maximum step, and the breaches are a figure of their own (``div2_glitches``). The restart after each MC lock window comes with rhd_presc23_1 (``review2:case2:mc_restart``).
+     - Built: a held level is within 10% of a rail, Q is written with a 5 ps maximum step, the breaches are a figure of their own (``div2_glitches``, ``presc23_glitches``), and the count restarts after the lock window that follows each change of MC.
    * - PC9
      - A CLK slew limit found at 500 MHz would allow edges longer than half a period at 4 GHz, and a 0 to 100% ramp written as a 20 to 80% slew allows 1.67 times the tested ramp.
      - medium
@@ -157,11 +157,11 @@ The changes in ``doc/plan_changes.md`` were reviewed with only the plan, the loc
    * - PC10
      - An MC sweep at 10 ps over a 2 ns cycle is about 4,800 runs, the whole signoff budget.
      - medium
-     - Not built yet. The rule now takes eight offsets for the lock figure and a bisection of the window edges in ``char/`` (``review2:case4:mc_change_lock``).
+     - Built: eight offsets for the lock figure, 40 change cases at 500 MHz, and a bisection of both window edges in ``char/prescaler.py``.
    * - PC11
      - The initial state has no default when ``start`` lists several states, and a UDP's initial value cannot take a parameter.
      - low
-     - Built for rhd_div2_1, which declares a single start state and so has a default; the prescaler's model has none (``review2:case5:divider_verilog_init``).
+     - Built. Both dividers declare a single start state to signoff, which takes one a cell, so both models default to it; a user of the prescaler sets START for any other power-up state.
    * - PC12
      - The new runs, about 3,200 transients, have no budget.
      - medium

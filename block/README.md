@@ -1,6 +1,6 @@
 # Block
 
-The block `rhd_block` shows that every row cell abuts, is reached by the router and passes DRC and LVS in a routed layout. Its netlist `rhd_block.v` is structural, so no synthesis runs. A shift register of four rhd_dfftg_1 drives `q` through rhd_buf_1 and `qn` through rhd_inv_1. rhd_tiehi and rhd_tielo each drive the D input of a flip-flop whose output reaches a port through rhd_buf_1, so both ties have a real load and the flow keeps them. rhd_div2_1 takes clk and drives the port `half`, so the flow keeps it. The flow adds the rest: rhd_tap at both ends of every row, the clock buffers (rhd_buf_1) and the fillers.
+The block `rhd_block` shows that every row cell abuts, is reached by the router and passes DRC and LVS in a routed layout. Its netlist `rhd_block.v` is structural, so no synthesis runs. A shift register of four rhd_dfftg_1 drives `q` through rhd_buf_1 and `qn` through rhd_inv_1. rhd_tiehi and rhd_tielo each drive the D input of a flip-flop whose output reaches a port through rhd_buf_1, and the MC input of an rhd_presc23_1, so both ties have a real load and the flow keeps them. The prescaler held at divide-by-3 by rhd_tiehi clocks rhd_div2_1, which drives the port `sixth`. The one held at divide-by-2 by rhd_tielo drives the port `half` through rhd_buf_1. The flow adds the rest: rhd_tap at both ends of every row, the clock buffers (rhd_buf_1) and the fillers.
 
 | port | direction | function |
 |---|---|---|
@@ -10,9 +10,10 @@ The block `rhd_block` shows that every row cell abuts, is reached by the router 
 | qn | output | fourth stage, inverted |
 | high | output | flip-flop loaded from rhd_tiehi, buffered |
 | low | output | flip-flop loaded from rhd_tielo, buffered |
-| half | output | clk divided by 2 in rhd_div2_1 |
+| sixth | output | clk divided by 3 in rhd_presc23_1 with MC high, then by 2 in rhd_div2_1 |
+| half | output | clk divided by 2 in rhd_presc23_1 with MC low, buffered |
 
-When the prescaler lands, rhd_presc23_1 goes between `clk` and the divider, and the ties move to the prescalers' MC inputs.
+The plan's chain of flip-flops clocked from the divider is not built: the shift register stays on `clk`.
 
 ## Flow
 
@@ -36,25 +37,26 @@ Metal1 takes a 0.36 um pitch in y (offset 0.18), not the tech LEF's 0.42. The de
 
 ## Results
 
-Inside `.ci/run` on a clean clone of commit 04a1be0, the block routed with no violation after detailed routing, and signoff's routed check passed all 12 items: every row cell is used as now drawn, the KLayout deck found no violation and LVS matched 175 devices. On the tree that became commit 3e1074f, `taskset -c 6,7 make -f block/block.mk block` took 87 s to 97 s in three runs on 2 cores, of which the flow's own steps took 21 s to 30 s. The budget is 5 minutes.
+With the two prescalers added, on the working tree that became commit 16f1ca7, `make library JOBS=2` routed the block with no violation after detailed routing, and signoff's routed check passed all 13 items: every row cell is used as now drawn, the KLayout deck found no violation and LVS matched 235 devices. The block itself was timed at 87 s to 97 s on 2 cores on the tree that became commit 3e1074f, before the dividers, against its budget of 5 minutes.
 
 | cell | placed |
 |---|---|
 | rhd_dfftg_1 | 6 |
+| rhd_presc23_1 | 2 |
 | rhd_div2_1 | 1 |
-| rhd_buf_1 | 6 (3 in the netlist, 3 from the clock tree) |
+| rhd_buf_1 | 7 (4 in the netlist, 3 from the clock tree) |
 | rhd_inv_1 | 2 (1 in the netlist, 1 from the clock tree) |
-| rhd_tiehi, rhd_tielo | 1 each |
+| rhd_tiehi, rhd_tielo | 2 each, one a load, from the flow's tie repair |
 | rhd_tap | 40 |
-| rhd_fill_1, rhd_fill_2, rhd_fill_4 | 20, 4, 969 |
+| rhd_fill_1, rhd_fill_2, rhd_fill_4 | 26, 12, 946 |
 
 | figure | block | dense trial |
 |---|---|---|
-| utilisation, taps included, fillers not | 7% (668 um2) | 70% (7088 um2), 66% before the clock tree |
-| Metal2 (um) | 46 | 728 |
-| Metal3 (um) | 352 | 1883 |
-| Metal4 (um) | 14 | 505 |
+| utilisation, taps included, fillers not | 8% (837 um2) | 70% (7088 um2), 66% before the clock tree |
+| Metal2 (um) | 184 | 728 |
+| Metal3 (um) | 139 | 1883 |
+| Metal4 (um) | 161 | 505 |
 | Metal5 and above (um) | 0 | 0 |
 | violations after detailed routing | 0 | 0 (93, 8 and 4 after the first three iterations) |
 
-The dense trial was run on the tree that became commit 3e1074f, before the divider was added.
+The dense trial was run on the tree that became commit 3e1074f, before the dividers were added.

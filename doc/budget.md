@@ -45,7 +45,7 @@ The study's D-Q and energy benches and the critical-charge bench run inside `sig
 
 The repairs after the review of the first flip-flop changed two of these. The energy deck now runs at `reltol=1e-4`, which took 38 s of ngspice a corner against 26.5 s before, both timed with `/usr/bin/time ngspice -b run.sp` on the same deck run side by side. The qcrit bench now settles each written state in a run of its own and strikes 0.1 ns into each case instead of 1 ns, which took 6.5 min of one core a corner (user time of `signoff sim ... qcrit` at tt, ss and ff) against 9.8 min before, with other simulations on the machine in both runs.
 
-The clock and input strikes, added after the timed runs above, brought the whole `signoff run` to 566 s on 8 cores at commit 83db62f. The plan runs the critical-charge bench at tt and ss only. signoff cannot limit a bench to some corners, so it runs at ff as well, which costs about 5 minutes of one core.
+The clock and input strikes, added after the timed runs above, brought the whole `signoff run` to 566 s on 8 cores at commit 83db62f. The plan runs the critical-charge bench at tt and ss only. signoff 1.6c runs a bench only at the corners that its rows name, and in the run on the working tree that became commit 16f1ca7 the qcrit bench ran at tt and ss and not at ff.
 
 ## CI, whole
 
@@ -60,3 +60,7 @@ At commit 3e1074f, with the five new row cells and the routed block, `bash .ci/r
 The divider rhd_div2_1 adds one characterisation process a corner, which took 47.7 s for 82 transients and 2 operating points on one core (`taskset -c 2`), and `python -m char.run` for all ten cells at three corners with `--jobs 2` took 343.7 s on 2 cores (`taskset -c 2,3`), on the tree that became commit 04a1be0. The three sequential cells of release 1 that are not built yet (rhd_dffc2_1, rhd_dffmux_1 and rhd_presc23_1), taken at the measured flip-flop's 175 s a corner, would add 787 s on 2 jobs, 18.8 min in all, so the 15 min budget is still projected to be missed (`plan:budget:characterisation`). The ratio bench took 111 s to 116 s a corner on one core, and the fault cut_div2_feedback reruns it at three corners, which took 238 s of the spec check on 2 cores.
 
 At commit 62e9bcc, with rhd_div2_1, its characterisation, the ratio bench and the fault cut_div2_feedback added, `bash .ci/run` on a clean clone with an empty HOME took 1771 s (29.5 min) on 2 cores (`taskset -c 0,1`), within the 60 minute budget, while another CI run shared the machine's other cores. Inside it, 651 unit tests took 140 s, and signoff's logic, arcs and spec checks took 816 s, 828 s and 907 s, partly side by side.
+
+The prescaler rhd_presc23_1 adds one characterisation process a corner: `taskset -c 4,5 python -m char.run rhd_presc23_1 --jobs 2` took 361 s for the three corners on 2 cores, about 180 s a corner on one core, on the working tree that became commit 16f1ca7. `make library JOBS=2` for all eleven cells and the block took 621 s on that tree, with the machine's other cores free. The two flip-flops of release 1 that are not built yet (rhd_dffc2_1 and rhd_dffmux_1), taken at the measured flip-flop's 175 s a corner, would add 525 s on 2 jobs, about 19 minutes of characterisation in all, so the 15 minute budget is still projected to be missed (`plan:budget:characterisation`).
+
+The ratio bench now runs five decks one after another at each corner: rhd_div2_1 from its 8 start states, the prescaler's power-up in each mode (4 start states each), and its 16 rising and 24 falling changes of MC, one cell a case. In the `signoff run` on the working tree that became commit 16f1ca7, with the machine's 8 cores shared by the run's other benches, they took 109 to 116 s, 68 to 77 s, 70 to 77 s, 151 to 164 s and 159 to 162 s, about 9.4 minutes a corner. The cost is set by the 5 ps largest step and the run lengths: about 0.17 s of one core a cell and nanosecond. The fault cut_div2_feedback reruns the whole bench at three corners, and the faults check took 547 s in that run. The whole `signoff run` took 19.9 minutes on 8 cores, 80 minutes of CPU time.

@@ -107,6 +107,27 @@ The Verilog writer gives a divider a behavioural state register with a parameter
 
 These figures are from `python -m char.run` on the tree that became commit 04a1be0, whose Liberty that commit holds.
 
+## Prescaler
+
+`char/prescaler.py` characterises rhd_presc23_1 from its declared start, state 00 with S1 and S2 low, set with `.ic` in every transient. The clock-to-Q tables, the clock energy and the minimum pulse widths come from divide-by-2 mode (MC low), where the cell runs 00, 11, 00 and every rising edge moves Q, so the divider's grid runs and pulse bisections apply unchanged. The stage that drives Q is the same in both modes. Liberty describes the cell with a `statetable` over CLK and MC with the internal nodes IS1 and IS2 (S1 and S2), written from the next-state functions in `cells/rhd_presc23_1/cell.toml`, and Q reads `!IS1`.
+
+MC acts only in state 00, where it chooses between 11 (MC low) and 01 (MC high), so its setup and hold are bisected from the start state at the first rising edge, with Q high if the cell took MC high and low if it took MC low. A trial passes when Q is past half the supply toward the level of the MC value that the constraint asks for, 1.1 times the clock-to-Q delay after the edge, and sits within 10% of that rail at the end of the high phase and of the next low phase. Two things were learnt from signoff's arcs check, which first failed the hold of MC falling by about 6 ps at each corner:
+
+- A mode edge inside the hold window leaves A1 part way up, and the second stage then discharges B1 slowly for as long as CLK stays high. A hold run therefore keeps CLK high 2.5 ns longer.
+- MC may move the other way and back before the edge that the hold is measured against. That swings A1 and the stack nodes P1 and P2 of the merged stage, and their coupling leaves the floating S1 about 0.2 V below ground, so XP2 conducts harder and A1 rises sooner. A hold run therefore starts with MC at its new level, moves it to the old one 0.5 ns before the window, and then back.
+
+The MC pin capacitance and energy come from MC edges with CLK held low in state 00, where each MC edge moves A1. Leakage is the DC operating point at each level of CLK and MC, as for the divider. With CLK stopped high, the dynamic nodes B1 and B2 float part way and the third stages draw current: 24.8 uW with MC low and 40.4 uW with MC high at tt on the extracted cell, and 37 uW with CLK stopped low at ff, where S1 and S2 float part way too. The operating point with CLK high needs source stepping at ff, so `run_deck` accepts the two gmin stepping warnings of a prescaler run where ngspice reports that source stepping completed.
+
+The Verilog writer reads the statetable into a `case` over MC, IS1 and IS2 on each rising CLK edge, with a parameter START for the power-up state. signoff is told one start state, so START defaults to it (2'b00). signoff's logic check simulates the model from its default and needs a known start there. `tests/test_presc23_char.py` simulates the shipped model with iverilog from all four states in both modes and sets the samples beside the sequence worked by hand from the state table.
+
+| corner | CLK-to-Q rise / fall at 0.025 ns, 0.008 pF (ps) | MC setup, rise / fall, 0.07 ns both slews (ps) | MC hold, rise / fall (ps) | least pulse high / low at 0.005 ns (ps) | leakage, CLK high, MC low / high |
+|---|---|---|---|---|---|
+| tt | 124.6 / 189.9 | -16.7 / 183.4 | 48.6 / -105.2 | 101.2 / 26.8 | 24.8 / 40.4 uW |
+| ss | 194.6 / 303.1 | -22.0 / 261.7 | 79.1 / -151.9 | 164.9 / 40.9 | 18.0 / 13.7 uW |
+| ff | 87.4 / 126.9 | -1.4 / 127.7 | 38.3 / -74.1 | 68.1 / 18.0 | 59.8 / 107.9 uW |
+
+A falling MC must come 183 ps before the edge at tt, because A1 then rises through three PMOS in series, while a rising MC may come 17 ps after it, because the short NMOS path pulls A1 down within the high phase before B1 has discharged. The window of each edge (setup plus hold) is 32 ps for MC rising and 78 ps for MC falling at tt, so the cell takes MC in a window about one tenth of a 500 MHz period. These figures are from `make library` on the working tree that became commit 16f1ca7, whose Liberty that commit holds.
+
 ## Beside the kit
 
 `python -m char.beside rhd_inv_1 sg13g2_inv_1` reads both typical Liberty files at a point of the kit's grid (0.0966 ns, 0.0234 pF):

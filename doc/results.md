@@ -9,8 +9,9 @@ These are the figures of rhd_dfftg_1 beside the kit's sg13g2_dfrbpq_1, and of th
 | rhd_dfftg_1 | 23 of 0.48 um, 5.04 um high | 55.64 |
 | sg13g2_dfrbpq_1 | 27 of 0.48 um, 3.78 um high | 48.99 |
 | rhd_div2_1 | 15 of 0.48 um, 5.04 um high | 36.29 |
+| rhd_presc23_1 | 29 of 0.48 um, 5.04 um high | 70.16 |
 
-The kit has no divider, and a divide-by-2 built from its cells needs at least sg13g2_dfrbpq_1, so rhd_div2_1 takes 0.74 of that area.
+The kit has no divider, and a divide-by-2 built from its cells needs at least sg13g2_dfrbpq_1, so rhd_div2_1 takes 0.74 of that area. A divide-by-2/3 needs two of them and a gate, so rhd_presc23_1 takes at most 0.72 of that.
 
 ## D-Q delay
 
@@ -81,25 +82,38 @@ rhd_div2_1 is clocked at 500 MHz through an rhd_inv_1 from 20 ps edges, with Q l
 
 The locked rows div2_ratio (0 samples) and div2_lock (4 periods) and the project's row div2_glitches (0) are met. With the feedback gates cut from QB (the planted fault cut_div2_feedback), Q sticks from six of the eight start states at tt and the bench reads 32 wrong samples, so the row catches it. The fmax and leakage benches are not built yet. The cell's own decks on the extracted netlist gave 5.5 GHz at tt and 3.5 GHz at ss with full swing (locked rows 4 and 2.5 GHz, stretch goal 6 GHz), and held a 200 ns clock phase either way at ff and 125 C (rows of 20 ns); see the cell's README.
 
+## Prescaler
+
+rhd_presc23_1 runs on the same bench as rhd_div2_1: 500 MHz through an rhd_inv_1 from 20 ps edges, Q loaded by two rhd_inv_1 inputs, every solver point written with a 5 ps largest step (`benches/ratio_bench.py`, `benches/ratio_presc.py`). It powers up in each of its four states (S1, S2) in each mode, and after a lock window of four output periods Q is sampled in the middle of 36 input periods. MC is then stepped low to high in each state of the divide-by-2 cycle (00, 11) and high to low in each state of the divide-by-3 cycle (00, 01, 11), with its 50% crossing at k/8 of a period after a rising CLK edge for k = 0 to 7, 40 cases with one cell each. Each case runs one old-mode output period, then four new-mode periods of lock window and two sampled periods. The lock after a change is counted from the first rising edge after it, and the breaches from the end of its lock window. The figures are from `signoff run signoff/rhd.toml` on the working tree that became commit 16f1ca7.
+
+| corner | wrong samples, MC low | wrong samples, MC high | lock, output periods, worst of power-up and 40 changes | breaches |
+|---|---|---|---|---|
+| tt | 0 | 0 | 0 | 0 |
+| ss | 0 | 0 | 0 | 0 |
+| ff | 0 | 0 | 0 | 0 |
+
+The locked rows presc23_ratio2 and presc23_ratio3 (0 samples) and presc23_lock (4 periods) and the project's row presc23_glitches (0) are met. Every one of the 40 changes read a lock of 0 output periods at each corner, so from the first edge after the change every sample matched the new ratio at its best phase. MC reaches the cell 17 to 44 ps before its intended offset in these runs, because the inverter that drives CLK carries more load than the one that drives MC, and the script allows a quarter of the offset spacing (62.5 ps). The fmax, leakage and qcrit rows of the prescaler come with their benches (pending). The stage delays of the schematic give about 4.6 GHz at tt and 2.9 GHz at ss (cell README).
+
 ## Routed block
 
-`rhd_block` (`block/rhd_block.v`) is a shift register of four rhd_dfftg_1, with rhd_div2_1 on the clock driving the port `half`, with a buffered output through rhd_buf_1 and an inverted one through rhd_inv_1, and two more flip-flops loaded from rhd_tiehi and rhd_tielo whose outputs reach ports through rhd_buf_1. OpenROAD-flow-scripts places and routes it on a core of 20 rows of 209 sites (100.32 by 100.8 um), with rhd_tap at both ends of every row and the fillers in every gap. The figures below are from the block built inside `.ci/run` on a clean clone of commit 04a1be0. At commit 3e1074f, before the divider, it routed with 6 rhd_dfftg_1 and 1 rhd_inv_1 at 6% utilisation and LVS matched 162 devices.
+`rhd_block` (`block/rhd_block.v`) is a shift register of four rhd_dfftg_1, with a buffered output through rhd_buf_1 and an inverted one through rhd_inv_1, two more flip-flops loaded from rhd_tiehi and rhd_tielo whose outputs reach ports through rhd_buf_1, and two rhd_presc23_1. The one whose MC comes from rhd_tiehi divides the clock by 3 and clocks rhd_div2_1, which drives the port `sixth`. The one whose MC comes from rhd_tielo divides by 2 and drives the port `half` through rhd_buf_1. OpenROAD-flow-scripts places and routes it on a core of 20 rows of 209 sites (100.32 by 100.8 um), with rhd_tap at both ends of every row and the fillers in every gap. The figures below are from `make library JOBS=2` and `signoff run signoff/rhd.toml` on the working tree that became commit 16f1ca7. The flow's tie repair gives each tie load its own tie cell, so two of each are placed. At commit 04a1be0, before the prescaler, the block routed at 7% utilisation and LVS matched 175 devices.
 
 | cell | placed |
 |---|---|
 | rhd_dfftg_1 | 6 |
+| rhd_presc23_1 | 2 |
 | rhd_div2_1 | 1 |
-| rhd_buf_1 | 6 (3 in the netlist, 3 in the clock tree) |
+| rhd_buf_1 | 7 (4 in the netlist, 3 in the clock tree) |
 | rhd_inv_1 | 2 (1 in the netlist, 1 from the clock tree) |
-| rhd_tiehi, rhd_tielo | 1 each |
+| rhd_tiehi, rhd_tielo | 2 each |
 | rhd_tap | 40 |
-| rhd_fill_1, rhd_fill_2, rhd_fill_4 | 20, 4, 969 |
+| rhd_fill_1, rhd_fill_2, rhd_fill_4 | 26, 12, 946 |
 
 | figure | value |
 |---|---|
-| utilisation, taps included, fillers not | 7% (668 um2) |
-| wire length, Metal2 / Metal3 / Metal4 / Metal5 (um) | 46 / 352 / 14 / 0 |
+| utilisation, taps included, fillers not | 8% (837 um2) |
+| wire length, Metal2 / Metal3 / Metal4 / Metal5 (um) | 184 / 139 / 161 / 0 |
 | violations after detailed routing | 0 |
-| signoff `routed` (every row cell used as drawn, the kit's KLayout deck, LVS) | passed, 12 of 12 items, 175 devices matched |
+| signoff `routed` (every row cell used as drawn, the kit's KLayout deck, LVS) | passed, 13 of 13 items, 235 devices matched |
 
 The block's Metal1 tracks are 0.36 um apart in y, not the tech LEF's 0.42 um, because the detailed router places a pin's access via on a Metal1 track and rhd_inv_1's A takes a centred pad only 2.34 um above the cell's bottom edge (2.70 um in a flipped row). A dense trial of the same cells (`make dense`, 114 rhd_dfftg_1 at 70% utilisation, crossing chains) routed with no violation after detailed routing, with 728 um of Metal2 and 505 um of Metal4, on the tree that became commit 3e1074f. It is a measurement and is not part of CI.
