@@ -2,6 +2,7 @@ import argparse
 import os
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -12,6 +13,7 @@ from char.spice import CharError, run_deck  # noqa: E402
 
 DIV2_DECK = ROOT / "benches" / "ratio.sp"
 FATAL = ("aborted", "too small")
+JOBS = 2                          # ngspice processes at a time, one thread each
 
 
 def with_includes(deck, header, netlist):
@@ -20,41 +22,42 @@ def with_includes(deck, header, netlist):
     return f"{title}\n.include {header}\n.include {netlist}\n{body}"
 
 
-def simulate(deck, folder, name, spiceinit, timings):
+def simulate(job):
+    """One deck in its own ngspice process and folder; returns its name and run time."""
+    deck, folder, name, spiceinit = job
     began = time.monotonic()
-    run_deck(deck, folder, name, spiceinit=spiceinit, fatal=FATAL)
-    timings.append(f"{name} {time.monotonic() - began:.0f} s")
+    run_deck(deck, Path(folder) / name, name, spiceinit=spiceinit, fatal=FATAL)
+    return f"{name} {time.monotonic() - began:.0f} s"
 
 
-def read(folder, name):
-    return (Path(folder) / name).read_text()
+def read(folder, name, file):
+    return (Path(folder) / name / file).read_text()
 
 
-def run_bench(header, netlist, vdd, folder, spiceinit=False):
-    """Runs the decks one after another and returns the printed lines."""
-    timings = []
+def run_bench(header, netlist, vdd, folder, spiceinit=False, jobs=JOBS):
+    """Runs the decks, JOBS at a time, the longest first, and returns the printed lines."""
+    cell = ratio_presc.CELL
+    decks = [(ratio_presc.change_deck(header, netlist, direction), f"ratio_{cell}_{direction}")
+             for direction in ratio_presc.DIRECTIONS]
+    decks.append((with_includes(DIV2_DECK.read_text(), header, netlist), "ratio_rhd_div2_1"))
+    decks += [(ratio_presc.power_up_deck(header, netlist, mode), f"ratio_{cell}_{mode}") for mode in ratio_presc.MODES]
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        timings = list(pool.map(simulate, [(deck, folder, name, spiceinit) for deck, name in decks]))
 
     # DIVIDE-BY-2
-    simulate(with_includes(DIV2_DECK.read_text(), header, netlist), folder, "ratio_rhd_div2_1", spiceinit, timings)
-    starts = ratio.divider_figures(read(folder, "ratio_rhd_div2_1.txt"), read(folder, "ratio_rhd_div2_1_start.txt"),
-                                   vdd, 2, 1)
+    starts = ratio.divider_figures(read(folder, "ratio_rhd_div2_1", "ratio_rhd_div2_1.txt"),
+                                   read(folder, "ratio_rhd_div2_1", "ratio_rhd_div2_1_start.txt"), vdd, 2, 1)
     lines = ratio.report("rhd_div2_1", starts)
 
-    # PRESCALER FROM POWER-UP
-    cell = ratio_presc.CELL
+    # PRESCALER FROM POWER-UP AND AFTER EACH CHANGE OF MC
     power_up = {}
     for mode in ratio_presc.MODES:
         name = f"ratio_{cell}_{mode}"
-        simulate(ratio_presc.power_up_deck(header, netlist, mode), folder, name, spiceinit, timings)
-        power_up[mode] = ratio_presc.power_up_figures(read(folder, f"{name}.txt"), read(folder, f"{name}_start.txt"),
-                                                      read(folder, f"{name}_held.txt"), vdd, mode)
-
-    # PRESCALER AFTER EACH CHANGE OF MC
-    records = []
-    for direction in ratio_presc.DIRECTIONS:
-        name = f"ratio_{cell}_{direction}"
-        simulate(ratio_presc.change_deck(header, netlist, direction), folder, name, spiceinit, timings)
-        records.append(read(folder, f"{name}.txt"))
+        power_up[mode] = ratio_presc.power_up_figures(read(folder, name, f"{name}.txt"),
+                                                      read(folder, name, f"{name}_start.txt"),
+                                                      read(folder, name, f"{name}_held.txt"), vdd, mode)
+    records = [read(folder, f"ratio_{cell}_{direction}", f"ratio_{cell}_{direction}.txt")
+               for direction in ratio_presc.DIRECTIONS]
     lines += ratio_presc.report(power_up, ratio_presc.changes_of(records, vdd))
     lines.append("run times: " + ", ".join(timings))
     return lines

@@ -49,15 +49,20 @@ class DividerResult:
 
 # DECLARATIONS
 
-def logic_view(cell, root=ROOT):
-    """The [divider] table of cells/CELL/cell.toml, or {} for a cell that has none."""
+def read_view(cell, root=ROOT):
+    """cells/CELL/cell.toml as a table, and its path."""
     path = Path(root) / "cells" / cell / "cell.toml"
     if not path.is_file():
         raise CharError(f"no logic view at {path}")
     try:
-        view = tomllib.loads(path.read_text())
+        return tomllib.loads(path.read_text()), path
     except tomllib.TOMLDecodeError as error:
         raise CharError(f"{path}: {error}") from None
+
+
+def logic_view(cell, root=ROOT):
+    """The [divider] table of cells/CELL/cell.toml, or {} for a cell that has none."""
+    view, path = read_view(cell, root)
     table = view.get("divider")
     if table is None:
         return {}
@@ -160,17 +165,23 @@ def _points(points, vdd):
                     for time, level in points)
 
 
-def _preamble(cell, ports, corner, netlist, start, clock, output):
+KEPT = ("good", "bad", "trial", "prev", "pass", "okgood", "okbad", "a", "e", "f", "g", "level")
+
+
+def preamble(cell, ports, corner, netlist, start, pins, sources=(), saved=(), kept=KEPT):
+    """The clocked cell with its start, the clock on node clk and Q loaded on node q; PINS maps each signal port
+    to its node, SOURCES drive the nodes of other inputs and SAVED names their vectors."""
     vdd = corner.vdd
-    names = {"VDD": "vdd", "VSS": "0", clock: "clk", output: "q"}
+    names = {"VDD": "vdd", "VSS": "0", **pins}
     if sorted(ports) != sorted(names):
-        raise CharError(f"{cell} has ports {' '.join(ports)}, not {clock} {output} VDD VSS")
+        raise CharError(f"{cell} has ports {' '.join(ports)}, not {' '.join(pins)} VDD VSS")
     nets = {word.lower() for words, _ in subckt_lines(netlist, cell) for word in words[1:]}
     lines = [f"* characterisation of {cell} at {corner.name}"] + header(corner, netlist)
     lines += [
         f".param vdd={vdd} rc=10p k1=20p k2=1n k3=2n k4=3n cq=0",
         "vsupply vdd 0 {vdd}",
         "vinCLK clk 0 pwl(0 0 {k1} 0 {k1+rc} {vdd} {k2} {vdd} {k2+rc} 0 {k3} 0 {k3+rc} {vdd} {k4} {vdd} {k4+rc} 0)",
+        *sources,
         "cloadQ q 0 {cq+1e-18}",
         "xdut " + " ".join(names[port] for port in ports) + f" {cell}",
     ]
@@ -178,9 +189,13 @@ def _preamble(cell, ports, corner, netlist, start, clock, output):
         if net.lower() not in nets:
             raise CharError(f"{cell}: start names {net}, which is no net of {netlist}")
         lines.append(f".ic v(xdut.{net.lower()})={volts(level, vdd, f'start of {cell} at {net}'):.9g}")
-    lines += [".control", "set num_threads=1", "save clk q vsupply#branch vinclk#branch"]
-    return lines + [f"let {name} = 0" for name in ("good", "bad", "trial", "prev", "pass", "okgood", "okbad",
-                                                   "a", "e", "f", "g", "level")]
+    lines += [".control", "set num_threads=1", "save " + " ".join(["clk", *saved[:1], "q", "vsupply#branch",
+                                                                  "vinclk#branch", *saved[1:]])]
+    return lines + [f"let {name} = 0" for name in kept]
+
+
+def _preamble(cell, ports, corner, netlist, start, clock, output):
+    return preamble(cell, ports, corner, netlist, start, {clock: "clk", output: "q"})
 
 
 def _settings(t, load_pf):
@@ -390,6 +405,32 @@ def toggles(record, state, vdd, where):
                             f"be at {wanted}, so the divider did not toggle on every rising edge")
 
 
+def edge_tables(grid, holding, state, vdd, slews, loads):
+    """Delay, slew and energy tables of Q's two edges from the grid records, and the clock's falling energy."""
+    if state_level(state, 1):
+        edges = {"rise": ("1", "w1"), "fall": ("2", "w3")}
+    else:
+        edges = {"rise": ("2", "w3"), "fall": ("1", "w1")}
+    tables = {name: [[0.0] * len(loads) for _ in slews] for name in
+              ("delay_rise", "delay_fall", "slew_rise", "slew_fall", "energy_rise", "energy_fall")}
+    clock_fall = []
+    for i, slew in enumerate(slews):
+        for j, load in enumerate(loads):
+            record, t = grid[i, j], grid_timeline(slew, load)
+            energy = {}
+            for name, begin, end, after in WINDOWS:
+                energy[name] = -record[f"q{name}"] * vdd - holding[after] * (t[end] - t[begin])
+            for edge, (number, window) in edges.items():
+                tables[f"delay_{edge}"][i][j] = record[f"d{number}"] * 1e9
+                tables[f"slew_{edge}"][i][j] = record[f"s{number}"] * 1e9
+                charged = load * 1e-12 * vdd * vdd if edge == "rise" else 0.0
+                tables[f"energy_{edge}"][i][j] = (energy[window] - charged) * 1e12
+            if j == 0:
+                # Every rising edge moves Q, so the clock's own energy is that of its falling edges, one in each state.
+                clock_fall.append((energy["w2"] + energy["w4"]) / 2 * 1e12)
+    return tables, clock_fall
+
+
 def assemble(cell, corner, records, logic, start, slews, loads, constraint_slews):
     vdd = corner.vdd
     pin, state = next(iter(logic["output"].items()))
@@ -427,27 +468,7 @@ def assemble(cell, corner, records, logic, start, slews, loads, constraint_slews
     if len(leakage) != len(WINDOWS):
         raise CharError(f"{cell}: {len(leakage)} hold states where {len(WINDOWS)} were due")
 
-    if state_level(state, 1):
-        edges = {"rise": ("1", "w1"), "fall": ("2", "w3")}
-    else:
-        edges = {"rise": ("2", "w3"), "fall": ("1", "w1")}
-    tables = {name: [[0.0] * len(loads) for _ in slews] for name in
-              ("delay_rise", "delay_fall", "slew_rise", "slew_fall", "energy_rise", "energy_fall")}
-    clock_fall = []
-    for i, slew in enumerate(slews):
-        for j, load in enumerate(loads):
-            record, t = grid[i, j], grid_timeline(slew, load)
-            energy = {}
-            for name, begin, end, after in WINDOWS:
-                energy[name] = -record[f"q{name}"] * vdd - holding[after] * (t[end] - t[begin])
-            for edge, (number, window) in edges.items():
-                tables[f"delay_{edge}"][i][j] = record[f"d{number}"] * 1e9
-                tables[f"slew_{edge}"][i][j] = record[f"s{number}"] * 1e9
-                charged = load * 1e-12 * vdd * vdd if edge == "rise" else 0.0
-                tables[f"energy_{edge}"][i][j] = (energy[window] - charged) * 1e12
-            if j == 0:
-                # Every rising edge moves Q, so the clock's own energy is that of its falling edges, one in each state.
-                clock_fall.append((energy["w2"] + energy["w4"]) / 2 * 1e12)
+    tables, clock_fall = edge_tables(grid, holding, state, vdd, slews, loads)
     nominal = grid[min(NOMINAL[0], len(slews) - 1), min(NOMINAL[1], len(loads) - 1)]
     capacitance = greatest_capacitance([(logic["clocked_on"], abs(nominal["pw1"]) / vdd * 1e12,
                                          abs(nominal["pw2"]) / vdd * 1e12)])

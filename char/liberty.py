@@ -172,28 +172,28 @@ def _pin_power(energy, slews):
             + _table("fall_power", f"energy_{len(slews)}", (slews,), energy["fall"], 8) + ["      }"])
 
 
-def _flipflop(result, size, slews, loads):
+def _constrained(result, pin, energy, slews):
+    """An input sampled on the rising clock edge, with its energy and its setup and hold."""
     width = len(result.constraint_slews)
-    constraint, pulse = f"constraint_{width}x{width}", f"width_{width}"
+    lines = _input(pin, result.capacitance[pin], slews) + _pin_power(energy, slews)
+    for kind, tables in (("setup_rising", result.setup), ("hold_rising", result.hold)):
+        lines += ["      timing () {", f'        related_pin : "{result.clock}";', f"        timing_type : {kind};"]
+        for edge in ("rise", "fall"):
+            lines += _table(f"{edge}_constraint", f"constraint_{width}x{width}",
+                            (result.constraint_slews, result.constraint_slews), tables[edge], 8)
+        lines.append("      }")
+    return lines + ["    }"]
+
+
+def _flipflop(result, size, slews, loads):
     lines = _head(result)
     lines += ["    ff (IQ, IQN) {", f'      clocked_on : "{result.clock}";', f'      next_state : "{result.data}";', "    }"]
 
     lines += _input(result.clock, result.capacitance[result.clock], slews) + ["      clock : true;"]
     lines += _pin_power(result.clock_energy, slews)
-    lines += ["      timing () {", f'        related_pin : "{result.clock}";', "        timing_type : min_pulse_width;"]
-    lines += _table("rise_constraint", pulse, (result.constraint_slews,), result.pulse["high"], 8)
-    lines += _table("fall_constraint", pulse, (result.constraint_slews,), result.pulse["low"], 8)
-    lines += ["      }", "    }"]
+    lines += _min_pulse_width(result) + ["    }"]
 
-    lines += _input(result.data, result.capacitance[result.data], slews)
-    lines += _pin_power(result.data_energy, slews)
-    for kind, tables in (("setup_rising", result.setup), ("hold_rising", result.hold)):
-        lines += ["      timing () {", f'        related_pin : "{result.clock}";', f"        timing_type : {kind};"]
-        for edge in ("rise", "fall"):
-            lines += _table(f"{edge}_constraint", constraint, (result.constraint_slews, result.constraint_slews),
-                            tables[edge], 8)
-        lines.append("      }")
-    lines.append("    }")
+    lines += _constrained(result, result.data, result.data_energy, slews)
 
     for output, state in sorted(result.flipflop["output"].items()):
         lines += _output(output, state, loads)
@@ -239,8 +239,6 @@ def _statetable(result):
 
 
 def _prescaler(result, size, slews, loads):
-    width = len(result.constraint_slews)
-    constraint = f"constraint_{width}x{width}"
     lines = _head(result) + _statetable(result)
 
     # Q moves on every rising clock edge of the divide-by-2 mode that the tables come from, so the clock pin
@@ -250,15 +248,7 @@ def _prescaler(result, size, slews, loads):
               + _table("fall_power", f"energy_{len(slews)}", (slews,), result.clock_energy["fall"], 8) + ["      }"])
     lines += _min_pulse_width(result) + ["    }"]
 
-    lines += _input(result.mode, result.capacitance[result.mode], slews)
-    lines += _pin_power(result.mode_energy, slews)
-    for kind, tables in (("setup_rising", result.setup), ("hold_rising", result.hold)):
-        lines += ["      timing () {", f'        related_pin : "{result.clock}";', f"        timing_type : {kind};"]
-        for edge in ("rise", "fall"):
-            lines += _table(f"{edge}_constraint", constraint, (result.constraint_slews, result.constraint_slews),
-                            tables[edge], 8)
-        lines.append("      }")
-    lines.append("    }")
+    lines += _constrained(result, result.mode, result.mode_energy, slews)
 
     for output, function in sorted(result.output.items()):
         lines += _output(output, function, loads)

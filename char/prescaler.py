@@ -5,8 +5,6 @@ so the divider's grid runs apply unchanged.
 """
 
 import itertools
-import math
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -65,13 +63,7 @@ class PrescalerResult:
 
 def logic_view(cell, root=ROOT):
     """The [prescaler] table of cells/CELL/cell.toml, or {} for a cell that has none."""
-    path = Path(root) / "cells" / cell / "cell.toml"
-    if not path.is_file():
-        raise CharError(f"no logic view at {path}")
-    try:
-        view = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise CharError(f"{path}: {error}") from None
+    view, path = divider.read_view(cell, root)
     table = view.get("prescaler")
     if table is None:
         return {}
@@ -211,29 +203,10 @@ def polarity(logic, start):
 # DECK
 
 def _preamble(cell, ports, corner, netlist, start, logic):
-    vdd = corner.vdd
-    clock, mode = logic["clocked_on"], logic["mode"]
-    pin = next(iter(logic["output"]))
-    names = {"VDD": "vdd", "VSS": "0", clock: "clk", mode: "mc", pin: "q"}
-    if sorted(ports) != sorted(names):
-        raise CharError(f"{cell} has ports {' '.join(ports)}, not {clock} {mode} {pin} VDD VSS")
-    nets = {word.lower() for words, _ in subckt_lines(netlist, cell) for word in words[1:]}
-    lines = [f"* characterisation of {cell} at {corner.name}"] + header(corner, netlist)
-    lines += [
-        f".param vdd={vdd} rc=10p k1=20p k2=1n k3=2n k4=3n cq=0",
-        "vsupply vdd 0 {vdd}",
-        "vinCLK clk 0 pwl(0 0 {k1} 0 {k1+rc} {vdd} {k2} {vdd} {k2+rc} 0 {k3} 0 {k3+rc} {vdd} {k4} {vdd} {k4+rc} 0)",
-        "vinMC mc 0 pwl(0 0 1 0)",
-        "cloadQ q 0 {cq+1e-18}",
-        "xdut " + " ".join(names[port] for port in ports) + f" {cell}",
-    ]
-    for net, level in start.items():
-        if net.lower() not in nets:
-            raise CharError(f"{cell}: start names {net}, which is no net of {netlist}")
-        lines.append(f".ic v(xdut.{net.lower()})={volts(level, vdd, f'start of {cell} at {net}'):.9g}")
-    lines += [".control", "set num_threads=1", "save clk mc q vsupply#branch vinclk#branch vinmc#branch"]
-    references = [f"ref{number}" for number in range(len(CONSTRAINT_SLEWS))]
-    return lines + [f"let {name} = 0" for name in KEPT + tuple(references)]
+    pins = {logic["clocked_on"]: "clk", logic["mode"]: "mc", next(iter(logic["output"])): "q"}
+    references = tuple(f"ref{number}" for number in range(len(CONSTRAINT_SLEWS)))
+    return divider.preamble(cell, ports, corner, netlist, start, pins, sources=("vinMC mc 0 pwl(0 0 1 0)",),
+                            saved=("mc", "vinmc#branch"), kept=KEPT + references)
 
 
 def _points(points, vdd):
@@ -504,23 +477,7 @@ def assemble(cell, corner, records, logic, start, slews, loads, constraint_slews
         for q in (0, 1):
             leakage.append(({clock: clk, mode: level, pin: q}, power))
 
-    edges = {"rise": ("1", "w1"), "fall": ("2", "w3")} if state == "IQ" else {"rise": ("2", "w3"), "fall": ("1", "w1")}
-    tables = {name: [[0.0] * len(loads) for _ in slews] for name in
-              ("delay_rise", "delay_fall", "slew_rise", "slew_fall", "energy_rise", "energy_fall")}
-    clock_fall = []
-    for i, slew in enumerate(slews):
-        for j, load in enumerate(loads):
-            record, t = grid[i, j], grid_timeline(slew, load)
-            energy = {}
-            for name, begin, end, after in WINDOWS:
-                energy[name] = -record[f"q{name}"] * vdd - holding[after] * (t[end] - t[begin])
-            for edge, (number, window) in edges.items():
-                tables[f"delay_{edge}"][i][j] = record[f"d{number}"] * 1e9
-                tables[f"slew_{edge}"][i][j] = record[f"s{number}"] * 1e9
-                charged = load * 1e-12 * vdd * vdd if edge == "rise" else 0.0
-                tables[f"energy_{edge}"][i][j] = (energy[window] - charged) * 1e12
-            if j == 0:
-                clock_fall.append((energy["w2"] + energy["w4"]) / 2 * 1e12)
+    tables, clock_fall = divider.edge_tables(grid, holding, state, vdd, slews, loads)
 
     modes = {}
     for record in (record for record in records if "mode" in record):

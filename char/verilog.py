@@ -34,6 +34,17 @@ def expression(tree):
     return "(" + joiner.join(expression(term) for term in body) + ")"
 
 
+def assignment(name, pin):
+    """The continuous assignment of an output pin from its Liberty function."""
+    function = pin.attributes.get("function")
+    if not function:
+        raise VerilogError(f"{name}: output {pin.args[0]} has no function")
+    text = expression(parse(function))
+    if text.startswith("(") and text.endswith(")"):
+        text = text[1:-1]
+    return f"  assign {pin.args[0]} = {text};"
+
+
 def _delay(timing, kind):
     index_1, index_2, rows = table(timing.one(kind))
     return interpolate(index_1, index_2, rows, NOMINAL_SLEW, NOMINAL_LOAD)
@@ -212,13 +223,7 @@ def prescaler(cell_group, description, start):
     for pin in pins:
         direction = pin.attributes.get("direction")
         if direction == "output":
-            function = pin.attributes.get("function")
-            if not function:
-                raise VerilogError(f"{name}: output {pin.args[0]} has no function")
-            text = expression(parse(function))
-            if text.startswith("(") and text.endswith(")"):
-                text = text[1:-1]
-            lines.append(f"  assign {pin.args[0]} = {text};")
+            lines.append(assignment(name, pin))
             for timing in pin.find("timing"):
                 if timing.attributes.get("timing_type") == "rising_edge":
                     rise, fall = _delay(timing, "cell_rise"), _delay(timing, "cell_fall")
@@ -262,13 +267,7 @@ def module(cell_group, description, start=None):
     for pin in pins:
         if pin.attributes.get("direction") != "output":
             continue
-        function = pin.attributes.get("function")
-        if not function:
-            raise VerilogError(f"{name}: output {pin.args[0]} has no function")
-        text = expression(parse(function))
-        if text.startswith("(") and text.endswith(")"):
-            text = text[1:-1]
-        lines += ["", f"  assign {pin.args[0]} = {text};"]
+        lines += ["", assignment(name, pin)]
         for timing in pin.find("timing"):
             related = timing.attributes.get("related_pin")
             rise, fall = _delay(timing, "cell_rise"), _delay(timing, "cell_fall")

@@ -1,15 +1,19 @@
 """rhd_presc23_1: the drawn cell, its pins, its Metal2 band and its inner strap."""
 
+import importlib.util
+
 import klayout.db as kdb
 import pytest
 
 from benches.qcrit import load_nodes
+from char.corners import load_corners
 from layout.cells import ROOT
 from layout.draw import build
 from layout.geometry import layer, nm, read_cell, region
 from layout.template import TemplateError, strap_contacts
 from tech import template as T
 from tech.sg13g2_rhd import RULES as R
+from tests.test_div2_cell import labels, pin_metal
 
 SITES = 29
 PAD = (R["V1.a"] + 2 * R["V1.c"], R["V1.a"] + 2 * R["V1.c1"])
@@ -26,23 +30,6 @@ def drawn(tmp_path_factory):
     root = tmp_path_factory.mktemp("presc23")
     build("rhd_presc23_1", core_dir=root / "core", gds_dir=root / "gds")
     return read_cell(root / "gds" / "rhd_presc23_1.gds", "rhd_presc23_1", AssertionError)
-
-
-def labels(layout, cell):
-    found = {}
-    texts = cell.begin_shapes_rec(layer(layout, "Metal1.text"))
-    while not texts.at_end():
-        shape = texts.shape()
-        if shape.is_text():
-            text = shape.text.transformed(texts.trans())
-            found[text.string] = (text.x, text.y)
-        texts.next()
-    return found
-
-
-def pin_metal(layout, cell, spot):
-    metal = region(layout, cell, "Metal1").merged()
-    return metal.interacting(kdb.Region(kdb.Box(spot[0] - 1, spot[1] - 1, spot[0] + 1, spot[1] + 1)))
 
 
 def test_width(drawn):
@@ -144,3 +131,45 @@ def test_dynamic_nodes_are_schematic_nets():
     assert {node.net: node.holds_at_clk for node in nodes} == {"A1": 1, "B1": 1, "S1": 0, "A2": 1, "B2": 1, "S2": 0}
     assert {node.net for node in nodes} <= nets
     assert ties == {}
+
+
+# DIVISION FROM EVERY START OF THE DYNAMIC NODES, a design check on the schematic
+
+def start_check():
+    spec = importlib.util.spec_from_file_location("presc23_start", ROOT / "cells" / "rhd_presc23_1" / "start.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_every_start_of_the_six_nodes_is_listed():
+    starts = start_check().starts()
+
+    assert len(starts) == len(set(starts)) == 64
+    assert all(len(start) == 6 and set(start) <= {"0", "1"} for start in starts)
+
+
+def test_start_deck_sets_every_node_and_the_mode():
+    check = start_check()
+    text = check.deck(ROOT / "cells" / "rhd_presc23_1" / "rhd_presc23_1.spice", load_corners()["tt"], "div3", False,
+                      ["s101010"])
+
+    assert ".ic v(xdut_s101010.a1)=1.2 v(xdut_s101010.b1)=0 v(xdut_s101010.s1)=1.2 v(xdut_s101010.a2)=0 " \
+           "v(xdut_s101010.b2)=1.2 v(xdut_s101010.s2)=0" in text
+    assert "xdut_s101010 clk_s101010 vdd q_s101010 vdd 0 rhd_presc23_1" in text
+
+
+@pytest.mark.parametrize("planted, wrong", [(False, False), (True, True)])
+def test_schematic_divides_and_a_cut_feedback_does_not(tmp_path, planted, wrong):
+    check = start_check()
+    netlist = ROOT / "cells" / "rhd_presc23_1" / "rhd_presc23_1.spice"
+    if planted:
+        # PLANTED BUG: the first stage reads VSS in place of S1, so with MC low S1 never leaves its high level
+        text = netlist.read_text().replace("XP2 P2 S1 P1", "XP2 P2 VSS P1").replace("XN0 A1 S1 VSS", "XN0 A1 VSS VSS")
+        assert text != netlist.read_text()
+        netlist = tmp_path / "cut.spice"
+        netlist.write_text(text)
+    results = check.run_group((str(netlist), load_corners()["tt"], "div2", True, ["s000000"], tmp_path / "run"))
+
+    assert [(mode, high) for mode, high, _ in results] == [("div2", True)]
+    assert (results[0][2].ratio_error > 0) == wrong

@@ -128,16 +128,17 @@ def test_lock_at_and_past_the_window(periods):
 
 
 # BREACHES AFTER THE LOCK WINDOW
-def pulse_figures(name, *cycles):
+def pulse_figures(name, *cycles, bump=None):
     """A 60 ps full pulse 300 ps into the first low cycle at or after each of CYCLES, counted from the first edge
-    after the change."""
+    after the change, and with BUMP a pulse to 40% of VDD 600 ps into the first low cycle at or after that cycle."""
     states = case_states(name)
     first = change_edge(ratio_presc.parse_case(name)[0])
     times, nets = case_record(name)
     points = level_points([1 - int(state[0]) for state in states], 1 - int(name.split("_")[1][0]))
-    for cycle in cycles:
+    pulses = [(cycle, 300e-12, VDD) for cycle in cycles] + ([(bump, 600e-12, 0.4 * VDD)] if bump is not None else [])
+    for cycle, delay, height in pulses:
         low = next(index for index in range(first + cycle, len(states)) if states[index][0] == "1")
-        points = with_pulse(points, FIRST_RISE + PERIOD * low + 300e-12, 60e-12, VDD)
+        points = with_pulse(points, FIRST_RISE + PERIOD * low + delay, 60e-12, height)
     return change_figures(name, times, dict(nets, q=sampled(points, times)), VDD)
 
 
@@ -189,7 +190,7 @@ def test_worst_lock_of_two_changes(order):
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
 def test_worst_ratio_error_and_breaches_of_two_changes(order):
     late = figures_of("down_11_5", output=q_after("down_11_5", [1] * (2 * LOCK_PERIODS + 2)))
-    pulsed = pulse_figures("down_00_1", LOCK_PERIODS * 2 + 1, LOCK_PERIODS * 2 + 3)
+    pulsed = pulse_figures("down_00_1", LOCK_PERIODS * 2 + 1, bump=LOCK_PERIODS * 2 + 1)
     runs = [late, pulsed]
     lines = report(clean_power_up(), [runs[index] for index in order])
 

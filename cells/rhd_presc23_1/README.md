@@ -35,7 +35,9 @@ With MC low the cell runs 00, 11, 00, so Q toggles on every edge. With MC high i
 
 ## Power-up state
 
-The cell has no reset, and it can power up in any of its four states. Its state 0, S1 and S2 low, is declared to signoff in `signoff/rhd.toml` as `start = {S1 = "0", S2 = "0"}`. Liberty takes this as state 0 of its statetable. The Verilog model takes the power-up state from its parameter START, which has no default, so every instance must set it.
+The cell has no reset, and it can power up in any of its four states. Its state 0, S1 and S2 low, is declared to signoff in `signoff/rhd.toml` as `start = {S1 = "0", S2 = "0"}`. Liberty takes this as state 0 of its statetable. The Verilog model takes the power-up state from its parameter START, whose default is this declared state (2'b00), because signoff takes one start a cell and its logic check simulates the model from its default. A user who needs another power-up state sets START.
+
+`start.py` sets each of the 64 rail combinations of the six dynamic nodes A1, B1, S1, A2, B2 and S2 with `.ic`, with CLK starting low and starting high, in each mode, and clocks the schematic at 500 MHz through rhd_inv_1 with Q loaded by two rhd_inv_1 inputs. After a lock window of four output periods it samples Q in the middle of 12 input periods and sets the samples against the mode's ratio at its best phase. At tt all 256 starts divide, each with a lock of 0 output periods (`python cells/rhd_presc23_1/start.py --jobs 6`, 5.7 minutes on 6 cores, on the working tree at 2e53e4b plus this check). The signoff ratio bench covers the four states of S1 and S2 in each mode, with the other dynamic nodes at the levels that hold each state.
 
 ## Dynamic nodes
 
