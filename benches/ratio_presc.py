@@ -24,8 +24,8 @@ WORDS = {"up": "low to high", "down": "high to low"}
 
 # RUN LENGTHS
 OFFSETS = 8                       # MC crossings at k/8 of a period after a rising CLK edge
-POWER_UP_SAMPLED = 24             # input periods after the lock window
-CHANGE_SAMPLED = 1                # new-mode output periods after the lock window
+POWER_UP_SAMPLED = 36             # input periods after the lock window
+CHANGE_SAMPLED = 2                # new-mode output periods after the lock window
 # A quarter of the spacing of the offsets, so that each case keeps its own. MC reaches the cell about 20 ps early
 # at tt, because the inverter that drives CLK carries more gates than the one that drives MC.
 OFFSET_TOLERANCE = PERIOD / OFFSETS / 4

@@ -127,6 +127,16 @@ def test_lock_at_and_past_the_window(periods):
     assert change.ratio_error == (0 if periods == LOCK_PERIODS else 1)
 
 
+@pytest.mark.parametrize("phase", [0, 1, 2])
+def test_cell_that_keeps_dividing_by_three_after_mc_falls_fails(phase):
+    # Q goes on 1 1 0 after MC falls, at each phase. Two sampled divide-by-2 periods hold four samples, and no four
+    # of 1 1 0 1 1 0 alternate, so some sample is wrong.
+    bits = [(1, 1, 0)[(cycle + phase) % 3] for cycle in range(change_cycles("down") + 2)]
+    change = figures_of("down_01_4", output=q_after("down_01_4", bits))
+
+    assert change.ratio_error > 0
+
+
 # BREACHES AFTER THE LOCK WINDOW
 def pulse_figures(name, *cycles, bump=None):
     """A 60 ps full pulse 300 ps into the first low cycle at or after each of CYCLES, counted from the first edge

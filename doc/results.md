@@ -84,7 +84,7 @@ The locked rows div2_ratio (0 samples) and div2_lock (4 periods) and the project
 
 ## Prescaler
 
-rhd_presc23_1 runs on the same bench as rhd_div2_1: 500 MHz through an rhd_inv_1 from 20 ps edges, Q loaded by two rhd_inv_1 inputs, every solver point written with a 5 ps largest step (`benches/ratio_bench.py`, `benches/ratio_presc.py`). It powers up in each of its four states (S1, S2) in each mode, and after a lock window of four output periods Q is sampled in the middle of 24 input periods. MC is then stepped low to high in each state of the divide-by-2 cycle (00, 11) and high to low in each state of the divide-by-3 cycle (00, 01, 11), with its 50% crossing at k/8 of a period after a rising CLK edge for k = 0 to 7, 40 cases with one cell each. Each case runs one old-mode output period, then four new-mode periods of lock window and one sampled period. The lock after a change is counted from the first rising edge after it, and the breaches from the end of its lock window. The figures are from `signoff run signoff/rhd.toml --only spec` on the working tree that became commit 017fe06. The run on the tree of commit 16f1ca7, with 36 sampled input periods at power-up and two sampled periods after each change, gave the same figures.
+rhd_presc23_1 runs on the same bench as rhd_div2_1: 500 MHz through an rhd_inv_1 from 20 ps edges, Q loaded by two rhd_inv_1 inputs, every solver point written with a 5 ps largest step (`benches/ratio_bench.py`, `benches/ratio_presc.py`). It powers up in each of its four states (S1, S2) in each mode, and after a lock window of four output periods Q is sampled in the middle of 36 input periods. MC is then stepped low to high in each state of the divide-by-2 cycle (00, 11) and high to low in each state of the divide-by-3 cycle (00, 01, 11), with its 50% crossing at k/8 of a period after a rising CLK edge for k = 0 to 7, 40 cases with one cell each. Each case runs one old-mode output period, then four new-mode periods of lock window and two sampled periods. The lock after a change is counted from the first rising edge after it, and the breaches from the end of its lock window. The figures are from `signoff run signoff/rhd.toml` on the working tree that became commit 16f1ca7, which ran the same decks one after another.
 
 | corner | wrong samples, MC low | wrong samples, MC high | lock, output periods, worst of power-up and 40 changes | breaches |
 |---|---|---|---|---|
