@@ -13,7 +13,7 @@ from char.spice import CharError, run_deck  # noqa: E402
 
 DIV2_DECK = ROOT / "benches" / "ratio.sp"
 FATAL = ("aborted", "too small")
-JOBS = 2                          # ngspice processes at a time, one thread each
+JOBS = 1                          # ngspice processes at a time, one thread each
 
 
 def with_includes(deck, header, netlist):
@@ -35,7 +35,8 @@ def read(folder, name, file):
 
 
 def run_bench(header, netlist, vdd, folder, spiceinit=False, jobs=JOBS):
-    """Runs the decks, JOBS at a time, the longest first, and returns the printed lines."""
+    """Runs the decks, JOBS at a time, the longest first, and returns the printed lines. Two at a time made signoff
+    slower on 2 cores, beside its own checks."""
     cell = ratio_presc.CELL
     decks = [(ratio_presc.change_deck(header, netlist, direction), f"ratio_{cell}_{direction}")
              for direction in ratio_presc.DIRECTIONS]
