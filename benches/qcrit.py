@@ -2,10 +2,13 @@
 bisected inside ngspice from the cell's settled holding state."""
 
 import argparse
+import itertools
 import math
 import os
 import sys
+import time
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -53,7 +56,20 @@ STRIKE_OFFSETS = {
     "long": (-500e-12, -400e-12, -300e-12, -200e-12, -100e-12),
 }
 
+# CHARGE-SHARING PAIRS
+# One ion's charge is collected by the same-type drains of both nodes of a pair, so both are struck at once with the
+# same shape, start and charge, pulled down by NMOS drains (n) or up by PMOS drains (p). A joint figure is the total
+# charge, twice the charge on each node, that flips the stored state for good, judged on Q.
+POLARITIES = {"n": 1, "p": 0}    # level that each polarity pulls a node away from
+# Top charge on each net of a pair. The strike on one node can overdrive the gate that holds the other: with M held
+# at 1 and pushed to 2.1 V, a long p strike of 200 fC on each net lifts MB from 0 to only 0.37 V, and 300 fC to 0.73 V.
+PAIR_HIGH_FC = 2 * HIGH_FC
+PAIR_KEYS = ("nets", "joint_fc", "single_fc", "polarity", "clk", "data", "shape")
+SEARCH_CORNER = "tt"
+SEARCH_PROCESSES = 2
+
 PORTS = {"CLK": "clk", "D": "d", "Q": "q", "VDD": "vdd", "VSS": "0"}
+DIVIDER_CELLS = ("rhd_div2_1", "rhd_presc23_1")     # struck by benches/qcrit_div.py
 DRIVEN = ("CLK", "D", "VDD", "VSS")
 
 
@@ -93,6 +109,40 @@ class Case:
     net: str
     source: str
     state: State
+
+    @property
+    def struck(self):
+        return ((self.source, self.net),)
+
+    @property
+    def shapes(self):
+        return tuple(SHAPES)
+
+
+@dataclass(frozen=True)
+class Pair:
+    """Both NETS struck at once by their SOURCES from one settled STATE, pulled the way POLARITY says, with SHAPES."""
+    nets: tuple
+    sources: tuple
+    state: State
+    polarity: str
+    shapes: tuple = tuple(SHAPES)
+
+    @property
+    def struck(self):
+        return tuple(zip(self.sources, self.nets))
+
+
+@dataclass(frozen=True)
+class ListedPair:
+    """A [[pair]] of hardening.toml: the case in which the search found it, and its figures at tt in fC."""
+    nets: tuple
+    joint_fc: float
+    single_fc: float
+    polarity: str
+    clk: int
+    data: int
+    shape: str
 
 
 # NODE LISTS
@@ -175,6 +225,55 @@ def load_clock_nodes(path):
     if not clock_nodes and not input_nodes:
         raise QcritError(f"{path} lists no [[clock_node]] or [[input_node]]")
     return ClockTable(tuple(clock_nodes), tuple(input_nodes))
+
+
+def load_pairs(path, nodes):
+    """The [[pair]] entries of the storage node list, each checked against NODES."""
+    table = read_table(path, "storage node list")
+    entries = table.get("pair", [])
+    if not isinstance(entries, list) or not all(isinstance(entry, dict) for entry in entries):
+        raise QcritError(f"{path}: pair must be an array of tables, [[pair]]")
+    known = {node.net.lower(): node for node in nodes}
+    pairs, seen = [], set()
+    for entry in entries:
+        nets = entry.get("nets")
+        if not isinstance(nets, list) or len(nets) != 2 or not all(isinstance(net, str) and net for net in nets):
+            raise QcritError(f"{path}: a [[pair]] needs nets = two net names")
+        label = f"{path}: pair {nets[0]} {nets[1]}"
+        missing = [key for key in PAIR_KEYS if key not in entry]
+        if missing:
+            raise QcritError(f"{label} has no {', '.join(missing)}")
+        extra = sorted(set(entry) - set(PAIR_KEYS))
+        if extra:
+            raise QcritError(f"{label} has unknown key {', '.join(extra)}")
+        unknown = [net for net in nets if net.lower() not in known]
+        if unknown:
+            raise QcritError(f"{label}: {', '.join(unknown)} is not a [[node]] of the list")
+        if nets[0].lower() == nets[1].lower():
+            raise QcritError(f"{label} names {nets[0]} twice")
+        key = frozenset(net.lower() for net in nets)
+        if key in seen:
+            raise QcritError(f"{label} is listed twice")
+        seen.add(key)
+        for name in ("joint_fc", "single_fc"):
+            value = entry[name]
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not 0 < value < math.inf:
+                raise QcritError(f"{label}: {name} must be a positive number of fC")
+        if not isinstance(entry["polarity"], str) or entry["polarity"] not in POLARITIES:
+            raise QcritError(f'{label}: polarity must be "n" or "p"')
+        for name in ("clk", "data"):
+            if not isinstance(entry[name], int) or isinstance(entry[name], bool) or entry[name] not in (0, 1):
+                raise QcritError(f"{label}: {name} must be 0 or 1")
+        if not isinstance(entry["shape"], str) or entry["shape"] not in SHAPES:
+            raise QcritError(f"{label}: shape must be one of {', '.join(SHAPES)}")
+        first, second = (known[net.lower()] for net in nets)
+        if entry["clk"] not in (first.holds_at_clk, second.holds_at_clk):
+            raise QcritError(f"{label}: neither node holds with CLK at {entry['clk']}")
+        if entry["joint_fc"] >= entry["single_fc"]:
+            raise QcritError(f"{label}: joint_fc is not below single_fc, so the rule does not list the pair")
+        pairs.append(ListedPair((first.net, second.net), float(entry["joint_fc"]), float(entry["single_fc"]),
+                                entry["polarity"], entry["clk"], entry["data"], entry["shape"]))
+    return pairs
 
 
 # NETLIST
@@ -304,6 +403,44 @@ def cases(nodes, table=None):
     return found
 
 
+def storage_sources(nodes):
+    return {node.net: f"iqc{index}" for index, node in enumerate(nodes)}
+
+
+def pair_candidates(nodes):
+    """Every two storage nodes, at each CLK level at which one of them holds, both data values and polarities."""
+    sources = storage_sources(nodes)
+    found = []
+    for first, second in itertools.combinations(nodes, 2):
+        for level in sorted({first.holds_at_clk, second.holds_at_clk}):
+            for data in (0, 1):
+                for polarity in POLARITIES:
+                    found.append(Pair((first.net, second.net), (sources[first.net], sources[second.net]),
+                                      State("storage", level, data), polarity))
+    return found
+
+
+def listed_case(listed, nodes):
+    """The case of a listed pair, with its one shape."""
+    sources = storage_sources(nodes)
+    return Pair(listed.nets, tuple(sources[net] for net in listed.nets), State("storage", listed.clk, listed.data),
+                listed.polarity, (listed.shape,))
+
+
+def pair_levels(pair, final, held, vdd):
+    return tuple(level_of(pair, final, held, net, vdd) for net in pair.nets)
+
+
+def struck_pairs(candidates, finals, held, vdd):
+    """The pair cases in which a node sits at the level that the polarity pulls away from, and the rest, which
+    would move no node."""
+    run, skipped = [], []
+    for pair in candidates:
+        levels = pair_levels(pair, finals[pair.state], held, vdd)
+        (run if POLARITIES[pair.polarity] in levels else skipped).append(pair)
+    return run, skipped
+
+
 def states_of(case_list):
     return list(dict.fromkeys(case.state for case in case_list))
 
@@ -327,7 +464,7 @@ def circuit_lines(header, netlist, cell, ports, ties, vdd, held, case_list=(), s
         "vclk clk 0 pulse(0 0 0 1e-11 1e-11 1 2)",
         f"xdut {connections(cell, ports, ties)} {cell}",
     ]
-    sources = dict.fromkeys((case.source, case.net) for case in case_list)
+    sources = dict.fromkeys(struck for case in case_list for struck in case.struck)
     for source, net in sources:
         lines.append(f"{source} xdut.{net.lower()} 0 exp(0 0 {STRIKE:g} 5e-12 {STRIKE:g} 5e-11)")
     currents = [f"@{source}[current]" for source, _ in sources]
@@ -345,7 +482,7 @@ def initial_lines(held):
 def control_start(held):
     """Control vectors made before the first run, so that they live in the const plot across runs."""
     names = ("qc_pre", "qc_sign", "qc_q", "qc_amp", "qc_n", "qc_end", "qc_flip", "qc_lo", "qc_hi",
-             "qc_lowflip", "qc_highflip", "qc_low", "qc_high", "qc_given")
+             "qc_lowflip", "qc_highflip", "qc_low", "qc_high", "qc_given", "qc_low2", "qc_high2", "qc_given2")
     names += tuple(f"qc_v{index}" for index, _ in enumerate(held))
     return ["set num_threads=1"] + [f"let {name} = 0" for name in names]
 
@@ -380,12 +517,16 @@ def settle_deck(header, netlist, cell, ports, ties, vdd, held, states):
 
 def hold_lines(number, case, held, final, vdd):
     """Starts from the settled values FINAL, prints every held net at STRIKE and sets the strike's sign."""
-    lines = [f"* CASE {number}: {case.net.upper()}, {case.state.kind.upper()}, CLK {case.state.level}, "
-             f"DATA {case.state.data}"]
+    pair = isinstance(case, Pair)
+    struck = " AND ".join(net.upper() for _, net in case.struck)
+    kind = f"POLARITY {case.polarity.upper()}" if pair else case.state.kind.upper()
+    lines = [f"* CASE {number}: {struck}, {kind}, CLK {case.state.level}, DATA {case.state.data}"]
     lines += [f"alterparam qc_ic{index} = {value:.9g}" for index, value in enumerate(final)]
     lines += ["reset", *hold_sources(case.state, vdd), f"let qc_pre = {SENTINEL:g}"]
     lines += [f"let qc_v{index} = {SENTINEL:g}" for index, _ in enumerate(held)]
     lines += [f"tran {READ_STEP:g} {STRIKE:g}", *read_lines(held, f"qc_hold {number}")]
+    if pair:
+        return lines + ["destroy all", f"let qc_sign = {1 if POLARITIES[case.polarity] else -1}"]
     lines += [f"let qc_pre = {probe(case.net)}[qc_n - 1]", "destroy all"]
     return lines + sign_lines(vdd)
 
@@ -402,30 +543,37 @@ def sign_lines(vdd):
 
 
 def strike_lines(case, shape, start, stop, judged, expected, record, vdd, keep=(), swing=None):
-    """One strike of charge qc_q from START; sets qc_flip when JUDGED at STOP is not EXPECTED.
+    """One strike of charge qc_q on each struck net from START; sets qc_flip when JUDGED at STOP is not EXPECTED.
 
-    Prints the charge, the judged voltage, the least and greatest voltage of the struck net while the strike lasts,
-    and the charge that the source delivered. With SWING, the level of the struck net, qc_flip is set instead when
-    the strike drives that net past mid-supply.
+    Prints the charge, the judged voltage, then for each struck net its least and greatest voltage while the strike
+    lasts and the charge that its source delivered. With SWING, the level of the struck net, qc_flip is set instead
+    when the strike drives that net past mid-supply.
     """
     rise, fall, step = SHAPES[shape]
-    struck = probe(case.net)
-    return [
-        f"let qc_amp = qc_sign * qc_q / {fall - rise:g}",
-        f"alter @{case.source}[exp] = [ 0 $&qc_amp {start:g} {rise:g} {start:g} {fall:g} ]",
-        f"let qc_end = {SENTINEL:g}",
-        f"let qc_low = {SENTINEL:g}",
-        f"let qc_high = {SENTINEL:g}",
-        f"let qc_given = {SENTINEL:g}",
+    suffixes = [""] + [str(number) for number in range(2, len(case.struck) + 1)]
+    lines = [f"let qc_amp = qc_sign * qc_q / {fall - rise:g}"]
+    lines += [f"alter @{source}[exp] = [ 0 $&qc_amp {start:g} {rise:g} {start:g} {fall:g} ]"
+              for source, _ in case.struck]
+    lines.append(f"let qc_end = {SENTINEL:g}")
+    for suffix in suffixes:
+        lines += [f"let qc_low{suffix} = {SENTINEL:g}", f"let qc_high{suffix} = {SENTINEL:g}",
+                  f"let qc_given{suffix} = {SENTINEL:g}"]
+    lines += [
         f"tran {step:g} {stop:g}",
         f"let qc_n = length({judged})",
         f"let qc_end = {judged}[qc_n - 1]",
         f"let qc_window = (time ge {start:g}) * (time le {start + DURATION * fall:g})",
-        f"let qc_low = vecmin({struck} + 1e3 * (1 - qc_window))",
-        f"let qc_high = vecmax({struck} - 1e3 * (1 - qc_window))",
-        f"let qc_charge = integ(@{case.source}[current])",
-        "let qc_given = qc_charge[qc_n - 1]",
-        f'echo "{record} $&qc_q $&qc_end $&qc_low $&qc_high $&qc_given"',
+    ]
+    for suffix, (source, net) in zip(suffixes, case.struck):
+        lines += [
+            f"let qc_low{suffix} = vecmin({probe(net)} + 1e3 * (1 - qc_window))",
+            f"let qc_high{suffix} = vecmax({probe(net)} - 1e3 * (1 - qc_window))",
+            f"let qc_charge = integ(@{source}[current])",
+            f"let qc_given{suffix} = qc_charge[qc_n - 1]",
+        ]
+    values = " ".join(f"$&qc_low{suffix} $&qc_high{suffix} $&qc_given{suffix}" for suffix in suffixes)
+    return lines + [
+        f'echo "{record} $&qc_q $&qc_end {values}"',
         *keep,
         "destroy all",
         "let qc_flip = 0",
@@ -443,17 +591,17 @@ def swing_test(level, vdd):
     return f"if qc_low < {vdd / 2:g}" if level else f"if qc_high > {vdd / 2:g}"
 
 
-def bracket_lines(strike):
-    """Both ends of the bracket, then STEPS halvings if the lower end holds and the upper end flips."""
+def bracket_lines(strike, high=HIGH_FC):
+    """Both ends of the bracket, then STEPS halvings if the lower end holds and the upper end HIGH flips."""
     return [
         f"let qc_q = {LOW_FC * 1e-15:g}",
         *strike,
         "let qc_lowflip = qc_flip",
-        f"let qc_q = {HIGH_FC * 1e-15:g}",
+        f"let qc_q = {high * 1e-15:g}",
         *strike,
         "let qc_highflip = qc_flip",
         f"let qc_lo = {LOW_FC * 1e-15:g}",
-        f"let qc_hi = {HIGH_FC * 1e-15:g}",
+        f"let qc_hi = {high * 1e-15:g}",
         "if qc_lowflip < 0.5",
         "if qc_highflip > 0.5",
         f"repeat {STEPS}",
@@ -472,6 +620,8 @@ def bracket_lines(strike):
 
 def judged_level(case, final, held, vdd):
     """Net judged after a strike of CASE, and the level that it holds when the strike does not upset the cell."""
+    if isinstance(case, Pair):
+        return "v(q)", level_of(case, final, held, "Q", vdd)
     if case.state.kind == "storage":
         return probe(case.net), level_of(case, final, held, case.net, vdd)
     return "v(q)", case.state.data
@@ -480,21 +630,22 @@ def judged_level(case, final, held, vdd):
 def case_lines(number, case, held, final, vdd):
     judged, expected = judged_level(case, final, held, vdd)
     lines = hold_lines(number, case, held, final, vdd)
-    for shape in SHAPES:
+    record, high = ("qc_pair", PAIR_HIGH_FC) if isinstance(case, Pair) else ("qc_strike", HIGH_FC)
+    for shape in case.shapes:
         starts, stop = strike_times(case, shape)
         for step, start in enumerate(starts):
-            strike = strike_lines(case, shape, start, stop, judged, expected, f"qc_strike {number} {shape} {step}",
+            strike = strike_lines(case, shape, start, stop, judged, expected, f"{record} {number} {shape} {step}",
                                   vdd)
-            lines += [f"* {shape.upper()} PULSE FROM {start * 1e12:g} PS", *bracket_lines(strike)]
+            lines += [f"* {shape.upper()} PULSE FROM {start * 1e12:g} PS", *bracket_lines(strike, high)]
     return lines
 
 
-def strike_deck(header, netlist, cell, ports, ties, vdd, held, case_list, finals):
-    """One case after another, each from the settled values of its state in FINALS."""
+def strike_deck(header, netlist, cell, ports, ties, vdd, held, case_list, finals, first=0):
+    """One case after another, each from the settled values of its state in FINALS, numbered from FIRST."""
     lines = circuit_lines(header, netlist, cell, ports, ties, vdd, held, case_list)
     lines += initial_lines(held)
     lines += [".control", *control_start(held)]
-    for number, case in enumerate(case_list):
+    for number, case in enumerate(case_list, first):
         lines += case_lines(number, case, held, finals[case.state], vdd)
     lines += ["quit", ".endc", ".end", ""]
     return "\n".join(lines)
@@ -515,8 +666,9 @@ RECORD_KEYS = {                  # words between a record's name and its values:
     "qc_hold": "i",              # case; every held net at the strike time
     "qc_strike": "isi",          # case, shape, strike time; charge, judged voltage, least and greatest
                                  # voltage of the struck net during the strike, delivered charge
+    "qc_pair": "isi",            # as qc_strike, with the voltages and delivered charge of each of two nets
 }
-STRIKE_VALUES = 5
+STRIKE_VALUES = {"qc_strike": 5, "qc_pair": 8}
 
 
 def key_word(kind, word):
@@ -535,7 +687,7 @@ def parse_records(text, count):
         if not words or words[0] not in RECORD_KEYS:
             continue
         kinds = RECORD_KEYS[words[0]]
-        values_due = STRIKE_VALUES if words[0] == "qc_strike" else count
+        values_due = STRIKE_VALUES.get(words[0], count)
         try:
             if len(words) != 1 + len(kinds) + values_due:
                 raise ValueError
@@ -545,7 +697,7 @@ def parse_records(text, count):
             raise QcritError(f"unreadable ngspice record: {line.strip()}") from None
         if not all(math.isfinite(value) for value in values):
             raise QcritError(f"ngspice record is not finite: {line.strip()}")
-        if words[0] == "qc_strike":
+        if words[0] in STRIKE_VALUES:
             records[words[0]].setdefault(key, []).append(values)
         elif key in records[words[0]]:
             raise QcritError(f"ngspice printed a second {words[0]} record: {line.strip()}")
@@ -639,12 +791,20 @@ def moved(record, state, vdd):
     return low < vdd / 2 if state == 1 else high > vdd / 2
 
 
-def replay(records, state, expected, vdd, swing=False, share=1.0):
+def per_source(record):
+    """A strike record as one record of charge, judged voltage, least and greatest voltage and delivered charge for
+    each struck net."""
+    charge, judged, *rest = record
+    return [(charge, judged, *rest[index:index + 3]) for index in range(0, len(rest), 3)]
+
+
+def replay(records, state, expected, vdd, swing=False, share=1.0, nets=None):
     """A stand-in simulator that answers each charge from ngspice's record of the same strike.
 
     STATE is the struck net's level before the strike, EXPECTED the judged net's level when nothing flips. With
     SWING a strike counts when it drives the struck net past mid-supply. SHARE is the share of each charge due
-    by the end of the run.
+    by the end of the run. A pair's record carries both NETS, and STATE is then the level that its polarity pulls
+    away from, so each source is held to the polarity's sense whatever level its own node sits at.
     """
     queue = list(records)
 
@@ -654,7 +814,8 @@ def replay(records, state, expected, vdd, swing=False, share=1.0):
         record = queue.pop(0)
         if not math.isclose(record[0] * 1e15, charge_fc, rel_tol=2e-5):
             raise QcritError(f"ngspice struck {record[0] * 1e15:.6g} fC where the bisection asks {charge_fc:.6g} fC")
-        check_strike(f"strike of {charge_fc:.6g} fC", record, state, share)
+        for net, source in zip(nets or ("",), per_source(record), strict=True):
+            check_strike(f"strike of {charge_fc:.6g} fC" + (f" on {net}" if net else ""), source, state, share)
         return moved(record, state, vdd) if swing else flipped(record[1], expected, vdd)
 
     return flips, queue
@@ -668,22 +829,30 @@ def bisect(flips, low=LOW_FC, high=HIGH_FC):
         raise QcritError(f"no bracket from {low:g} to {high:g} fC: {error}") from None
 
 
-def bisected(name, records, state, expected, vdd, share=1.0):
+def bisected(name, records, state, expected, vdd, share=1.0, nets=None, levels=None, high=HIGH_FC):
     """Critical charge from ngspice's strikes of one case, or None when the top charge does not upset the cell.
 
-    The strike of HIGH_FC must drive the struck net past mid-supply, else the strike does not act on its node.
+    The strike of HIGH must drive the struck net past mid-supply, else the strike does not act on its node. Of a
+    pair, the NETS whose LEVELS are the polarity's STATE are pulled away from their rail, and one of them must pass.
     """
-    flips, left = replay(records, state, expected, vdd, share=share)
+    flips, left = replay(records, state, expected, vdd, share=share, nets=nets)
     try:
-        charge = bisect(flips)
+        charge = bisect(flips, high=high)
     except QcritError as error:
         raise QcritError(f"{name}: {error}") from None
     if left:
         raise QcritError(f"{name}: ngspice ran {len(left)} strikes past the bisection")
-    if not moved(records[1], state, vdd):
-        _, _, low, high, _ = records[1]
-        raise QcritError(f"{name}: a strike of {HIGH_FC:g} fC left the struck node between {low:.3f} V and "
-                         f"{high:.3f} V, short of mid-supply, so the strike does not act on its node")
+    top = per_source(records[1])
+    swings = [moved(source, state, vdd) for source in top]
+    pulled = [(net, source, swing) for net, source, swing, level
+              in zip(nets or ("the struck node",), top, swings, levels or (state,), strict=True) if level == state]
+    if not pulled:
+        raise QcritError(f"{name}: no struck node sits at {state}, so the strike moves nothing")
+    if not any(swing for _, _, swing in pulled):
+        where = " and ".join(f"{net} between {source[2]:.3f} V and {source[3]:.3f} V" for net, source, _ in pulled)
+        each = " on each node" if nets else ""
+        raise QcritError(f"{name}: a strike of {high:g} fC{each} left {where}, short of mid-supply, so the strike "
+                         "does not act on its node")
     return charge
 
 
@@ -773,6 +942,123 @@ def judge(cell, case_list, held, finals, records, vdd):
     return figures, clock_figures, notes
 
 
+# PAIR FIGURES
+def pair_name(cell, nets):
+    return f"{cell}_pair_{nets[0].lower()}_{nets[1].lower()}_fc"
+
+
+def case_text(pair, shape):
+    return f"polarity {pair.polarity}, CLK {pair.state.level}, D {pair.state.data}, {shape}"
+
+
+def judge_pairs(cell, pair_list, first, held, finals, records, vdd):
+    """Joint critical charge in fC, the total over both nets, by pair case and shape; None where the top charge
+    upsets nothing. The cases are numbered from FIRST in the records."""
+    joints = {}
+    for number, pair in enumerate(pair_list, first):
+        final = finals[pair.state]
+        name = f"{pair_name(cell, pair.nets)[:-3]}_{pair.polarity}_clk{pair.state.level}_d{pair.state.data}"
+        check_hold(name, held, final, records["qc_hold"].get((number,)), vdd)
+        _, expected = judged_level(pair, final, held, vdd)
+        levels = pair_levels(pair, final, held, vdd)
+        for shape in pair.shapes:
+            charge = bisected(f"{name}_{shape}", records["qc_pair"].get((number, shape, 0), []),
+                              POLARITIES[pair.polarity], expected, vdd, nets=pair.nets, levels=levels,
+                              high=PAIR_HIGH_FC)
+            joints[(pair, shape)] = None if charge is None else 2 * charge
+    return joints
+
+
+def single_charge(figures, cell, net, polarity, shape):
+    """Critical charge of NET struck alone the way POLARITY pulls, with SHAPE; None when no strike upset it."""
+    return figures.get(f"{cell}_qcrit_{net.lower()}_{POLARITIES[polarity]}_{shape}_fc")
+
+
+def lower_single(figures, cell, pair, shape):
+    """The lower single-node critical charge of the two nets of PAIR, each struck alone with the same drain type and
+    SHAPE. A net that no strike upset lies above every figure, so the other one's is taken."""
+    charges = [single_charge(figures, cell, net, pair.polarity, shape) for net in pair.nets]
+    found = [charge for charge in charges if charge is not None]
+    if not found:
+        raise QcritError(f"neither {pair.nets[0]} nor {pair.nets[1]} of {cell} is upset alone with polarity "
+                         f"{pair.polarity} and the {shape} shape, so the pair has nothing to be compared with")
+    return min(found)
+
+
+def listed(joint, single):
+    """The rule that lists a pair: the double strike flips with less total charge than the lower single one."""
+    return joint is not None and joint < single
+
+
+def pair_results(cell, joints, figures):
+    """For each two nets, every upset case as (ratio of joint to lower single charge, joint, single, pair, shape),
+    least ratio first, and the nets that no case upset."""
+    results, quiet = {}, []
+    for (pair, shape), joint in joints.items():
+        results.setdefault(pair.nets, [])
+        if joint is not None:
+            single = lower_single(figures, cell, pair, shape)
+            results[pair.nets].append((joint / single, joint, single, pair, shape))
+    for nets, found in results.items():
+        found.sort(key=lambda row: row[:3])
+        if not found:
+            quiet.append(nets)
+    return {nets: found for nets, found in results.items() if found}, quiet
+
+
+def pair_table(rows):
+    """[[pair]] entries for hardening.toml from each pair's least-ratio row."""
+    lines = []
+    for _, joint, single, pair, shape in rows:
+        lines += ["[[pair]]", f'nets = ["{pair.nets[0]}", "{pair.nets[1]}"]', f"joint_fc = {joint:.2f}",
+                  f"single_fc = {single:.2f}", f'polarity = "{pair.polarity}"', f"clk = {pair.state.level}",
+                  f"data = {pair.state.data}", f'shape = "{shape}"', ""]
+    return lines
+
+
+def search_report(cell, joints, figures):
+    """Lines that give each pair's least joint charge and least ratio with their cases, then the pairs to list."""
+    results, quiet = pair_results(cell, joints, figures)
+    lines = []
+    for nets, found in results.items():
+        least_joint = min(found, key=lambda row: (row[1], row[0]))
+        ratio, joint, single, pair, shape = found[0]
+        lines.append(f"{cell} {nets[0]} {nets[1]}: least joint charge {least_joint[1]:.2f} fC "
+                     f"({case_text(least_joint[3], least_joint[4])}), least joint/single {ratio:.3f} "
+                     f"({joint:.2f} fC against {single:.2f} fC, {case_text(pair, shape)})")
+    lines += [f"{cell} {nets[0]} {nets[1]}: no double strike up to {2 * PAIR_HIGH_FC:g} fC upsets the cell"
+              for nets in quiet]
+    to_list = [found[0] for found in results.values() if listed(found[0][1], found[0][2])]
+    if to_list:
+        lines += [f"# pairs of {cell} to list", *pair_table(to_list)]
+    elif results:
+        ratio, joint, single, pair, shape = min((found[0] for found in results.values()), key=lambda row: row[:3])
+        lines.append(f"# {cell} has no pair to list; the least joint/single ratio is {ratio:.3f} "
+                     f"({pair.nets[0]} {pair.nets[1]}, {case_text(pair, shape)})")
+    else:
+        lines.append(f"# {cell} has no pair to list; no double strike upsets it")
+    return lines
+
+
+def recheck(cell, listed_pairs, cases_run, joints, corner):
+    """Figures of the listed pairs, notes, and at tt the pairs whose joint charge no longer lies below single_fc."""
+    figures, notes, stale = {}, [], []
+    for entry, pair in zip(listed_pairs, cases_run, strict=True):
+        joint = joints[(pair, entry.shape)]
+        name = pair_name(cell, entry.nets)
+        if joint is None:
+            notes.append(f"{name} not upset: {PAIR_HIGH_FC:g} fC on each net moved a node past mid-supply and the cell "
+                         "recovered")
+        else:
+            figures[name] = joint
+        if corner == SEARCH_CORNER and not listed(joint, entry.single_fc):
+            found = "no upset" if joint is None else f"{joint:.2f} fC"
+            stale.append(f"{name}: the double strike ({case_text(pair, entry.shape)}) gives {found}, not below the "
+                         f"listed single_fc = {entry.single_fc:g} fC, so the [[pair]] list of {cell} is out of date; "
+                         "run the search again")
+    return figures, notes, stale
+
+
 def check_cell(cell, netlist, nodes, table):
     ports, nets = netlist_nets(netlist, cell)
     missing = [node.net for node in nodes if node.net.lower() not in nets]
@@ -798,29 +1084,87 @@ def settle(cell, netlist, header, vdd, workdir, ports, ties, held, states, spice
     return settled_finals(cell, states, held, parse_records(text, len(held)), vdd)
 
 
-def cell_figures(cell, netlist, header, vdd, workdir, nodes_path=None, clock_path=None, spiceinit=False):
-    nodes, ties = load_nodes(nodes_path or nodes_file(cell))
+def check_pairs(cell, ports, pair_list, finals, held, vdd):
+    """Every pair case moves a node; a listed case that would move none is an error of the list."""
+    if pair_list and "Q" not in ports:
+        raise QcritError(f"{cell} has no port Q to judge the double strikes by")
+    run, skipped = struck_pairs(pair_list, finals, held, vdd)
+    if skipped:
+        pair = skipped[0]
+        raise QcritError(f"pair {pair.nets[0]} {pair.nets[1]} of {cell} with polarity {pair.polarity}, CLK "
+                         f"{pair.state.level} and D {pair.state.data}: neither node sits at "
+                         f"{POLARITIES[pair.polarity]}, so the strike moves no node")
+    return run
+
+
+def cell_figures(cell, netlist, header, vdd, workdir, nodes_path=None, clock_path=None, spiceinit=False,
+                 corner=None):
+    """Figures and notes of CELL, and the listed pairs that fail their re-check at tt."""
+    nodes_path = nodes_path or nodes_file(cell)
+    nodes, ties = load_nodes(nodes_path)
+    listed_pairs = load_pairs(nodes_path, nodes)
     clock_path = clock_path or clock_nodes_file(cell)
     table = load_clock_nodes(clock_path) if clock_path else None
     ports, nets = check_cell(cell, netlist, nodes, table)
     held = held_nodes(ports, nets)
     case_list = cases(nodes, table)
-    finals = settle(cell, netlist, header, vdd, workdir, ports, ties, held, states_of(case_list), spiceinit)
-    deck = strike_deck(header, netlist, cell, ports, ties, vdd, held, case_list, finals)
-    text = run_ngspice(deck, workdir, f"qcrit_{cell}", spiceinit)
-    figures, clock_figures, notes = judge(cell, case_list, held, finals, parse_records(text, len(held)), vdd)
+    pair_list = [listed_case(entry, nodes) for entry in listed_pairs]
+    states = states_of(case_list + pair_list)
+    finals = settle(cell, netlist, header, vdd, workdir, ports, ties, held, states, spiceinit)
+    pair_list = check_pairs(cell, ports, pair_list, finals, held, vdd)
+    deck = strike_deck(header, netlist, cell, ports, ties, vdd, held, case_list + pair_list, finals)
+    records = parse_records(run_ngspice(deck, workdir, f"qcrit_{cell}", spiceinit), len(held))
+    figures, clock_figures, notes = judge(cell, case_list, held, finals, records, vdd)
     figures, notes = with_least(figures, notes, f"{cell}_qcrit_min_fc", "a storage node")
     if table is not None:
         clock_figures, notes = with_least(clock_figures, notes, f"{cell}_qcrit_clock_min_fc", "the stored state")
-    return {**figures, **clock_figures}, notes
+    joints = judge_pairs(cell, pair_list, len(case_list), held, finals, records, vdd)
+    pair_figures, pair_notes, stale = recheck(cell, listed_pairs, pair_list, joints, corner)
+    return {**figures, **clock_figures, **pair_figures}, notes + pair_notes, stale
+
+
+def search(cell, netlist, header, vdd, workdir, spiceinit=False):
+    """Single-node figures and the joint charge of every pair case of CELL's storage nodes, the pair cases split
+    over SEARCH_PROCESSES ngspice processes, the first of which also strikes each node alone."""
+    nodes, ties = load_nodes(nodes_file(cell))
+    ports, nets = check_cell(cell, netlist, nodes, None)
+    held = held_nodes(ports, nets)
+    case_list = cases(nodes)
+    candidates = pair_candidates(nodes)
+    finals = settle(cell, netlist, header, vdd, workdir, ports, ties, held, states_of(case_list + candidates),
+                    spiceinit)
+    pair_list = check_pairs(cell, ports, struck_pairs(candidates, finals, held, vdd)[0], finals, held, vdd)
+    parts = [pair_list[index::SEARCH_PROCESSES] for index in range(SEARCH_PROCESSES)]
+    ordered = case_list + [pair for part in parts for pair in part]
+    decks, first = [], 0
+    for number, part in enumerate(parts):
+        struck = case_list + part if number == 0 else part
+        decks.append((strike_deck(header, netlist, cell, ports, ties, vdd, held, struck, finals, first),
+                      f"qcrit_search_{cell}_{number}"))
+        first += len(struck)
+    with ThreadPoolExecutor(SEARCH_PROCESSES) as pool:
+        texts = list(pool.map(lambda deck: run_ngspice(deck[0], workdir, deck[1], spiceinit), decks))
+    records = parse_records("\n".join(texts), len(held))
+    figures, _, notes = judge(cell, case_list, held, finals, records, vdd)
+    joints = judge_pairs(cell, ordered[len(case_list):], len(case_list), held, finals, records, vdd)
+    return figures, notes, joints
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="critical charge of each storage node, by bisection in ngspice")
+    parser = argparse.ArgumentParser(
+        description="critical charge of each storage node, by bisection in ngspice, and a re-check of each "
+                    "charge-sharing pair listed in the cell's hardening.toml; runs under signoff, which sets "
+                    "SIGNOFF_NETLIST, SIGNOFF_HEADER, SIGNOFF_VDD, SIGNOFF_DIR and SIGNOFF_CORNER")
     parser.add_argument("cells", nargs="+")
+    parser.add_argument("--search", action="store_true",
+                        help=f"find the charge-sharing pairs instead, at {SEARCH_CORNER} only: strike every two "
+                             "storage nodes at once in every case, in two ngspice processes, and print each "
+                             "pair's least joint charge and the [[pair]] entries to copy into hardening.toml by "
+                             "hand; nothing in the repository is written")
     args = parser.parse_args(argv)
     try:
-        environment = {key: os.environ.get(f"SIGNOFF_{key}") for key in ("NETLIST", "HEADER", "VDD", "DIR")}
+        keys = ("NETLIST", "HEADER", "VDD", "DIR", "CORNER")
+        environment = {key: os.environ.get(f"SIGNOFF_{key}") for key in keys}
         unset = [f"SIGNOFF_{key}" for key, value in environment.items() if not value]
         if unset:
             raise QcritError(f"{', '.join(unset)} not set; the bench runs under signoff")
@@ -828,14 +1172,43 @@ def main(argv=None):
             vdd = float(environment["VDD"])
         except ValueError:
             raise QcritError(f"SIGNOFF_VDD is no number: {environment['VDD']}") from None
-        results = [cell_figures(cell, environment["NETLIST"], environment["HEADER"], vdd, environment["DIR"])
-                   for cell in args.cells]
+        where = (environment["NETLIST"], environment["HEADER"], vdd, environment["DIR"])
+        if args.search:
+            return search_main(args.cells, where, environment["CORNER"])
+        results = [divider_figures(cell, where, environment["CORNER"]) if cell in DIVIDER_CELLS
+                   else cell_figures(cell, *where, corner=environment["CORNER"]) for cell in args.cells]
     except QcritError as error:
         print(f"qcrit: {error}", file=sys.stderr)
         return 1
-    for figures, notes in results:
+    stale = []
+    for figures, notes, failed in results:
         for name, value in figures.items():
             print(f"{name} = {value:.2f}")
+        for note in notes:
+            print(f"note: {note}")
+        stale += failed
+    for line in stale:
+        print(f"qcrit: {line}", file=sys.stderr)
+    return 1 if stale else 0
+
+
+def divider_figures(cell, where, corner):
+    """The re-check of each charge-sharing pair that a divider lists, struck while the divider runs."""
+    from benches import qcrit_div
+    figures, notes = qcrit_div.pair_figures(cell, *where, corner=corner)
+    return figures, notes, []
+
+
+def search_main(cells, where, corner):
+    if corner != SEARCH_CORNER:
+        raise QcritError(f"the pair search runs at {SEARCH_CORNER}, not at {corner}")
+    for cell in cells:
+        started = time.monotonic()
+        figures, notes, joints = search(cell, *where)
+        print(f"# pair search of {cell} at {corner}, {len(joints)} bisections of double strikes in "
+              f"{time.monotonic() - started:.0f} s")
+        for line in search_report(cell, joints, figures):
+            print(line)
         for note in notes:
             print(f"note: {note}")
     return 0
