@@ -7,38 +7,31 @@ vsupply vdd 0 {vdd}
 vclock clock 0 pulse(0 {vdd} 0.49n 20p 20p 0.98n 2n)
 
 * RHD_DIV2_1 FROM EVERY START STATE, named by the start levels of A, B and QB
+* Q is loaded by 7.8 fF, the input capacitance of two rhd_inv_1 in the tt Liberty
 xclock_s000 clock clk_s000 vdd 0 rhd_inv_1
 xdut_s000 clk_s000 q_s000 vdd 0 rhd_div2_1
-xload1_s000 q_s000 load1_s000 vdd 0 rhd_inv_1
-xload2_s000 q_s000 load2_s000 vdd 0 rhd_inv_1
+cload_s000 q_s000 0 7.8f
 xclock_s001 clock clk_s001 vdd 0 rhd_inv_1
 xdut_s001 clk_s001 q_s001 vdd 0 rhd_div2_1
-xload1_s001 q_s001 load1_s001 vdd 0 rhd_inv_1
-xload2_s001 q_s001 load2_s001 vdd 0 rhd_inv_1
+cload_s001 q_s001 0 7.8f
 xclock_s010 clock clk_s010 vdd 0 rhd_inv_1
 xdut_s010 clk_s010 q_s010 vdd 0 rhd_div2_1
-xload1_s010 q_s010 load1_s010 vdd 0 rhd_inv_1
-xload2_s010 q_s010 load2_s010 vdd 0 rhd_inv_1
+cload_s010 q_s010 0 7.8f
 xclock_s011 clock clk_s011 vdd 0 rhd_inv_1
 xdut_s011 clk_s011 q_s011 vdd 0 rhd_div2_1
-xload1_s011 q_s011 load1_s011 vdd 0 rhd_inv_1
-xload2_s011 q_s011 load2_s011 vdd 0 rhd_inv_1
+cload_s011 q_s011 0 7.8f
 xclock_s100 clock clk_s100 vdd 0 rhd_inv_1
 xdut_s100 clk_s100 q_s100 vdd 0 rhd_div2_1
-xload1_s100 q_s100 load1_s100 vdd 0 rhd_inv_1
-xload2_s100 q_s100 load2_s100 vdd 0 rhd_inv_1
+cload_s100 q_s100 0 7.8f
 xclock_s101 clock clk_s101 vdd 0 rhd_inv_1
 xdut_s101 clk_s101 q_s101 vdd 0 rhd_div2_1
-xload1_s101 q_s101 load1_s101 vdd 0 rhd_inv_1
-xload2_s101 q_s101 load2_s101 vdd 0 rhd_inv_1
+cload_s101 q_s101 0 7.8f
 xclock_s110 clock clk_s110 vdd 0 rhd_inv_1
 xdut_s110 clk_s110 q_s110 vdd 0 rhd_div2_1
-xload1_s110 q_s110 load1_s110 vdd 0 rhd_inv_1
-xload2_s110 q_s110 load2_s110 vdd 0 rhd_inv_1
+cload_s110 q_s110 0 7.8f
 xclock_s111 clock clk_s111 vdd 0 rhd_inv_1
 xdut_s111 clk_s111 q_s111 vdd 0 rhd_div2_1
-xload1_s111 q_s111 load1_s111 vdd 0 rhd_inv_1
-xload2_s111 q_s111 load2_s111 vdd 0 rhd_inv_1
+cload_s111 q_s111 0 7.8f
 
 * START STATES
 .ic v(xdut_s000.a)=0 v(xdut_s000.b)=0 v(xdut_s000.qb)=0

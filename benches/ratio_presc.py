@@ -10,6 +10,7 @@ CELL = "rhd_presc23_1"
 PERIOD = 2e-9
 FIRST_RISE = 1.5e-9               # first rising CLK edge at the cell; CLK is high at power-up
 EDGE = 20e-12
+Q_LOAD = "7.8f"                   # two rhd_inv_1 inputs, from the tt Liberty
 STOP_MARGIN = 0.5e-9              # run past the last edge that sampling needs
 HELD_UNTIL = 1.4e-9               # start levels are read again here, after CLK has been low for 0.9 ns
 
@@ -106,8 +107,7 @@ def dut_lines(name, mode_net):
     return [
         f"xclock_{name} clock clk_{name} vdd 0 rhd_inv_1",
         f"xdut_{name} clk_{name} {mode_net} q_{name} vdd 0 {CELL}",
-        f"xload1_{name} q_{name} load1_{name} vdd 0 rhd_inv_1",
-        f"xload2_{name} q_{name} load2_{name} vdd 0 rhd_inv_1",
+        f"cload_{name} q_{name} 0 {Q_LOAD}",
     ]
 
 

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from benches import ratio
+from benches import ratio, ratio_presc
 from benches.ratio import LOCK_PERIODS, SAMPLED, RatioError, divider_figures, main, read_waveforms, start_figures
 from layout.cells import load_cell
 from tests.planted import patched_module
@@ -431,13 +431,12 @@ def test_deck_writes_each_start_level_as_it_was_set():
                        for node in ("a", "b", "qb")}
 
 
-def test_deck_drives_and_loads_each_copy_with_inverters():
+def test_deck_drives_each_copy_through_an_inverter_and_loads_it_with_two_inverter_inputs():
     lines = DECK.read_text().splitlines()
     for name in ("s000", "s101", "s111"):
         assert f"xclock_{name} clock clk_{name} vdd 0 rhd_inv_1" in lines
         assert f"xdut_{name} clk_{name} q_{name} vdd 0 rhd_div2_1" in lines
-        assert sum(line.startswith("xload") and line.split()[1] == f"q_{name}" and line.endswith("rhd_inv_1")
-                   for line in lines) == 2
+        assert [line for line in lines if line.split()[1:2] == [f"q_{name}"]] == [f"cload_{name} q_{name} 0 7.8f"]
     assert "set num_threads=1" in lines
     assert "vclock clock 0 pulse(0 {vdd} 0.49n 20p 20p 0.98n 2n)" in lines
     tran = next(line for line in lines if line.startswith("tran "))
@@ -476,3 +475,15 @@ def test_vector_written_twice_fails():
 
     with pytest.raises(RatioError, match="appears twice"):
         read_waveforms(text)
+
+
+def test_q_load_is_two_inverter_inputs_of_the_typical_liberty():
+    liberty = (ROOT / "lib" / "rhd_tt_1p20V_25C.lib").read_text()
+    cell = liberty[liberty.index("cell (rhd_inv_1)"):]
+    pin = cell[cell.index("pin (A)"):]
+    capacitance = float(re.search(r"\bcapacitance : ([\d.]+);", pin).group(1))
+    for deck in (DECK.read_text(), ratio_presc.change_deck("header.spice", "cells.spice", "up")):
+        loads = {line.split()[3] for line in deck.splitlines() if line.startswith("cload_")}
+        assert loads == {"7.8f"}
+    assert ratio_presc.Q_LOAD == "7.8f"
+    assert 7.8e-15 == pytest.approx(2 * capacitance * 1e-12, rel=0.01)

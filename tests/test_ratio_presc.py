@@ -436,8 +436,7 @@ def test_power_up_deck_starts_from_every_state_with_mc_held(mode):
         name = f"s{state}"
         assert f"xdut_{name} clk_{name} {held} q_{name} vdd 0 rhd_presc23_1" in lines
         assert f"xclock_{name} clock clk_{name} vdd 0 rhd_inv_1" in lines
-        assert sum(line.startswith("xload") and line.split()[1] == f"q_{name}" and line.endswith("rhd_inv_1")
-                   for line in lines) == 2
+        assert [line for line in lines if line.split()[1:2] == [f"q_{name}"]] == [f"cload_{name} q_{name} 0 7.8f"]
         start = next(line for line in lines if line.startswith(f".ic v(xdut_{name}.a1)"))
         levels = dict(re.findall(rf"v\(xdut_{name}\.(\w+)\)=(\{{vdd\}}|0)", start))
         assert (levels["s1"], levels["s2"]) == tuple("{vdd}" if bit == "1" else "0" for bit in state)
