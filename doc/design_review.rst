@@ -19,7 +19,7 @@ First review of the plan
      - Guard stripes contacted only in rhd_tap break the kit's LU.d and LU.d1 (tie Activ at most 6.00 from a contact) in any cell of 25 sites or more and in rows tapped every 28 um.
      - high
      - Every row cell and filler contacts both stripes and straps them to the rails in its side paddings. A cell wider than 11.04 um needs inner straps, and the template pass refuses it without them.
-     - signoff ``drc`` and ``abutment`` on every cell; the ring benches (``ring_tap``, ``ring_fill``, ``ring_inv``, at most 70 mV at 1 mA); ``tests/test_template.py`` (24 and 26 sites without an inner strap are refused). The test with one strap removed in the hardening deck waits for that deck (``plan:test:dr1_strap_removed``). signoff ``routed`` passed on the block in the CI run of commit 3e1074f, with rhd_tap at both ends of every row and no tap inside.
+     - signoff ``drc`` and ``abutment`` on every cell; the ring benches (``ring_tap``, ``ring_fill``, ``ring_inv``, at most 70 mV at 1 mA); ``tests/test_template.py`` (24 and 26 sites without an inner strap are refused). ``tests/test_hardening_deck.py::test_dr1_strap_removed_breaks_rh_gr_d``: a 26-site cell drawn by the template pass with one inner strap passes RH.GR.d of ``hardening/rhd_hardening.drc``, and with that strap's contacts and Metal1 removed its stripe contacts stand 12.14 apart and RH.GR.d marks both stripes. The hardening bench found no marker on any cell, the abutted test rows or the routed block (``hardening/README.md``). signoff ``routed`` passed on the block in the CI run of commit 3e1074f, with rhd_tap at both ends of every row and no tap inside.
    * - DR2
      - lclayout leaves edge Activ 0.075 from the cell side, so two mirrored cells meet with 0.15 of Activ space against Act.b 0.21.
      - high
@@ -69,7 +69,7 @@ First review of the plan
      - The guard-ring fault regenerated every layout, and an energy deck with a 10 ps step costs about 100 CPU minutes.
      - medium
      - lclayout results and drawn cores are kept in ``build/``, so the template pass reruns alone; the energy deck lets its step grow.
-     - ``make templates`` reruns the template pass alone on ``build/core`` and ``build/lclayout``. ``benches/energy.sp`` sets no maximum step and runs at ``reltol=1e-4`` (10,392 solver points over 163 cycles, 38 s at tt on one core, in the runs of the energy repairs on the tree that became commit d398a6d). Its clock part then agrees within 1% over the four patterns, which the rows ``dfftg_energy_clock_spread`` and ``dfrbpq_energy_clock_spread`` hold on every run. The fault itself is not built (``release1:fault:narrow_guard_ring``).
+     - ``make templates`` reruns the template pass alone on ``build/core`` and ``build/lclayout``. ``benches/energy.sp`` sets no maximum step and runs at ``reltol=1e-4`` (10,392 solver points over 163 cycles, 38 s at tt on one core, in the runs of the energy repairs on the tree that became commit d398a6d). Its clock part then agrees within 1% over the four patterns, which the rows ``dfftg_energy_clock_spread`` and ``dfrbpq_energy_clock_spread`` hold on every run. The fault ``narrow_guard_ring`` narrows the N+ stripe to 0.20 um in ``tech/template.py`` and its build reruns the template pass alone on ``build/core`` for every cell. ``signoff run`` with a configuration holding this fault alone caught it by spec row hardening_rules (24 RH.GR.a markers) in 58 s on the working tree at f464b22 plus this issue's changes. The kit's deck also rejects the narrowed cells on Cnt.c, which the plan did not expect.
 
 Second review of the plan
 -------------------------
@@ -318,3 +318,53 @@ The change of the edge straps in "Changes to the plan" (section Template) was re
      - Fixed: the table gives the strap's edge (0.09) and reach (0.25) and a clearance of 0.18, and the padding is named as the core's offset, not as the strap zone.
 
 One finding is not from the review: the Activ of a row cell must start 0.18 from a side edge (pSD.c and pSD.d against the tap's implant), which signoff ``drc`` and ``abutment`` found on the first drawing of the new inverter. The change note now carries it.
+
+Review of the hardening checks
+------------------------------
+
+The decisions in the section Hardening checks of ``doc/plan_changes.md`` were given to a fresh reviewer with the issue, the plan's sections on the hardening rules, the benches and the planted faults, and the locked rows. The reviewer ran the cases marked as run in its own folder.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 44 8 42
+
+   * - id
+     - failing case
+     - severity
+     - status
+   * - HC1
+     - The 26-site DR1 cell with its inner strap's Metal1 cut down to pads over its two contacts, joined to no rail, passes RH.GR.d, although its stripes reach no rail for 12.14 um (run).
+     - medium
+     - Fixed: RH.GR.d counts a contact only under a merged Metal1 piece that reaches both side edges. ``test_contacts_under_a_floating_pad_do_not_count`` marks the floating case, and the test cases of contact spacing and edge reach now strap their contacts to the rails.
+   * - HC2
+     - The pair search of rhd_presc23_1 had covered divide-by-2 mode only, where A2, B2 and S2 are not upset up to 200 fC; the least single-node charges lie in divide-by-3 mode (A2 3.30 fC).
+     - medium
+     - See the pair search results in ``hardening/README.md``: the search of divide-by-3 mode ran to its end before the result was committed.
+   * - HC3
+     - A ``[[pair]]`` added to a divider is never re-bisected, because the qcrit bench ran only rhd_dfftg_1 and the kit's flip-flop, and ``benches/qcrit_div.py`` has no bench mode.
+     - medium
+     - Fixed: the qcrit bench hands rhd_div2_1 and rhd_presc23_1 to ``benches/qcrit_div.py``, which re-checks each listed pair and fails at tt when it is no longer below its ``single_fc``; ``test_bench_hands_the_dividers_to_their_own_strikes``.
+   * - HC4
+     - Any contacted tie under 0.30 um breaks the kit's Cnt.c, so the narrowed-ring fault as first built (the whole stripe at 0.20 um) showed no layout that the kit accepts and only RH.GR.a rejects.
+     - medium
+     - Fixed: the patch narrows the stripe between its contacts and keeps 0.30 um under each. The kit's deck passes the narrowed cells and their abutment, and the hardening bench finds 60 RH.GR.a markers (``tests/faults/README.md``).
+   * - HC5
+     - While no pair is listed, the spacing bench exits with "no cell lists a [[pair]]" on every run, and the open list still said the script was not built.
+     - low
+     - The open list gives the reason as the search's result.
+   * - HC6
+     - signoff runs the hardening and spacing benches at all three corners although each has ``no_corners``.
+     - low
+     - Left as it is: about 6 s a corner for the deck, and the spacing bench stops before its LVS while no pair is listed. ``doc/budget.md`` states it.
+   * - HC7
+     - ``hardening/README.md`` ended with an empty section on pairs, and gave the bench time on one core only.
+     - low
+     - The section now gives the search and its results, and the budget on 2 cores is in ``doc/budget.md``.
+   * - HC8
+     - The flip-flop search compares a pair with the single-node charge of the same shape and drain type, the divider search with each node's least; no result changes at the ratios found (1.28 and above).
+     - low
+     - Left as it is and stated in the change note: the flip-flop's bound is never below the node's least, so its list can only be longer.
+   * - HC9
+     - The plan's planted-fault table names the row hardening_violations; the locked row is hardening_rules.
+     - low
+     - Stated in the change note; the project follows the locked file.

@@ -21,7 +21,7 @@ The project needs these tools on the machine, besides Python 3.11 and GNU make:
 |---|---|
 | `signoff` | the project's sign-off: DRC, abutment, LVS, extraction, LEF, Liberty and spec checks |
 | ngspice 45 | benches and characterisation |
-| Magic, Netgen, KLayout | run by `signoff` |
+| Magic, Netgen, KLayout | run by `signoff`; KLayout also runs our hardening deck and the kit's LVS deck for the spacing script |
 | OpenROAD-flow-scripts in `$FLOW_HOME`, with OpenROAD and Yosys | the routed block `rhd_block` (`make block`) |
 | the IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2` | rules, device models, reference cells |
 
@@ -51,6 +51,7 @@ The remaining cells of releases 1 and 2 are listed in `signoff/pending`. Each ce
 | `layout/` | lclayout driver, template pass, klayout.db generator, LEF writer |
 | `cells/CELL/` | schematic, placement description, README |
 | `benches/` | the study's D-Q and energy benches, the critical-charge bench, and benches of our own rows, each with its hand check |
+| `hardening/` | our own hardening deck (rules RH.GR.a to RH.CS.b), its bench and test rows, and the spacing script of charge-sharing pairs |
 | `block/` | the block's netlist, flow configuration and platform files, and the dense trial |
 | `signoff/` | configuration, locked limits, open list |
 | `char/` | characteriser, Liberty and Verilog writers, checks against the kit and second methods |

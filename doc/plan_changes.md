@@ -19,6 +19,18 @@ The plan of the library is the architecture note that the project started from. 
 - **Columns stand 0.40 um apart in a flip-flop.** Contact centre to gate centre is 0.40 um, in place of the 0.255 um that Cnt.f allows, so a Metal1 wire or a Via1 pad fits on every column beside any other. The NMOS and PMOS rows line up column for column, each row as a few diffusion strips of one finger width.
 - **Inner straps sit on supply columns.** A cell wider than 11.04 um takes its inner strap on a VSS and VDD diffusion column, whose Metal1 already runs to the rail, extended to the stripe and contacted there.
 
+## Hardening checks
+
+These decisions were taken when the hardening deck, the spacing script and the pair search were built, and were put to a fresh reviewer with the requirements (third table of `doc/design_review.rst`).
+
+- **RH.CS.b is held for every device.** The deck sees no net, so no piece of the layout left after removing the N+ ties, nor of that left after removing the P+ ties, may hold both a PMOS and an NMOS Activ. This is tighter than the rule for the drains of listed pairs and contains it.
+- **RH.GR.d counts only contacts joined to a rail.** A stripe contact counts when the Metal1 over it belongs to a merged Metal1 piece that reaches both side edges, which in a row cell is a rail with its straps. A contact under a floating pad ties the stripe to nothing.
+- **The narrowed guard ring keeps a pad under each contact.** A contacted tie under 0.30 um breaks the kit's Cnt.c (a 0.16 um contact with 0.07 um on each side), so a stripe narrowed to 0.20 um along its whole length is rejected by the kit's deck too, and the fault would not show a layout that only our rule rejects. The fault narrows the N+ stripe to 0.20 um between its contacts and keeps 0.30 um under each, and the kit's deck passes the narrowed cells and their abutment.
+- **A charge-sharing pair is struck in one polarity.** One ion deposits charge in the same-type drains of both nodes, so both nodes are struck at once with the same shape, start and charge, both pulled down (polarity n, NMOS drains) or both pulled up (polarity p, PMOS drains). The joint critical charge is the least total charge, twice the charge on each node. A case is run only where at least one node sits at the level that its polarity pulls away from. The flip-flop's pair is judged on Q 2 ns after the strike and bisected up to 400 fC on each node, because the strike on one node can overdrive the gate that holds the other, and it is listed when its joint charge lies below the lower single-node charge of the same shape and drain type (a larger bound than the node's least, so the list can only grow). The dividers are struck while they run at 500 MHz and judged on their output sequence, and a divider pair is compared with the lower of the two nodes' least charges.
+- **The spacing script reads the kit's LVS through a copy of the schematic.** The kit's KLayout reader takes only M devices, and our schematics give the kit's devices as X lines, so the script compares the layout with a copy in which those lines are M lines. A net's drain Activ is the source and drain diffusion of the devices on it, read from the cross-reference. The script also checks each pair net's drain count against the netlist that signoff extracted, because signoff runs a command bench only with a netlist.
+- **The ratio bench loads Q with a capacitor.** Each copy's Q is loaded by 7.8 fF, the input capacitance of two rhd_inv_1 in the tt Liberty (3.78 fF at ss and 4.04 fF at ff, within 3.5%), in place of two rhd_inv_1 instances, which cut about a sixth of the devices of each prescaler copy. The clock and MC still reach each copy through its own rhd_inv_1.
+- **The planted-fault table of the plan names the row hardening_violations.** The locked row is hardening_rules, on the figure `hardening.violations`, and the fault and the bench follow the locked file.
+
 ## Parts not built yet
 
 These rules come from the second review of the plan. Each part takes them when it is built, and each case stays on the open list (`signoff/pending`) until then.
