@@ -52,7 +52,10 @@ POLARITIES = {"n": 1, "p": -1}    # sign of the strike current out of each node:
 AWAY = {"n": 1, "p": 0}           # level that each polarity pulls a node away from
 PHASE = re.compile(r"(div2|div3)_c(\d+)_clk([01])$")
 PAIR_KEYS = {"nets", "joint_fc", "single_fc", "polarity", "phase", "shape"}
-FIRST_PASS_STEPS = 4              # halvings of the search's first pass of the pairs, to 12.5 fC
+# Halvings of the search's first pass of the pairs. With fewer than STEPS, a second pass runs all STEPS on the
+# cases that may list. Every case at full resolution took 83 minutes on one core for divide-by-3 of the
+# prescaler, while 4 halvings resolve only 25 fC in total against single charges of 2.5 to 8.2 fC.
+FIRST_PASS_STEPS = STEPS
 # The 2 ps step of the flip-flop bench makes a run of 12 to 18 ns four times as long. At 5 ps the short strike
 # still delivers its charge within 0.4%.
 MAX_STEPS = {"short": 5e-12, "long": 10e-12}

@@ -110,7 +110,49 @@ The search lists no pair. The least joint/single ratio is 1.28, for M and MF pul
 
 The search ran 152 double-strike bisections and 24 single ones in 404 s on two ngspice processes (670 s of CPU for the whole `signoff sim` run).
 
-DIVIDERS_HERE
+### rhd_div2_1 and rhd_presc23_1
+
+The dividers hold their state on dynamic nodes, and an upset shows as a wrong output sequence, so they are struck by a bench of their own, `benches/qcrit_div.py`. The testbench clocks the cell at 500 MHz through rhd_inv_1 and loads Q with two rhd_inv_1 inputs. Each mode is locked once from the power-up state, and the state in the middle of the low CLK phase after 12 cycles is saved. Every strike run starts from that state with `.ic`, and the charge is bisected inside one ngspice process.
+
+- A node is struck in its holding phase (holds_at_clk) at each cycle of the output period, 300 ps after the CLK edge that begins the phase, towards the rail it is not on. Cycles are counted from the saved state, and a case is named MODE_cCYCLE_clkLEVEL (for example div3_c2_clk0).
+- The divider is upset when Q, sampled in the middle of each cycle over the struck output period and two more, differs from the unstruck run. A node that flips and recovers before it reaches Q is no upset.
+- A pair is struck at each cycle and CLK level at which one of its nodes floats at the level that the polarity pulls away from. The bisection is of the charge on each node, from 0.1 to 200 fC in 14 steps, so that the top strike on each node is that of a single strike. The joint charge is the total on both nodes.
+
+The search is `benches/qcrit_div.py --search CELL` at tt on the extracted netlist, and the prescaler can be split by `--mode`. It lists no pair in either divider. In every pair the joint charge is about twice the single charge of the more sensitive node, so the second strike adds nothing to the upset. The second flip-flop of the prescaler (A2, B2, S2) cannot upset it in divide-by-2 mode, because MC low keeps N2 out of the first stage.
+
+| node | critical charge at tt (fC) | its case |
+|---|---|---|
+| rhd_div2_1 A | 2.77 | div2_c0_clk1, short |
+| rhd_div2_1 B | 4.08 | div2_c0_clk1, short |
+| rhd_div2_1 QB | 5.48 | div2_c1_clk0, short |
+| rhd_presc23_1 A1 | 2.50 | div2_c1_clk1, short |
+| rhd_presc23_1 B1 | 4.89 | div2_c1_clk1, short |
+| rhd_presc23_1 S1 | 8.18 | div3_c0_clk0, short |
+| rhd_presc23_1 A2 | 3.30 | div3_c2_clk1, short |
+| rhd_presc23_1 B2 | 3.83 | div3_c2_clk1, short |
+| rhd_presc23_1 S2 | 4.68 | div3_c2_clk0, short |
+
+| pair | least joint charge (fC) | its case | joint over lower single |
+|---|---|---|---|
+| rhd_div2_1 A, B | 5.69 | p, div2_c0_clk1, short | 2.05 |
+| rhd_div2_1 A, QB | 5.54 | p, div2_c0_clk1, short | 2.00 |
+| rhd_div2_1 B, QB | 8.16 | n, div2_c0_clk1, short | 2.00 |
+| rhd_presc23_1 A1, B1 | 5.28 | p, div2_c1_clk1, short | 2.11 |
+| rhd_presc23_1 A1 with S1, A2, B2 or S2 | 5.01 | p, div2_c1_clk1, short | 2.00 |
+| rhd_presc23_1 B1, S1 | 9.81 | n, div2_c1_clk1, short | 2.01 |
+| rhd_presc23_1 B1, A2 | 6.59 | p, div3_c2_clk1, short | 2.00 |
+| rhd_presc23_1 B1, B2 | 8.16 | n, div3_c2_clk1, long | 2.13 |
+| rhd_presc23_1 B1, S2 | 9.35 | p, div3_c2_clk0, short | 2.00 |
+| rhd_presc23_1 S1, A2 | 6.59 | p, div3_c2_clk1, short | 2.00 |
+| rhd_presc23_1 S1, B2 | 7.67 | n, div3_c2_clk1, short | 2.00 |
+| rhd_presc23_1 S1, S2 | 9.30 | p, div3_c2_clk0, short | 1.99 |
+| rhd_presc23_1 A2, B2 | 6.74 | p, div3_c2_clk1, short | 2.04 |
+| rhd_presc23_1 A2, S2 | 6.59 | p, div3_c2_clk1, short | 2.00 |
+| rhd_presc23_1 B2, S2 | 7.69 | n, div3_c2_clk1, short | 2.01 |
+
+Note that the bisection assumes that a larger charge never upsets less. B and QB of rhd_div2_1 pulled down in div2_c1_clk0 may break that, since the short pulse gives 143.27 fC and the long one 11.50 fC. A likely cause is that B pulled low turns XP3 on and lifts QB back, which has not been checked in the waveforms. This case lies far above the least of its pair.
+
+The searches ran on the extracted netlist and tt header that `signoff sim` wrote, on the working tree at f464b22 plus this issue's changes. The search of rhd_div2_1 took 324 s on one core. That of rhd_presc23_1 took 1570 s in divide-by-2 mode and 4984 s in divide-by-3 mode, on one core each, side by side. The re-check of one listed pair at tt (`pair_figures`) takes 17 s for rhd_div2_1 and 65 s for rhd_presc23_1 in divide-by-3 mode.
 
 ## Spacing of the pairs (RH.CS.a)
 
