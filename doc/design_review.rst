@@ -59,7 +59,7 @@ First review of the plan
      - The qcrit bench as separate ngspice runs costs about 1.7 hours on 2 cores.
      - high
      - One ngspice process a cell, corners tt and ss, pairs committed in ``hardening.toml``.
-     - ``benches/qcrit.py`` runs one ngspice process a cell and corner and loops over nodes, states, shapes and the 14 bisection steps in ``.control``. Its time is in ``doc/budget.md``. signoff runs it at ff too, because a bench cannot be limited to some corners. The pair search is not built, and no pair is listed yet.
+     - ``benches/qcrit.py`` runs one ngspice process a cell and corner and loops over nodes, states, shapes and the 14 bisection steps in ``.control``. Its time is in ``doc/budget.md``. signoff 1.6c runs it at tt and ss only, the corners that its rows name. The pair search is a design step: ``benches/qcrit.py --search`` for rhd_dfftg_1 and ``benches/qcrit_div.py --search`` for the dividers, at tt, and its result is a comment in each cell's ``hardening.toml``. No cell lists a pair (least joint over lower single charge 1.28, 2.00 and 1.99). The qcrit bench re-checks each listed pair with one bisection, and fails at tt when it is no longer below its ``single_fc`` (``tests/test_qcrit_pairs.py``, ``tests/test_qcrit_div.py``).
    * - DR10
      - Characterisation as one ngspice process a point takes about 32 minutes on 2 cores.
      - high
@@ -339,7 +339,7 @@ The decisions in the section Hardening checks of ``doc/plan_changes.md`` were gi
    * - HC2
      - The pair search of rhd_presc23_1 had covered divide-by-2 mode only, where A2, B2 and S2 are not upset up to 200 fC; the least single-node charges lie in divide-by-3 mode (A2 3.30 fC).
      - medium
-     - See the pair search results in ``hardening/README.md``: the search of divide-by-3 mode ran to its end before the result was committed.
+     - Fixed: the search of divide-by-3 mode ran to its end (4984 s on one core), and the lower single charge is taken over both modes. The least ratio is 1.99 (S1 and S2 in divide-by-3 mode), so no pair is listed (``hardening/README.md``).
    * - HC3
      - A ``[[pair]]`` added to a divider is never re-bisected, because the qcrit bench ran only rhd_dfftg_1 and the kit's flip-flop, and ``benches/qcrit_div.py`` has no bench mode.
      - medium

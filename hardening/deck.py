@@ -7,11 +7,10 @@ import xml.etree.ElementTree as ElementTree
 from dataclasses import dataclass
 from pathlib import Path
 
-import klayout.db as kdb
-
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from hardening.row import ROW, RowError, build_row, library_cells  # noqa: E402
+from layout.geometry import read_layout  # noqa: E402
 
 DECK = Path(__file__).resolve().with_name("rhd_hardening.drc")
 BLOCK = Path("build/block/6_final.gds")
@@ -135,14 +134,7 @@ def run_targets(targets, folder):
 
 def top_cell(gds):
     """Name of the one top cell of a layout."""
-    gds = Path(gds)
-    if not gds.is_file():
-        raise HardeningError(f"layout {gds} is missing")
-    layout = kdb.Layout()
-    try:
-        layout.read(str(gds))
-    except RuntimeError as error:
-        raise HardeningError(f"{gds} is no readable layout: {error}") from None
+    layout = read_layout(gds, HardeningError)
     tops = [cell.name for cell in layout.top_cells()]
     if len(tops) != 1:
         raise HardeningError(f"{gds} has top cells {tops}, not one")

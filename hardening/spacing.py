@@ -10,6 +10,10 @@ from pathlib import Path
 
 import klayout.db as kdb
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from layout.geometry import read_cell  # noqa: E402
+
 CHANNELS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
 KIT_LVS = Path("ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py")
 
@@ -75,16 +79,7 @@ def write_cdl(schematic, target):
 
 
 def check_layout(gds, cell):
-    gds = Path(gds)
-    if not gds.is_file():
-        raise SpacingError(f"layout {gds} is missing")
-    layout = kdb.Layout()
-    try:
-        layout.read(str(gds))
-    except RuntimeError as failure:
-        raise SpacingError(f"{gds} is no readable layout: {failure}") from None
-    if layout.cell(cell) is None:
-        raise SpacingError(f"{gds} holds no cell {cell}")
+    read_cell(gds, cell, SpacingError)
 
 
 def run_lvs(gds, cdl, run_dir, cell, python=sys.executable):

@@ -41,8 +41,8 @@ def region(layout, cell, name):
     return kdb.Region(cell.begin_shapes_rec(layer(layout, name)))
 
 
-def read_cell(gds, cell_name, error):
-    """Layout and cell CELL_NAME of a GDS file; a missing, unreadable or wrong file raises ERROR."""
+def read_layout(gds, error):
+    """The layout of a GDS file; a missing or unreadable file raises ERROR."""
     gds = Path(gds)
     if not gds.is_file():
         raise error(f"layout {gds} is missing")
@@ -51,6 +51,12 @@ def read_cell(gds, cell_name, error):
         layout.read(str(gds))
     except RuntimeError as failure:
         raise error(f"{gds} is no readable layout: {failure}") from None
+    return layout
+
+
+def read_cell(gds, cell_name, error):
+    """Layout and cell CELL_NAME of a GDS file; a missing, unreadable or wrong file raises ERROR."""
+    layout = read_layout(gds, error)
     cell = layout.cell(cell_name)
     if cell is None:
         raise error(f"{gds} holds no cell {cell_name}")

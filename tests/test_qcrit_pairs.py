@@ -1,9 +1,5 @@
 import dataclasses
-import importlib.util
 import math
-import shutil
-import subprocess
-import sys
 from pathlib import Path
 
 import pytest
@@ -17,6 +13,8 @@ from benches.qcrit import (
     search_report, settle, strike_lines, struck_pairs,
 )
 from benches.qcrit_check import integrate, prepare
+
+from tests.planted import patched_module
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
@@ -542,18 +540,7 @@ def test_hand_check_of_both_sources_of_a_double_strike(tmp_path):
 # PLANTED BUG
 def planted(tmp_path, patch):
     """benches/qcrit.py copied, with PATCH from tests/cases applied, imported as its own module."""
-    copy = tmp_path / "copy"
-    (copy / "benches").mkdir(parents=True)
-    shutil.copy(ROOT / "benches" / "qcrit.py", copy / "benches" / "qcrit.py")
-    subprocess.run(["patch", "-p1", "-s", "-d", str(copy), "-i", str(CASES / patch)], check=True)
-    name = f"planted_{Path(patch).stem}"
-    spec = importlib.util.spec_from_file_location(name, copy / "benches" / "qcrit.py")
-    module = importlib.util.module_from_spec(spec)
-    path = list(sys.path)
-    sys.modules[name] = module
-    spec.loader.exec_module(module)
-    sys.path[:] = path
-    return module
+    return patched_module(CASES / patch, "benches/qcrit.py", tmp_path)
 
 
 def test_planted_half_charge_on_the_second_source_fails_the_bench(tmp_path):
