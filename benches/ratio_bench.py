@@ -35,22 +35,34 @@ def read(folder, name, file):
 
 
 def run_bench(header, netlist, vdd, folder, spiceinit=False, jobs=JOBS):
-    """Runs the decks, JOBS at a time, the longest first, and returns the printed lines. Two at a time made signoff
-    slower on 2 cores, beside its own checks."""
+    """Runs the divide-by-2 deck, then the prescaler's decks JOBS at a time, the longest first, and returns the
+    printed lines. Two at a time made signoff slower on 2 cores, beside its own checks.
+
+    When rhd_div2_1 divides wrongly the prescaler's decks are not run, so that a run with a broken divider, the
+    planted fault cut_div2_feedback among them, costs the divide-by-2 deck alone. Its prescaler rows then fail as
+    not measured.
+    """
     cell = ratio_presc.CELL
-    decks = [(ratio_presc.change_deck(header, netlist, direction), f"ratio_{cell}_{direction}")
-             for direction in ratio_presc.DIRECTIONS]
-    decks.append((with_includes(DIV2_DECK.read_text(), header, netlist), "ratio_rhd_div2_1"))
-    decks += [(ratio_presc.power_up_deck(header, netlist, mode), f"ratio_{cell}_{mode}") for mode in ratio_presc.MODES]
-    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
-        timings = list(pool.map(simulate, [(deck, folder, name, spiceinit) for deck, name in decks]))
+    timings = [simulate((with_includes(DIV2_DECK.read_text(), header, netlist), folder, "ratio_rhd_div2_1",
+                         spiceinit))]
 
     # DIVIDE-BY-2
     starts = ratio.divider_figures(read(folder, "ratio_rhd_div2_1", "ratio_rhd_div2_1.txt"),
                                    read(folder, "ratio_rhd_div2_1", "ratio_rhd_div2_1_start.txt"), vdd, 2, 1)
     lines = ratio.report("rhd_div2_1", starts)
+    picked = ratio.worst(starts)
+    if picked["ratio_error"].ratio_error or picked["glitches"].glitches:
+        lines.append(f"note: rhd_div2_1 divides wrongly, so the decks of {cell} were not run and none of its "
+                     "figures is printed")
+        lines.append("run times: " + ", ".join(timings))
+        return lines
 
     # PRESCALER FROM POWER-UP AND AFTER EACH CHANGE OF MC
+    decks = [(ratio_presc.change_deck(header, netlist, direction), f"ratio_{cell}_{direction}")
+             for direction in ratio_presc.DIRECTIONS]
+    decks += [(ratio_presc.power_up_deck(header, netlist, mode), f"ratio_{cell}_{mode}") for mode in ratio_presc.MODES]
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        timings += list(pool.map(simulate, [(deck, folder, name, spiceinit) for deck, name in decks]))
     power_up = {}
     for mode in ratio_presc.MODES:
         name = f"ratio_{cell}_{mode}"
