@@ -64,3 +64,13 @@ At commit 62e9bcc, with rhd_div2_1, its characterisation, the ratio bench and th
 The prescaler rhd_presc23_1 adds one characterisation process a corner: `taskset -c 4,5 python -m char.run rhd_presc23_1 --jobs 2` took 361 s for the three corners on 2 cores, about 180 s a corner on one core, on the working tree that became commit 16f1ca7. `make library JOBS=2` for all eleven cells and the block took 621 s on that tree, with the machine's other cores free. The two flip-flops of release 1 that are not built yet (rhd_dffc2_1 and rhd_dffmux_1), taken at the measured flip-flop's 175 s a corner, would add 525 s on 2 jobs, about 19 minutes of characterisation in all, so the 15 minute budget is still projected to be missed (`plan:budget:characterisation`).
 
 At commit 16f1ca7 the ratio bench ran five decks one after another at each corner: rhd_div2_1 from its 8 start states, the prescaler's power-up in each mode (4 start states each), and its 16 rising and 24 falling changes of MC, one cell a case. In the `signoff run` on the working tree that became commit 16f1ca7, with the machine's 8 cores shared by the run's other benches, they took 109 to 116 s, 68 to 77 s, 70 to 77 s, 151 to 164 s and 159 to 162 s, about 9.4 minutes a corner. On 2 cores (`taskset -c 6,7 signoff sim ... ratio --corner tt`, on the same tree, with another characterisation on two other cores) the bench took 576 s at tt: 84 s, 51 s, 57 s, 171 s and 207 s. The cost is set by the 5 ps largest step and the run lengths: about 0.17 s of one core a cell and nanosecond. The fault cut_div2_feedback reruns the whole bench at three corners, and the faults check took 547 s in that run. The whole `signoff run` took 19.9 minutes on 8 cores, 80 minutes of CPU time. Inside `.ci/run` on a clean clone of commit 2e53e4b on 2 cores (`taskset -c 0,1`), with an empty HOME, signoff's spec check took 1526 s and the faults check 1083 s; the whole run took 3454 s (57.6 min), within the 60 minute budget but with little room. Running the five decks two at a time, each in a folder of its own, was tried so that a corner run alone, as the fault's third corner is, would use both cores: on 2 cores (`taskset -c 4,5 signoff sim ... ratio --corner ss`) it took 333 s against about 590 s one after another. Inside `.ci/run` on 2 cores (commit 1489a4d), though, the spec check then took 2153 s against 1526 s, with each deck 2 to 3 times slower beside the logic and arcs checks, and the run had passed 62 minutes in the faults check when it was stopped. The bench now runs its decks one at a time again, each in its own folder. Shortening the prescaler's runs to one sampled output period after each change was tried and dropped: with two samples in divide-by-2 mode, a cell that kept dividing by 3 after MC fell passed at two of its three phases (`test_cell_that_keeps_dividing_by_three_after_mc_falls_fails`), so the bench keeps two sampled periods, and 36 sampled input periods after power-up.
+
+### Hardening checks and pair search
+
+The hardening bench runs our deck on the eleven row cells, the abutted test rows and the routed block in one KLayout process, 5.3 s on one core. The spacing bench stops before its LVS while no cell lists a pair, and with pairs it costs about 8 s of the kit's LVS a cell. signoff runs both benches once for each corner although each has `no_corners`. The qcrit bench hands the dividers to `benches/qcrit_div.py`, which runs nothing while they list no pair; a listed pair adds one bisection of 16 transients, 2% of the flip-flop's strike deck, and 17 s (rhd_div2_1) or 65 s (rhd_presc23_1) at tt. The pair searches are design steps outside CI: 404 s on two ngspice processes for rhd_dfftg_1, 324 s on one core for rhd_div2_1, and 1570 s and 4984 s on one core each for the two modes of rhd_presc23_1, all at tt on the working tree at f464b22 plus this issue's changes.
+
+The faults check gives each fault `cores / faults` cores, so with the narrowed guard ring added each of the two faults runs on one of the 2 cores. The cut feedback would then have rerun the whole ratio bench at three corners on one core, about 27 minutes. The bench now runs the prescaler's decks only after rhd_div2_1 has divided right, so the fault costs the divide-by-2 deck alone: 88 s at tt on one core, in a copy of the tree at 78bfcba with the patch applied (`signoff sim ... ratio --corner tt`). The narrowed guard ring took 78 s on 2 cores (`signoff run` with a configuration holding this fault alone).
+
+Loading Q of each ratio-bench copy with a capacitor in place of two rhd_inv_1 instances cut a 10 ns stretch of the rising-MC deck from 34.1 s to 28.5 s on one core, run back to back on the same core (16%); in CI the decks still took 577 to 594 s a corner, with the other checks beside them.
+
+In the CI run of commit ee3965f (`bash .ci/run` on a clean clone with an empty HOME, on 2 cores with `taskset -c 0,1`), before the ratio bench stopped on a broken divider, the build took about 16 minutes, 1077 unit tests 348 s, and signoff's logic, arcs and spec checks 1544 s, 1622 s and 1839 s, partly side by side.

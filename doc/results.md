@@ -72,7 +72,7 @@ The same bench also strikes the clock node CLKB made inside rhd_dfftg_1, at both
 
 ## Divider
 
-rhd_div2_1 is clocked at 500 MHz through an rhd_inv_1 from 20 ps edges, with Q loaded by two rhd_inv_1 inputs, from each of the eight states of its nodes A, B and QB (`benches/ratio.sp`, `benches/ratio.py`). After a lock window of four output periods, Q is sampled in the middle of 64 input periods and the samples are set against divide-by-2 at its best phase. The figures are from the CI run of commit 04a1be0.
+rhd_div2_1 is clocked at 500 MHz through an rhd_inv_1 from 20 ps edges, with Q loaded by 7.8 fF, the input capacitance of two rhd_inv_1, from each of the eight states of its nodes A, B and QB (`benches/ratio.sp`, `benches/ratio.py`). After a lock window of four output periods, Q is sampled in the middle of 64 input periods and the samples are set against divide-by-2 at its best phase. The figures are from the CI run of commit ee3965f, the first with the capacitor in place of two rhd_inv_1 instances. The CI run of commit 04a1be0, with the instances, gave the same figures.
 
 | corner | wrong samples, worst start | lock, output periods | breaches of the waveform | rising edges in the window (expected) |
 |---|---|---|---|---|
@@ -84,7 +84,7 @@ The locked rows div2_ratio (0 samples) and div2_lock (4 periods) and the project
 
 ## Prescaler
 
-rhd_presc23_1 runs on the same bench as rhd_div2_1: 500 MHz through an rhd_inv_1 from 20 ps edges, Q loaded by two rhd_inv_1 inputs, every solver point written with a 5 ps largest step (`benches/ratio_bench.py`, `benches/ratio_presc.py`). It powers up in each of its four states (S1, S2) in each mode, and after a lock window of four output periods Q is sampled in the middle of 36 input periods. MC is then stepped low to high in each state of the divide-by-2 cycle (00, 11) and high to low in each state of the divide-by-3 cycle (00, 01, 11), with its 50% crossing at k/8 of a period after a rising CLK edge for k = 0 to 7, 40 cases with one cell each. Each case runs one old-mode output period, then four new-mode periods of lock window and two sampled periods. The lock after a change is counted from the first rising edge after it, and the breaches from the end of its lock window. The figures are from `signoff run signoff/rhd.toml` on the working tree that became commit 16f1ca7, which ran the same decks one after another.
+rhd_presc23_1 runs on the same bench as rhd_div2_1: 500 MHz through an rhd_inv_1 from 20 ps edges, Q loaded by 7.8 fF, every solver point written with a 5 ps largest step (`benches/ratio_bench.py`, `benches/ratio_presc.py`). It powers up in each of its four states (S1, S2) in each mode, and after a lock window of four output periods Q is sampled in the middle of 36 input periods. MC is then stepped low to high in each state of the divide-by-2 cycle (00, 11) and high to low in each state of the divide-by-3 cycle (00, 01, 11), with its 50% crossing at k/8 of a period after a rising CLK edge for k = 0 to 7, 40 cases with one cell each. Each case runs one old-mode output period, then four new-mode periods of lock window and two sampled periods. The lock after a change is counted from the first rising edge after it, and the breaches from the end of its lock window. The figures are from the CI run of commit ee3965f. The run of `signoff run signoff/rhd.toml` on the working tree that became commit 16f1ca7, with two rhd_inv_1 instances on Q, gave the same figures. The bench runs the prescaler's decks only after rhd_div2_1 has divided right, so in a run where it does not, the prescaler's rows are not measured.
 
 | corner | wrong samples, MC low | wrong samples, MC high | lock, output periods, worst of power-up and 40 changes | breaches |
 |---|---|---|---|---|
@@ -92,7 +92,13 @@ rhd_presc23_1 runs on the same bench as rhd_div2_1: 500 MHz through an rhd_inv_1
 | ss | 0 | 0 | 0 | 0 |
 | ff | 0 | 0 | 0 | 0 |
 
-The locked rows presc23_ratio2 and presc23_ratio3 (0 samples) and presc23_lock (4 periods) and the project's row presc23_glitches (0) are met. Every one of the 40 changes read a lock of 0 output periods at each corner, so from the first edge after the change every sample matched the new ratio at its best phase. MC reaches the cell 17 to 44 ps before its intended offset in these runs, because the inverter that drives CLK carries more load than the one that drives MC, and the script allows a quarter of the offset spacing (62.5 ps). The fmax, leakage and qcrit rows of the prescaler come with their benches (pending). The stage delays of the schematic give about 4.6 GHz at tt and 2.9 GHz at ss (cell README).
+The locked rows presc23_ratio2 and presc23_ratio3 (0 samples) and presc23_lock (4 periods) and the project's row presc23_glitches (0) are met. Every one of the 40 changes read a lock of 0 output periods at each corner, so from the first edge after the change every sample matched the new ratio at its best phase. MC reaches the cell 17 to 44 ps before its intended offset in the runs of 16f1ca7 and ee3965f, because the inverter that drives CLK carries more load than the one that drives MC, and the script allows a quarter of the offset spacing (62.5 ps). The fmax, leakage and qcrit rows of the prescaler come with their benches (pending). The stage delays of the schematic give about 4.6 GHz at tt and 2.9 GHz at ss (cell README).
+
+## Hardening rules
+
+Every row cell, an abutted test row of three rows and the routed block are clean in our hardening deck (rules RH.GR.a to RH.CS.b), with 0 markers at every corner in the CI run of commit ee3965f; `hardening/README.md` gives each rule and target. The deck rejects a guard stripe narrowed to 0.20 um between its contacts, which the kit's deck accepts (the planted fault narrow_guard_ring).
+
+No cell lists a charge-sharing pair. The search at tt found no double strike whose total charge lies below the lower of the two single-node critical charges: the least ratio is 1.28 for rhd_dfftg_1 (M and MF), 2.00 for rhd_div2_1 and 1.99 for rhd_presc23_1. So the spacing row pair_spacing has no pair to measure and stays on the open list. The same search gave single-node critical charges of the dividers' dynamic nodes from 2.50 to 8.18 fC at tt, against the 9 fC stretch goal, with rhd_div2_1 at 2.77 fC on A and rhd_presc23_1 at 2.50 fC on A1 (`hardening/README.md`, design step, not in CI).
 
 ## Routed block
 
