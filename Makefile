@@ -57,7 +57,15 @@ dense: verilog
 	$(MAKE) -f block/block.mk dense
 
 # CHECKS
-test: unit signoff
+# The unit tests run beside signoff, and their log is printed before signoff's, so that the verdict stays the
+# last line.
+test: library
+	@mkdir -p build
+	$(PY) -m pytest -q tests > build/unit.log 2>&1 & unit=$$!; \
+	signoff run signoff/rhd.toml > build/signoff.log 2>&1; verdict=$$?; \
+	wait $$unit; tests=$$?; \
+	cat build/unit.log build/signoff.log; \
+	[ $$tests -eq 0 ] && [ $$verdict -eq 0 ]
 
 unit: library
 	$(PY) -m pytest -q tests

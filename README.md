@@ -8,7 +8,7 @@ On a fresh machine, from the repository root:
 
 ```
 make library    # sets up .venv, builds layouts, LEF, extracted netlists, Liberty, Verilog and the routed block
-make test       # sets up and builds the same, then runs the unit tests and signoff run signoff/rhd.toml
+make test       # sets up and builds the same, then runs the unit tests beside signoff run signoff/rhd.toml
 ```
 
 Both install what they need into `.venv` (lclayout 0.0.18 and klayout from PyPI, and pytest for the tests).
