@@ -37,15 +37,6 @@ holds_at_clk = 1
 [[node]]
 net = "S"
 holds_at_clk = 0
-
-[[pair]]
-nets = ["M", "MF"]
-joint_fc = 9.1
-single_fc = 14.2
-polarity = "n"
-clk = 1
-data = 0
-shape = "short"
 """
 ENTRY = """
 [[pair]]
@@ -57,6 +48,7 @@ clk = 1
 data = 0
 shape = "short"
 """
+GOOD += ENTRY
 
 
 def settled(clk, data):

@@ -74,3 +74,5 @@ The faults check gives each fault `cores / faults` cores, so with the narrowed g
 Loading Q of each ratio-bench copy with a capacitor in place of two rhd_inv_1 instances cut a 10 ns stretch of the rising-MC deck from 34.1 s to 28.5 s on one core, run back to back on the same core (16%); in CI the decks still took 577 to 594 s a corner, with the other checks beside them.
 
 In the CI run of commit ee3965f (`bash .ci/run` on a clean clone with an empty HOME, on 2 cores with `taskset -c 0,1`), before the ratio bench stopped on a broken divider, the build took about 16 minutes, 1077 unit tests 348 s, and signoff's logic, arcs and spec checks 1544 s, 1622 s and 1839 s, partly side by side.
+
+At commit 4ce2c8a, with the hardening and spacing benches, the narrowed guard ring fault, the ratio bench that stops on a broken divider and the unit tests beside signoff, `bash .ci/run` on a clean clone with an empty HOME took 2629 s (43.8 min) on 2 cores (`taskset -c 2,3`), within the 60 minute budget. For its first 21 minutes the faults check of another CI run (commit ee3965f) shared the machine's other cores. Inside it, 1081 unit tests took 480 s beside signoff, and signoff's logic, arcs and spec checks took 1327 s, 1401 s and 1524 s, partly side by side, and its faults check 183 s after them, both faults caught (60 RH.GR.a markers, 32 wrong samples).
