@@ -1,0 +1,352 @@
+"""The states bench: trial widths, state sequences, the judgement of a trial, waveform and Liberty reading."""
+
+from pathlib import Path
+
+import pytest
+
+from benches import states as S
+from char.corners import Corner
+from char.liberty_read import parse
+from char.spice import header, run_deck
+
+CASES = Path(__file__).resolve().parent / "cases"
+VDD = 1.2
+TT = Corner("tt", "tt", 1.2, 25.0)
+DIV2 = S.Machine("div2", None, 0, {0: 1, 1: 0}, {0: 0, 1: 1})
+
+
+def presc_machine(mode):
+    """rhd_presc23_1's sequence from its own logic view and declared start."""
+    return S.machines("rhd_presc23_1")[mode]
+
+
+# WIDTHS AND STATES
+
+@pytest.mark.parametrize("stated, widths", [(0.1, (0.105, 0.15)), (0.01, (0.012, 0.015)), (0.0, (0.002, 0.002)),
+                                            (0.039, (0.041, 0.0585)), (0.041, (0.04305, 0.0615))])
+def test_a_width_is_tried_5_percent_or_2_ps_above_and_at_one_and_a_half_times(stated, widths):
+    assert S.trial_widths(stated) == pytest.approx(widths)
+
+
+def test_a_width_below_zero_fails():
+    with pytest.raises(S.StatesError, match="below zero"):
+        S.trial_widths(-0.001)
+
+
+def test_machines_of_the_shipped_cells():
+    div2, = S.machines("rhd_div2_1")
+    assert div2.cycle() == [0, 1] and div2.out == {0: 0, 1: 1}
+    low, high = S.machines("rhd_presc23_1")
+    assert low.cycle() == [(0, 0), (1, 1)]
+    assert high.cycle() == [(0, 0), (0, 1), (1, 1)]
+    assert [high.out[state] for state in high.cycle()] == [1, 1, 0]
+
+
+def test_start_off_the_cycle_fails():
+    machine = S.Machine("case", 0, (1, 0), {(1, 0): (0, 0), (0, 0): (1, 1), (1, 1): (0, 0)}, {})
+    with pytest.raises(S.StatesError, match="does not lie on the cycle"):
+        machine.cycle()
+
+
+@pytest.mark.parametrize("kind, position, before", [("high", 0, 0), ("high", 1, 1), ("low", 1, 1), ("low", 0, 2)])
+def test_full_edges_before_the_pulse(kind, position, before):
+    assert S.edges_before(kind, position, 2) == before
+
+
+def test_unknown_pulse_kind_fails():
+    with pytest.raises(S.StatesError, match="no pulse"):
+        S.edges_before("middle", 0, 2)
+
+
+def test_trials_of_the_divide_by_2_cover_both_states_and_count_the_pulse_as_an_edge():
+    cases = S.trials(DIV2, {"high": [(0.005, 0.04)], "low": [(0.005, 0.02)]})
+    assert len(cases) == 2 * 2 * 2
+    found = {(case.kind, case.before): case.expected for case in cases}
+    # from the start Q is 0; the high pulse before edge 1 takes it to 1
+    assert found["high", 0] == (1, 0, 1)
+    # one full edge takes Q to 1, and the pulse back to 0 before edge 2
+    assert found["high", 1] == (0, 0, 1, 0)
+    assert found["low", 1] == (0, 0, 1, 0)
+    assert found["low", 2] == (0, 1, 1, 0, 1)
+
+
+def test_trials_of_divide_by_3_read_a_whole_cycle_after_the_pulse():
+    machine = presc_machine(1)
+    cases = [case for case in S.trials(machine, {"high": [(0.005, 0.03)], "low": []}) if case.width < 0.04]
+    assert [case.before for case in cases] == [0, 1, 2]
+    # Q over the states (0,0) (0,1) (1,1) reads 1 1 0; the pulse in the first low phase is edge 1
+    assert cases[0].expected == (1, 0, 1, 1)
+
+
+# ONE TRIAL, JUDGED ON STRAIGHT PIECES
+
+def waves(trial, rc, q_points):
+    """Times, clock and Q on a fine grid from corner points of each."""
+    clock_points = S.clock_points(trial.edges, rc, (trial.kind, S.pulse_centre(trial), trial.width * 1e-9))
+    stop = S.read_times(trial.edges, rc)[-1] + 1e-12
+    times = sorted({time for time, _ in clock_points} | {time for time, _ in q_points} | {0.0, stop})
+
+    def at(points, time):
+        if time <= points[0][0]:
+            return points[0][1]
+        for (t0, v0), (t1, v1) in zip(points, points[1:]):
+            if t0 <= time <= t1:
+                return v0 if t1 == t0 else v0 + (v1 - v0) * (time - t0) / (t1 - t0)
+        return points[-1][1]
+
+    return times, [at(clock_points, time) * VDD for time in times], [at(q_points, time) * VDD for time in times]
+
+
+def high_trial():
+    return S.Trial("div2", None, "high", 0.005, 0.04, 0.042, 0, 3, (1, 0, 1, 0))
+
+
+def pulse_q(stretch, final=1.0):
+    """Q after the high pulse before edge 1: up to mid-rail 10 ps after the pulse, held there STRETCH, then to FINAL."""
+    trial = high_trial()
+    rc = S.ramp(trial.slew, 0.6)
+    end = S.pulse_centre(trial) + trial.width * 1e-9 / 2 + rc / 2
+    return trial, rc, [(end, 0), (end + 10e-12, 0.5), (end + 10e-12 + stretch, 0.5), (end + 30e-12 + stretch, final)]
+
+
+@pytest.mark.parametrize("dwell, failed", [(0.495e-9, False), (0.505e-9, True)])
+def test_q_mid_rail_just_past_the_dwell_fails(dwell, failed):
+    # Q spends 6 ps of its rise to mid-rail and 12 ps of its rise from there inside the band
+    trial, rc, moves = pulse_q(dwell - 18e-12)
+    # after edge 1 Q was 1 by the pulse, so each later edge takes it the other way
+    points = [(0.0, 0)] + moves
+    level = 1
+    for n in range(1, trial.edges + 1):
+        time = S.rise_time(n) + 50e-12
+        points += [(time, level), (time + 20e-12, 1 - level)]
+        level = 1 - level
+    times, clock, q = waves(trial, rc, sorted(points))
+    reasons = S.judge(trial, times, clock, q, VDD, rc)
+    assert bool(reasons) is failed
+    assert all("mid-rail" in reason for reason in reasons)
+
+
+@pytest.mark.parametrize("level, failed", [(0.91, False), (0.89, True)])
+def test_q_just_outside_10_percent_of_its_rail_when_read_fails(level, failed):
+    trial, rc, moves = pulse_q(0.1e-9, final=level)
+    points = [(0.0, 0)] + moves
+    first = S.rise_time(1) + 50e-12
+    points += [(first, level), (first + 20e-12, 0)]
+    for n, (start, end) in zip(range(2, trial.edges + 1), ((0, 1), (1, 0))):
+        time = S.rise_time(n) + 50e-12
+        points += [(time, start), (time + 20e-12, end)]
+    times, clock, q = waves(trial, rc, sorted(points))
+    reasons = S.judge(trial, times, clock, q, VDD, rc)
+    assert bool(reasons) is failed
+    assert all("before full edge 1" in reason for reason in reasons)
+
+
+def test_a_lead_in_that_does_not_count_is_an_error_of_the_run():
+    trial = S.Trial("div2", None, "high", 0.005, 0.04, 0.042, 1, 4, (0, 0, 1, 0, 1))
+    rc = S.ramp(trial.slew, 0.6)
+    times, clock, q = waves(trial, rc, [(0.0, 1), (1.0, 1)])
+    with pytest.raises(S.StatesError, match="did not count before the pulse"):
+        S.judge(trial, times, clock, q, VDD, rc)
+
+
+@pytest.mark.parametrize("width", [0.002, 0.2])
+def test_pulse_crossings_lie_the_width_apart(width):
+    rc = S.ramp(0.07, 0.6)
+    points = S.pulse_points("low", 5e-9, width * 1e-9, rc)
+    times, levels = [time for time, _ in points], [level for _, level in points]
+    down = S.crossing(times, levels, 0.5, "fall", 0.0)
+    up = S.crossing(times, levels, 0.5, "rise", 0.0)
+    assert up - down == pytest.approx(width * 1e-9, rel=1e-6)
+
+
+def test_a_pulse_over_a_full_edge_fails():
+    with pytest.raises(S.StatesError, match="overlaps"):
+        S.clock_points(2, 10e-12, ("high", S.rise_time(2), 20e-12))
+
+
+@pytest.mark.parametrize("levels, longest", [([0, 0.5, 0.5, 1], 2.2), ([0, 0.5, 0.1, 0.5, 0.5, 1], 2.35),
+                                             ([0.5, 0.5, 0.5, 0.5], 3.0), ([0, 1, 0, 1], 0.6)])
+def test_longest_stretch_mid_rail(levels, longest):
+    # pieces of 1 s: a swing from 0 to 1 spends 0.6 s between 0.2 and 0.8, one from 0 to 0.5 the last 0.6 s
+    times = [float(number) for number in range(len(levels))]
+    assert S.longest_stretch(times, levels, 0.2, 0.8, 0.0) == pytest.approx(longest)
+
+
+# CONTINUOUS EDGES AGAINST THE TABLE
+
+LEVELS = {"input_threshold_pct": 0.5, "output_threshold_pct": 0.5, "slew_lower_threshold_pct": 0.2,
+          "slew_upper_threshold_pct": 0.8}
+
+
+def continuous(rise_delay, fall_delay, edges=6, rc=50e-12, swing=100e-12):
+    """A clock of EDGES full edges and a Q that toggles on each, its 50% point RISE_DELAY or FALL_DELAY after the
+    clock's and its rail-to-rail ramp SWING long."""
+    clock = S.clock_points(edges, rc)
+    q, level = [(0.0, 0)], 0
+    for n in range(1, edges + 1):
+        delay = rise_delay if level == 0 else fall_delay
+        middle = S.rise_time(n) + delay
+        q += [(middle - swing / 2, level), (middle + swing / 2, 1 - level)]
+        level = 1 - level
+    stop = S.read_times(edges, rc)[-1] + 1e-12
+    q.append((stop, level))
+    times = sorted({time for time, _ in clock} | {time for time, _ in q} | {stop})
+
+    def at(points, time):
+        for (t0, v0), (t1, v1) in zip(points, points[1:]):
+            if t0 <= time <= t1:
+                return v0 if t1 == t0 else v0 + (v1 - v0) * (time - t0) / (t1 - t0)
+        return points[-1][1]
+
+    return times, [at(clock, time) * VDD for time in times], [at(q, time) * VDD for time in times]
+
+
+def test_edges_after_a_full_cycle_give_delay_and_slew_of_each_sense():
+    times, clock, q = continuous(150e-12, 250e-12)
+    found = S.edge_figures(DIV2, times, clock, q, VDD, 0.6, LEVELS, 6)
+    # Q rises on edges 3 and 5 and falls on 4 and 6; a 100 ps swing spends 60 ps between 20% and 80%
+    assert found["delay", "rise"] == pytest.approx([0.15, 0.15], rel=1e-6)
+    assert found["delay", "fall"] == pytest.approx([0.25, 0.25], rel=1e-6)
+    assert found["slew", "rise"] == pytest.approx([0.06, 0.06], rel=1e-6)
+
+
+def test_a_divider_that_stops_in_the_delay_run_is_an_error():
+    times, clock, q = continuous(150e-12, 250e-12)
+    stuck = [min(value, 0.0) for value in q]
+    with pytest.raises(S.StatesError, match="does not count in the delay run"):
+        S.edge_figures(DIV2, times, clock, stuck, VDD, 0.6, LEVELS, 6)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_worst_error_is_the_greatest_in_either_order(order):
+    measured = [(("delay", "rise"), [0.200, 0.190]), (("delay", "fall"), [0.300])]
+    if order:
+        measured.reverse()
+    stated = {("delay", "rise"): 0.2, ("delay", "fall"): 0.3}
+    error, key, value = S.worst_error(dict(measured), stated)
+    assert key == ("delay", "rise") and value == 0.190
+    assert error == pytest.approx(10 / 19 * 10)
+
+
+def test_worst_error_of_nothing_or_of_a_negative_edge_fails():
+    with pytest.raises(S.StatesError, match="no edge"):
+        S.worst_error({}, {})
+    with pytest.raises(S.StatesError, match="not above zero"):
+        S.worst_error({("delay", "rise"): [-0.1]}, {("delay", "rise"): 0.1})
+
+
+# READERS
+
+def test_waveform_file_is_read(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text(" time v(clk) v(q)\n 0 0 0\n 1e-9 1.2 0.6\n")
+    assert S.read_waves(path, ["v(clk)", "v(q)"]) == [[0.0, 1e-9], [0.0, 1.2], [0.0, 0.6]]
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "missing"),
+    (" time v(clk)\n 0 0\n 1 1\n", "header"),
+    (" time v(clk) v(q)\n 0 0 x\n 1 1 1\n", "not numbers"),
+    (" time v(clk) v(q)\n 0 0\n 1 1 1\n", "columns"),
+    (" time v(clk) v(q)\n 1 0 0\n 0 1 1\n", "backwards"),
+])
+def test_missing_or_garbled_waveform_fails(tmp_path, text, message):
+    path = tmp_path / "wave.txt"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(S.StatesError, match=message):
+        S.read_waves(path, ["v(clk)", "v(q)"])
+
+
+def test_reading_outside_the_waveform_fails():
+    with pytest.raises(S.StatesError, match="outside"):
+        S.value_at([0.0, 1.0], [0.0, 1.0], 2.0)
+
+
+LIBERTY = """library (case) {
+  input_threshold_pct_rise : 50; input_threshold_pct_fall : 50;
+  output_threshold_pct_rise : 50; output_threshold_pct_fall : 50;
+  slew_lower_threshold_pct_rise : 20; slew_lower_threshold_pct_fall : 20;
+  slew_upper_threshold_pct_rise : 80; slew_upper_threshold_pct_fall : 80;
+  cell (div2) {
+    pin (CLK) {
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (width_3) { index_1 ("0.005, 0.07"); values ("0.038, 0.09"); }
+        fall_constraint (width_3) { index_1 ("0.005, 0.07"); values ("0.024, 0.056"); }
+      }
+    }
+    pin (Q) {
+      timing () {
+        related_pin : "CLK";
+        cell_rise (d) { index_1 ("0.005, 0.45"); index_2 ("0.0005, 0.045"); values ("0.06, 0.18", "0.18, 0.31"); }
+        cell_fall (d) { index_1 ("0.005, 0.45"); index_2 ("0.0005, 0.045"); values ("0.10, 0.25", "0.21, 0.37"); }
+        rise_transition (d) { index_1 ("0.005, 0.45"); index_2 ("0.0005, 0.045"); values ("0.02, 0.17", "0.04, 0.18"); }
+        fall_transition (d) { index_1 ("0.005, 0.45"); index_2 ("0.0005, 0.045"); values ("0.02, 0.21", "0.02, 0.22"); }
+      }
+    }
+  }
+}
+"""
+
+
+def library(text=LIBERTY):
+    return parse(text).one("library")
+
+
+def test_liberty_widths_thresholds_and_the_corner_of_the_tables():
+    assert S.pulse_widths(library(), "div2") == {"high": [(0.005, 0.038), (0.07, 0.09)],
+                                                  "low": [(0.005, 0.024), (0.07, 0.056)]}
+    assert S.thresholds(library())["slew_upper_threshold_pct"] == 0.8
+    stated, point = S.edge_tables(library(), "div2")
+    assert point == (0.45, 0.045)
+    assert stated["delay", "rise"] == 0.31 and stated["delay", "fall"] == 0.37
+    assert stated["slew", "fall"] == 0.22
+
+
+@pytest.mark.parametrize("change, message", [
+    (("timing_type : min_pulse_width;", "timing_type : setup_rising;"), "0 min_pulse_width groups"),
+    (('fall_constraint (width_3) { index_1 ("0.005, 0.07"); values ("0.024, 0.056"); }', ""), "no fall_constraint"),
+    (('values ("0.038, 0.09")', 'values ("0.038")'), "does not match its index"),
+    (("cell (div2)", "cell (other)"), "0 cells div2"),
+    (("cell_fall (d)", "cell_other (d)"), "no cell_fall"),
+    (("slew_upper_threshold_pct_fall : 80", "slew_upper_threshold_pct_fall : 70"), "one slew_upper"),
+])
+def test_garbled_liberty_fails(change, message):
+    text = LIBERTY.replace(*change)
+    assert text != LIBERTY
+    with pytest.raises(S.StatesError, match=message):
+        lib = library(text)
+        S.thresholds(lib)
+        S.pulse_widths(lib, "div2")
+        S.edge_tables(lib, "div2")
+
+
+def test_liberty_of_an_unknown_corner_fails():
+    with pytest.raises(S.StatesError, match="no corner 'nokit'"):
+        S.liberty_path("nokit")
+
+
+def test_bench_outside_signoff_fails(monkeypatch, capsys):
+    for key in ("NETLIST", "HEADER", "VDD", "DIR", "CORNER"):
+        monkeypatch.delenv(f"SIGNOFF_{key}", raising=False)
+    assert S.main([]) == 1
+    assert "not set" in capsys.readouterr().err
+
+
+# NGSPICE, ON THE CHARACTERISER'S DIVIDE-BY-2 CASE
+
+@pytest.mark.parametrize("width, failed", [(0.001, True), (0.3, False)])
+def test_a_pulse_far_too_short_fails_and_a_wide_one_passes_from_the_state_after_the_start(tmp_path, width, failed):
+    netlist = CASES / "div2_case.spice"
+    (tmp_path / "header.spice").write_text("\n".join(line for line in header(TT, netlist)
+                                                     if not line.startswith(".include")) + "\n")
+    trial = next(case for case in S.trials(DIV2, {"high": [(0.005, width)], "low": []}) if case.before == 1)
+    trial = S.Trial("div2_case", None, "high", 0.005, width, width, 1, trial.edges, trial.expected)
+    deck = S.pulse_deck("div2_case", ["CLK", "Q", "VDD", "VSS"], tmp_path / "header.spice", netlist, {"QB": "vdd"},
+                        VDD, 0.6, None, [trial])
+    run_deck(deck, tmp_path, "trial", source_stepping=True)
+    times, clock, q = S.read_waves(tmp_path / "trial_0.txt", ["v(clk)", "v(q)"])
+    reasons = S.judge(trial, times, clock, q, VDD, S.ramp(0.005, 0.6))
+    assert bool(reasons) is failed
