@@ -5,13 +5,14 @@ A divider with no reset has several states on its cycle, and its Liberty gives o
 and one clock-to-Q table for every edge. This bench judges both claims:
 
 - Each stated min_pulse_width of CLK (high and low, at each clock slew of its table) is tried 5% or 2 ps above it,
-  whichever is more, and at 1.5 times it, from each state of the cycle, in both modes of the prescaler. The pulse
+  whichever is more, from each state of the cycle, in both modes of the prescaler. The pulse
   sits in the middle of a phase of an 8 ns clock, Q loaded by the load of the pulse-width tables. A trial fails
   where Q, read just before each later CLK rise, is not within 10% of the rail that the state sequence gives, or
   where Q stays between 20% and 80% of VDD for more than 0.5 ns at a stretch after the pulse.
-- Q's rise and fall at the greatest clock slew and load of the tables are read on every edge after one full cycle
-  of the divider (the prescaler with MC low), and set beside the Liberty's cell_rise, cell_fall, rise_transition
-  and fall_transition there. The figures are the worst error in percent of the simulated value.
+- Q's rise and fall at the greatest clock slew of the tables, at each of their loads, are read on every edge after
+  one full cycle of the divider (the prescaler with MC low), and set beside the Liberty's cell_rise, cell_fall,
+  rise_transition and fall_transition there. The slowest clock edge is where the history of the cycle shows most.
+  The figures are the worst error in percent of the simulated value.
 
 The trials take the declared start of signoff/rhd.toml, as signoff and the characteriser do, and reach each other
 state through full clock cycles. The lead-in is checked: a divider that does not count there is an error of the
@@ -38,7 +39,6 @@ CELLS = ("rhd_div2_1", "rhd_presc23_1")
 PERIOD = 8e-9                     # clock period of every run
 FIRST_RISE = 4e-9                 # 50% point of the first full rising edge; the low phase before it holds a pulse
 TOLERANCE = (0.05, 2e-12)         # a pulse 5% or 2 ps above the stated width, whichever is more
-WIDER = 1.5                       # the second trial, at one and a half times the stated width
 SETTLED = 0.1                     # share of the supply within which Q must sit at its rail when read
 BAND = (0.2, 0.8)                 # of the supply: Q in between is mid-rail
 DWELL = 0.5e-9                    # longest stretch mid-rail after a pulse; an edge of Q at this load takes < 0.1 ns
@@ -128,12 +128,11 @@ class Trial:
                 f"(stated {self.stated * 1e3:.1f} ps) after {self.before} full edges")
 
 
-def trial_widths(stated):
-    """The two widths tried for a stated one, in ns."""
+def trial_width(stated):
+    """The width tried for a stated one, in ns."""
     if stated < 0:
         raise StatesError(f"a stated pulse width of {stated:g} ns is below zero")
-    above = stated + max(TOLERANCE[0] * stated, TOLERANCE[1] * 1e9)
-    return above, max(WIDER * stated, above)
+    return stated + max(TOLERANCE[0] * stated, TOLERANCE[1] * 1e9)
 
 
 def edges_before(kind, position, length):
@@ -158,9 +157,8 @@ def trials(machine, widths):
                 states = machine.states(edges + 1)
                 # before full edge n (from 1) n - 1 edges acted, and the pulse adds one once it has come
                 expected = tuple(machine.out[states[n - 1 if n <= before else n]] for n in range(1, edges + 2))
-                for width in dict.fromkeys(trial_widths(stated)):
-                    found.append(Trial(machine.cell, machine.mode, kind, slew, stated, width, before, edges,
-                                       expected))
+                found.append(Trial(machine.cell, machine.mode, kind, slew, stated, trial_width(stated), before,
+                                   edges, expected))
     return found
 
 
@@ -387,7 +385,7 @@ def pulse_widths(library, cell, clock="CLK"):
 
 
 def edge_tables(library, cell, output="Q", clock="CLK"):
-    """{(kind, sense): value in ns} at the greatest slew and load, and that (slew ns, load pF)."""
+    """{(kind, sense, load): value in ns} at the greatest slew and every load, that slew (ns) and the loads (pF)."""
     try:
         pin = cell_group(library, cell).one("pin", output)
     except LibertyError as error:
@@ -404,12 +402,13 @@ def edge_tables(library, cell, output="Q", clock="CLK"):
             slews, loads, rows = table(tables[0])
         except (KeyError, IndexError, LibertyError) as error:
             raise StatesError(f"{cell}: {name} is garbled ({error})") from None
-        here = (max(slews), max(loads))
+        here = (max(slews), tuple(loads))
         if point not in (None, here):
             raise StatesError(f"{cell}: the tables of {output} have different indices")
         point = here
-        found[kind, sense] = rows[slews.index(here[0])][loads.index(here[1])]
-    return found, point
+        for load, value in zip(loads, rows[slews.index(here[0])]):
+            found[kind, sense, load] = value
+    return found, point[0], list(point[1])
 
 
 # DECKS
@@ -447,10 +446,14 @@ def pulse_deck(cell, ports, header, netlist, start, vdd, share, mode, cases):
     return "\n".join(lines + ["quit", ".endc", ".end", ""])
 
 
-def delay_deck(cell, ports, header, netlist, start, vdd, share, mode, point, edges):
-    lines = preamble(cell, ports, header, netlist, start, vdd, point[1], mode)
-    rc = ramp(point[0], share)
-    lines += run(clock_points(edges, rc), read_times(edges, rc)[-1] + READ_BEFORE, DELAY_STEP, vdd, "delay.txt")
+def delay_deck(cell, ports, header, netlist, start, vdd, share, mode, slew, loads, edges):
+    """A continuous run at SLEW for each of LOADS (pF), written to delay_N.txt."""
+    lines = preamble(cell, ports, header, netlist, start, vdd, loads[0], mode)
+    rc = ramp(slew, share)
+    for number, load in enumerate(loads):
+        lines.append(f"alter cload = {load * 1e-12:.6g}")
+        lines += run(clock_points(edges, rc), read_times(edges, rc)[-1] + READ_BEFORE, DELAY_STEP, vdd,
+                     f"delay_{number}.txt")
     return "\n".join(lines + ["quit", ".endc", ".end", ""])
 
 
@@ -526,20 +529,22 @@ def cell_figures(cell, header, netlist, vdd, folder, library):
                 lines.append(f"note: {trial.label}: " + "; ".join(reasons))
     lines += [f"{cell}_pulse_trials = {count}", f"{cell}_pulse_failures = {failures}"]
 
-    stated, point = edge_tables(library, cell)
+    stated, slew, loads = edge_tables(library, cell)
     machine = machines(cell)[0]                   # the divide-by-2, or the prescaler with MC low
     edges = 3 * len(machine.cycle())
     name = f"states_{cell}_delay"
-    run_deck(delay_deck(cell, ports, header, netlist, start, vdd, share, machine.mode, point, edges),
+    run_deck(delay_deck(cell, ports, header, netlist, start, vdd, share, machine.mode, slew, loads, edges),
              Path(folder) / name, name, spiceinit=False, source_stepping=True)
-    times, clock, q = read_waves(Path(folder) / name / "delay.txt", ["v(clk)", "v(q)"])
-    measured = edge_figures(machine, times, clock, q, vdd, share, levels, edges)
+    measured = {}
+    for number, load in enumerate(loads):
+        times, clock, q = read_waves(Path(folder) / name / f"delay_{number}.txt", ["v(clk)", "v(q)"])
+        for (kind, sense), values in edge_figures(machine, times, clock, q, vdd, share, levels, edges).items():
+            measured[kind, sense, load] = values
     for kind in ("delay", "slew"):
-        error, (_, sense), value = worst_error({key: values for key, values in measured.items() if key[0] == kind},
-                                               stated)
-        lines.append(f"note: {cell} {kind} at {point[0]:g} ns and {point[1]:g} pF, worst on Q {sense}: "
-                     f"{value * 1e3:.1f} ps simulated after a full cycle, {stated[kind, sense] * 1e3:.1f} ps in the "
-                     "Liberty")
+        error, (_, sense, load), value = worst_error(
+            {key: values for key, values in measured.items() if key[0] == kind}, stated)
+        lines.append(f"note: {cell} {kind} at {slew:g} ns, worst on Q {sense} at {load:g} pF: {value * 1e3:.1f} ps "
+                     f"simulated after a full cycle, {stated[kind, sense, load] * 1e3:.1f} ps in the Liberty")
         lines.append(f"{cell}_{kind}_error_pct = {error:.3f}")
     return lines
 

@@ -1,5 +1,6 @@
 """Characterisation of a divide-by-2 with no reset, from the start state that signoff is told of."""
 
+import itertools
 import math
 import tomllib
 from dataclasses import dataclass, field
@@ -17,6 +18,8 @@ PULSES = ("high", "low")
 SETTLED = 0.1                     # share of the supply within which Q must sit at a rail
 SHALLOWEST = 0.8                  # narrowest pulse tried, below zero, in clock ramps: a dip to 10% of the swing
 GRID_STEP = 2e-12                 # longest time step of a delay run; at 10 ps a 20 ps Q edge reads 11% slow
+LEAD = 2                          # full clock cycles before the measured edges, a whole cycle of a divide-by-2
+LEAD_EDGES = tuple(f"j{number}" for number in range(1, 2 * LEAD + 1))
 
 # WINDOWS OF THE GRID RUN, each from an edge to the next, and the (CLK, state) that it ends in
 WINDOWS = (("w1", "k1", "k2", (1, 1)), ("w2", "k2", "k3", (0, 1)), ("w3", "k3", "k4", (1, 0)),
@@ -43,7 +46,8 @@ class DividerResult:
     pulse: dict                   # high and low, ns by clock slew, no less than zero
     capacitance: dict             # pin: (rise, fall) in pF
     leakage: list                 # (state as a dict, power in pW with the clock stopped)
-    found: dict = field(default_factory=dict)     # pulse widths as bisected, below zero where a dip moves it
+    found: dict = field(default_factory=dict)     # pulse widths as bisected from each state, kind: {full edges
+                                                  # before it: [ns by clock slew]}, below zero where a dip moves it
     area: float = 0.0
 
 
@@ -125,10 +129,14 @@ def state_level(output, state):
 # TIMELINES
 
 def grid_timeline(slew_ns, load_pf, phase=None):
-    """Two clock pulses from the start: Q leaves its start level at k1 and comes back at k3."""
+    """LEAD full clock cycles from the start, so that the divider runs as in use, then two more: Q leaves its start
+    level at k1 and comes back at k3. Edges j1, j3, ... rise and j2, j4, ... fall."""
     rc = ramp(slew_ns)
     h = _phase(load_pf, rc) if phase is None else phase
-    t = {"rc": rc, "k1": START}
+    t = {"rc": rc}
+    for number, key in enumerate(LEAD_EDGES):
+        t[key] = START + number * (rc + h)
+    t["k1"] = START + len(LEAD_EDGES) * (rc + h)
     t["k2"] = t["k1"] + rc + h
     t["k3"] = t["k2"] + rc + h
     t["k4"] = t["k3"] + rc + h
@@ -136,26 +144,52 @@ def grid_timeline(slew_ns, load_pf, phase=None):
     return t
 
 
-def pulse_timeline(kind, clock_slew, load_pf):
-    """A narrow high pulse from the start, or a narrow low pulse after a full one; a full edge follows each."""
+def pulse_positions(length):
+    """(kind, full rising edges before the pulse) of each pulse trial on a cycle of LENGTH states: a high pulse
+    from each state, and a low pulse whose rising edge acts on each state, after at least one full edge."""
+    return [(kind, position if kind == "high" or position else length) for kind in PULSES
+            for position in range(length)]
+
+
+def pulse_timeline(kind, clock_slew, load_pf, before=None):
+    """BEFORE full clock pulses from the start, then a narrow high pulse in the low phase, or a narrow low pulse in
+    the high phase after the last full rising edge; a full edge follows each. By default a high pulse comes first
+    and a low pulse after one full edge."""
     rc = ramp(clock_slew)
     h = _phase(load_pf, rc)
-    t = {"rc": rc, "kind": kind}
+    period = 2 * (rc + h)
+    before = (0 if kind == "high" else 1) if before is None else before
+    t = {"rc": rc, "kind": kind, "before": before, "clock": [(0.0, 0)]}
+    if kind not in PULSES:
+        raise CharError(f"no pulse {kind!r}")
+    if kind == "low" and before < 1:
+        raise CharError("a low pulse follows at least one full rising edge")
+    full = before if kind == "high" else before - 1
+    for n in range(full):
+        rise = START + n * period
+        t["clock"] += [(rise, 0), (rise + rc, 1), (rise + rc + h, 1), (rise + 2 * rc + h, 0)]
     if kind == "high":
-        t["pulse"] = START
-        t["clock"] = [(0.0, 0), (t["pulse"], 0)]
+        t["pulse"] = START + before * period
+        t["clock"].append((t["pulse"], 0))
         t["check"] = t["pulse"] + rc + SPAN + h
         t["after"] = [(t["check"], 0), (t["check"] + rc, 1)]
         t["stop"] = t["check"] + rc + h
-    elif kind == "low":
-        t["pulse"] = START + rc + h
-        t["clock"] = [(0.0, 0), (START, 0), (START + rc, 1), (t["pulse"], 1)]
-        t["check"] = t["pulse"]
-        t["after"] = []
-        t["stop"] = t["pulse"] + rc + SPAN + h
     else:
-        raise CharError(f"no pulse {kind!r}")
+        rise = START + full * period
+        t["pulse"] = rise + rc + h
+        t["clock"] += [(rise, 0), (rise + rc, 1), (t["pulse"], 1)]
+        t["check"] = t["pulse"] + rc + SPAN + h
+        t["after"] = [(t["check"], 1), (t["check"] + rc, 0), (t["check"] + rc + h, 0), (t["check"] + 2 * rc + h, 1)]
+        t["stop"] = t["check"] + 2 * rc + 2 * h
+    # Q is read at the end of each phase between the pulse and the next rising edge: a low pulse that leaves B
+    # part way precharged lets XP3 lift the floating QB once CLK falls, so Q sags in the low phase after it.
+    t["reads"] = [t["check"]] if kind == "high" else [t["check"], t["check"] + rc + h]
     return t
+
+
+def divider_levels(output, count):
+    """Q of a divide-by-2 after 0 to COUNT - 1 rising edges from the start."""
+    return [state_level(output, number % 2) for number in range(count)]
 
 
 # DECK
@@ -166,6 +200,7 @@ def _points(points, vdd):
 
 
 KEPT = ("good", "bad", "trial", "prev", "pass", "okgood", "okbad", "a", "e", "f", "g", "level")
+EDGES = (*LEAD_EDGES, "k1", "k2", "k3", "k4")      # clock edges of a grid run, rising first
 
 
 def preamble(cell, ports, corner, netlist, start, pins, sources=(), saved=(), kept=KEPT):
@@ -178,9 +213,10 @@ def preamble(cell, ports, corner, netlist, start, pins, sources=(), saved=(), ke
     nets = {word.lower() for words, _ in subckt_lines(netlist, cell) for word in words[1:]}
     lines = [f"* characterisation of {cell} at {corner.name}"] + header(corner, netlist)
     lines += [
-        f".param vdd={vdd} rc=10p k1=20p k2=1n k3=2n k4=3n cq=0",
+        f".param vdd={vdd} rc=10p " + " ".join(f"{key}={number + 1}n" for number, key in enumerate(EDGES)) + " cq=0",
         "vsupply vdd 0 {vdd}",
-        "vinCLK clk 0 pwl(0 0 {k1} 0 {k1+rc} {vdd} {k2} {vdd} {k2+rc} 0 {k3} 0 {k3+rc} {vdd} {k4} {vdd} {k4+rc} 0)",
+        "vinCLK clk 0 pwl(0 0 " + " ".join(f"{{{key}}} {level} {{{key}+rc}} {other}" for key, (level, other) in
+                                            zip(EDGES, itertools.cycle((("0", "{vdd}"), ("{vdd}", "0"))))) + ")",
         *sources,
         "cloadQ q 0 {cq+1e-18}",
         "xdut " + " ".join(names[port] for port in ports) + f" {cell}",
@@ -199,7 +235,7 @@ def _preamble(cell, ports, corner, netlist, start, clock, output):
 
 
 def _settings(t, load_pf):
-    lines = [f"alterparam {key}={t[key]:.9g}" for key in ("rc", "k1", "k2", "k3", "k4")]
+    lines = [f"alterparam {key}={t[key]:.9g}" for key in ("rc", *EDGES)]
     step = min(max(t["rc"] / 5, 0.5e-12), GRID_STEP)
     return lines + [f"alterparam cq={load_pf * 1e-12:.6g}", "reset", f"tran 1p {t['stop']:.9g} 0 {step:.6g}"]
 
@@ -285,8 +321,10 @@ def _relation(level, vdd):
     return f"gt {(1 - SETTLED) * vdd:.6g}" if level else f"lt {SETTLED * vdd:.6g}"
 
 
-def _probe(t, corner, trial, output):
-    """One trial: PASS is 1 where Q settled at its toggled level by CHECK and back at its first by the end.
+def _probe(t, corner, trial, levels):
+    """One trial: PASS is 1 where Q sits at the rail of LEVELS[0] before the pulse (the lead-in reached its
+    state), at that of LEVELS[1] at the end of each phase after the pulse, and at that of LEVELS[2] after the next
+    full rising edge.
 
     A marginal pulse can leave the state node part way, and Q floating near mid-rail through the next phase, so
     Q must reach its rail, not merely cross 50%.
@@ -294,22 +332,24 @@ def _probe(t, corner, trial, output):
     vdd = corner.vdd
     lines = _pulse_source(t, corner, trial)
     lines += [f"tran 1p {t['stop']:.9g} 0 {PROBE_STEP:.6g}",
-              f"meas tran m_v find v(q) at={t['check'] - EDGE:.9g}",
+              f"meas tran m_b find v(q) at={t['pulse'] - EDGE:.9g}",
               f"meas tran m_e find v(q) at={t['stop'] - EDGE:.9g}",
-              f"let pass = (m_v {_relation(state_level(output, 1), vdd)}) and (m_e {_relation(state_level(output, 0), vdd)})"]
+              f"let pass = (m_b {_relation(levels[0], vdd)}) and (m_e {_relation(levels[2], vdd)})"]
+    for read in t["reads"]:
+        lines += [f"meas tran m_v find v(q) at={read - EDGE:.9g}", f"let pass = pass and (m_v {_relation(levels[1], vdd)})"]
     return lines + ["destroy all"]
 
 
-def _bisection(t, corner, record, width, steps, output, least):
+def _bisection(t, corner, record, width, steps, levels, least):
     lines = []
     if isinstance(width, tuple):
         lines += [f"let good = {width[0]:.6g}", f"let bad = {width[1]:.6g}"]
     else:
         lines += [f"let good = prev + {width:.6g}", f"let bad = prev - {width:.6g}"]
     lines += [f"if bad lt {least:.6g}", f"let bad = {least:.6g}", "end"]
-    lines += ["let trial = good"] + _probe(t, corner, "trial", output) + ["let okgood = pass"]
-    lines += ["let trial = bad"] + _probe(t, corner, "trial", output) + ["let okbad = 1 - pass"]
-    lines += [f"repeat {steps}", "let trial = (good + bad) / 2"] + _probe(t, corner, "trial", output)
+    lines += ["let trial = good"] + _probe(t, corner, "trial", levels) + ["let okgood = pass"]
+    lines += ["let trial = bad"] + _probe(t, corner, "trial", levels) + ["let okbad = 1 - pass"]
+    lines += [f"repeat {steps}", "let trial = (good + bad) / 2"] + _probe(t, corner, "trial", levels)
     lines += ["if pass", "let good = trial", "else", "let bad = trial", "end", "end"]
     return lines + [f'echo "CHAR {record} value=$&good bad=$&bad okgood=$&okgood okbad=$&okbad"', "let prev = good"]
 
@@ -331,45 +371,75 @@ def deck(cell, ports, corner, netlist, start, clock, output, slews=SLEWS, loads=
     lines += _leak_lines(grid_timeline(SLEWS[1], 0.0, phase=LEAK_PHASE), corner)
     count += len(WINDOWS) + 2
     lines += [f"alterparam cq={constraint_load * 1e-12:.6g}", "reset"]
-    for number, kind in enumerate(pulses):
-        previous = None
-        for b, slew in enumerate(constraint_slews):
-            t = pulse_timeline(kind, slew, constraint_load)
-            width = first["pulse"] if previous is None else _widen((previous,), (slew,))
-            # A slow clock can move the divider with a pulse that never reaches 50%, a width below zero.
-            least = min(first["pulse"][1], -SHALLOWEST * ramp(slew))
-            lines += _bisection(t, corner, f"pulse={number} b={b}", width,
-                                steps[0] if previous is None else steps[1], state, least)
-            previous = slew
-            count += 1
+    levels = divider_levels(state, 2 + 3)
+    lines += pulse_lines(corner, [(kind, before, levels) for kind, before in pulse_positions(2)], pulses,
+                         constraint_slews, constraint_load, first, steps)
+    count += len(pulse_positions(2)) * len(constraint_slews)
     lines += ["quit", ".endc", ".end", ""]
     return "\n".join(lines), count
 
 
-def probe_deck(cell, ports, corner, netlist, start, clock, output, kind, clock_slew, values, load=CONSTRAINT_LOAD):
-    """Deck of single pulse trials at VALUES in seconds; prints pass=1 or 0 each."""
+def pulse_lines(corner, positions, pulses, constraint_slews, constraint_load, first, steps, before_each=None):
+    """Bisections of each pulse kind from each of POSITIONS, (kind, full edges before it, Q after each number of
+    acting edges from the start), at each clock slew; record a is the position's number among those of its kind.
+    BEFORE_EACH maps a position's number to control lines run before its bisections."""
+    lines = []
+    for number, kind in enumerate(pulses):
+        mine = [(before, levels) for other, before, levels in positions if other == kind]
+        for a, (before, levels) in enumerate(mine):
+            lines += (before_each or {}).get((kind, a), [])
+            previous = None
+            for b, slew in enumerate(constraint_slews):
+                t = pulse_timeline(kind, slew, constraint_load, before)
+                width = first["pulse"] if previous is None else _widen((previous,), (slew,))
+                # A slow clock can move the divider with a pulse that never reaches 50%, a width below zero.
+                least = min(first["pulse"][1], -SHALLOWEST * ramp(slew))
+                lines += _bisection(t, corner, f"pulse={number} a={a} b={b}", width,
+                                    steps[0] if previous is None else steps[1], levels[before:before + 3], least)
+                previous = slew
+    return lines
+
+
+def probe_deck(cell, ports, corner, netlist, start, clock, output, kind, clock_slew, values, load=CONSTRAINT_LOAD,
+               before=None):
+    """Deck of single pulse trials at VALUES in seconds, after BEFORE full edges; prints pass=1 or 0 each."""
     pin, state = output
     lines = _preamble(cell, ports, corner, netlist, start, clock, pin)
-    t = pulse_timeline(kind, clock_slew, load)
+    t = pulse_timeline(kind, clock_slew, load, before)
+    levels = divider_levels(state, t["before"] + 3)[t["before"]:]
     lines += [f"alterparam cq={load * 1e-12:.6g}", "reset"]
     for value in values:
-        lines += [f"let trial = {value:.9g}"] + _probe(t, corner, "trial", state)
+        lines += [f"let trial = {value:.9g}"] + _probe(t, corner, "trial", levels)
         lines.append('echo "CHAR trial=$&trial pass=$&pass"')
     lines += ["quit", ".endc", ".end", ""]
     return "\n".join(lines), len(values)
 
 
-def probe(cell, corner, netlist, folder, start, logic, kind, clock_slew, values):
-    """Whether the divider keeps counting through a pulse of each of VALUES (ns)."""
+def probe(cell, corner, netlist, folder, start, logic, kind, clock_slew, values, before=None):
+    """Whether the divider keeps counting through a pulse of each of VALUES (ns) after BEFORE full edges."""
     ports = subckt_ports(netlist, cell)
     output = next(iter(logic["output"].items()))
     text, count = probe_deck(cell, ports, corner, netlist, start, logic["clocked_on"], output, kind, clock_slew,
-                             [value * 1e-9 for value in values])
+                             [value * 1e-9 for value in values], before=before)
     records = parse_records(run_deck(text, folder, f"{cell}_{corner.name}_{kind}"), count)
     return [bool(record["pass"]) for record in records]
 
 
 # RUN AND ASSEMBLY
+
+def pulse_widths(records, positions, size):
+    """The bisected widths by kind, as {label: [ns by clock slew]} with POSITIONS giving (kind, label) in the order
+    of the bisections, and the width that Liberty states, the greatest over the positions and no less than zero."""
+    befores = {kind: [label for other, label in positions if other == kind] for kind in PULSES}
+    if len({len(values) for values in befores.values()}) != 1:
+        raise CharError("each pulse kind needs as many positions as the other")
+    widths = bisected(records, "pulse", len(befores[PULSES[0]]) * size, PULSES, "pulse")
+    found, pulse = {}, {}
+    for kind in PULSES:
+        found[kind] = {before: [widths[kind][a, b] for b in range(size)] for a, before in enumerate(befores[kind])}
+        pulse[kind] = [max(0.0, *(found[kind][before][b] for before in befores[kind])) for b in range(size)]
+    return found, pulse
+
 
 def characterise(cell, logic, start, corner, netlist, folder, slews=SLEWS, loads=LOADS,
                  constraint_slews=CONSTRAINT_SLEWS, constraint_load=CONSTRAINT_LOAD):
@@ -473,10 +543,7 @@ def assemble(cell, corner, records, logic, start, slews, loads, constraint_slews
     capacitance = greatest_capacitance([(logic["clocked_on"], abs(nominal["pw1"]) / vdd * 1e12,
                                          abs(nominal["pw2"]) / vdd * 1e12)])
 
-    size = len(constraint_slews)
-    widths = bisected(records, "pulse", size, PULSES, "pulse")
-    found = {kind: [widths[kind][(b,)] for b in range(size)] for kind in PULSES}
-    pulse = {kind: [max(width, 0.0) for width in found[kind]] for kind in PULSES}
+    found, pulse = pulse_widths(records, pulse_positions(2), len(constraint_slews))
     return DividerResult(cell, corner, tuple(slews), tuple(loads), tuple(constraint_slews), logic["clocked_on"],
                          dict(logic["output"]), dict(start), tables["delay_rise"], tables["delay_fall"],
                          tables["slew_rise"], tables["slew_fall"], tables["energy_rise"], tables["energy_fall"],

@@ -1,7 +1,7 @@
 """Characterisation of a divide-by-2/3 prescaler with no reset, from the start state that signoff is told of.
 
-The clock-to-Q tables, pulse widths and clock energy come from divide-by-2 mode, where every rising edge moves Q,
-so the divider's grid runs apply unchanged.
+The clock-to-Q tables and clock energy come from divide-by-2 mode, where every rising edge moves Q, so the
+divider's grid runs apply unchanged. The pulse widths are bisected from every state of both cycles.
 """
 
 import itertools
@@ -10,8 +10,8 @@ from pathlib import Path
 
 from char import divider
 from char.combinational import LOADS, NOMINAL, SLEWS, START, greatest_capacitance
-from char.divider import (PULSES, SETTLED, SHALLOWEST, WINDOWS, _grid_lines, _level, _settings, grid_timeline,
-                          pulse_timeline, state_level, toggles, volts)
+from char.divider import (PULSES, SETTLED, WINDOWS, _grid_lines, _level, _settings, grid_timeline, pulse_lines,
+                          pulse_positions, pulse_widths, state_level, toggles, volts)
 from char.logic import LogicError, parse
 from char.sequential import (CONSTRAINT_LOAD, CONSTRAINT_SLEWS, EDGE, FIRST, FIRST_STEPS, LEAK_PHASE, PROBE_STEP,
                              PUSHOUT, SPAN, STEPS, _phase, _widen, bisected, ramp, snake)
@@ -374,20 +374,32 @@ def deck(cell, ports, corner, netlist, start, logic, slews=SLEWS, loads=LOADS, c
             previous = point
             count += 1
 
-    # CLOCK PULSES IN DIVIDE-BY-2 MODE
-    lines.append("alter @vinmc[pwl] = [ 0 0 1 0 ]")
-    for number, kind in enumerate(pulses):
-        previous = None
-        for b, slew in enumerate(constraint_slews):
-            t = pulse_timeline(kind, slew, constraint_load)
-            width = first["pulse"] if previous is None else _widen((previous,), (slew,))
-            least = min(first["pulse"][1], -SHALLOWEST * ramp(slew))
-            lines += divider._bisection(t, corner, f"pulse={number} b={b}", width,
-                                        steps[0] if previous is None else steps[1], state, least)
-            previous = slew
-            count += 1
+    # CLOCK PULSES FROM EACH STATE OF BOTH CYCLES
+    positions, before_each, _ = pulse_plan(logic, start, corner.vdd)
+    lines += pulse_lines(corner, positions, pulses, constraint_slews, constraint_load, first, steps, before_each)
+    count += len(positions) * len(constraint_slews)
     lines += ["quit", ".endc", ".end", ""]
     return "\n".join(lines), count
+
+
+def pulse_plan(logic, start, vdd):
+    """The pulse positions of both modes, MC low first, as (kind, full edges before, Q after each number of acting
+    edges from the start), the line that sets MC before the bisections of each position, and each position's
+    (MC, full edges before)."""
+    first = start_state(logic, start)
+    positions, before_each, labels = [], {}, []
+    for mode in (0, 1):
+        _, loop = cycle(logic, mode, first)
+        states = [first]
+        for _ in range(len(loop) + 2):
+            states.append(next_states(logic, states[-1], mode))
+        levels = [output_level(logic, state) for state in states]
+        for kind, before in pulse_positions(len(loop)):
+            number = sum(other == kind for other, _, _ in positions)
+            positions.append((kind, before, levels))
+            labels.append((mode, before))
+            before_each[kind, number] = [f"alter @vinmc[pwl] = [ 0 {mode * vdd:g} 1 {mode * vdd:g} ]"]
+    return positions, before_each, labels
 
 
 def probe_deck(cell, ports, corner, netlist, start, logic, kind, mode_slew, clock_slew, values,
@@ -506,9 +518,8 @@ def assemble(cell, corner, records, logic, start, slews, loads, constraint_slews
     size = len(constraint_slews)
     found = bisected(records, "constraint", size * size, CONSTRAINTS, "constraint")
     constraint = {kind: [[found[kind][a, b] for b in range(size)] for a in range(size)] for kind in CONSTRAINTS}
-    widths = bisected(records, "pulse", size, PULSES, "pulse")
-    pulses = {kind: [widths[kind][(b,)] for b in range(size)] for kind in PULSES}
-    pulse = {kind: [max(width, 0.0) for width in pulses[kind]] for kind in PULSES}
+    positions, _, labels = pulse_plan(logic, start, vdd)
+    pulses, pulse = pulse_widths(records, [(kind, label) for (kind, _, _), label in zip(positions, labels)], size)
     return PrescalerResult(
         cell, corner, tuple(slews), tuple(loads), tuple(constraint_slews), clock, mode, dict(logic["output"]),
         statetable(logic), logic["states"], dict(start), tables["delay_rise"], tables["delay_fall"],

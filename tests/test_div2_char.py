@@ -49,11 +49,24 @@ def test_one_grid_point_from_the_declared_start(characterised):
 
 
 @pytest.mark.parametrize("kind", ["high", "low"])
-def test_divider_counts_just_past_the_found_pulse_and_not_just_short(characterised, kind, tmp_path):
+def test_divider_counts_just_past_the_stated_pulse_from_each_state_and_not_just_short_of_it_from_the_worst(
+        characterised, kind, tmp_path):
     value = characterised.pulse[kind][0]
-    passes = D.probe(CELL, TT, NETLIST, tmp_path, START, LOGIC, kind, SLEW, [value + MARGIN, value - MARGIN])
+    found = characterised.found[kind]
+    assert sorted(found) == ([0, 1] if kind == "high" else [1, 2])
+    worst = max(found, key=lambda before: found[before][0])
+    assert value == pytest.approx(found[worst][0])
+    for before in found:
+        assert D.probe(CELL, TT, NETLIST, tmp_path / str(before), START, LOGIC, kind, SLEW, [value + MARGIN],
+                       before=before) == [True]
+    assert D.probe(CELL, TT, NETLIST, tmp_path / "short", START, LOGIC, kind, SLEW, [value - MARGIN],
+                   before=worst) == [False]
 
-    assert passes == [True, False]
+
+def test_the_two_states_of_the_cycle_need_different_high_pulses(characterised):
+    # from the start QB is high and the edge only discharges it; from the other state B must fall first
+    found = characterised.found["high"]
+    assert found[1][0] > 1.1 * found[0][0]
 
 
 def test_cut_feedback_never_toggles(tmp_path):
@@ -170,7 +183,8 @@ def levels(state, stuck=False):
     return {f"l{number}": 1.2 * D.state_level(state, level) for number, level in enumerate(states)}
 
 
-def records(state="IQ", stuck=False, pulses=(4.4e-11, 2.8e-11)):
+def records(state="IQ", stuck=False, pulses=((4.4e-11, 5.1e-11), (2.8e-11, 2.2e-11))):
+    """Records of one grid point; PULSES gives the high and the low widths from each of the two positions."""
     grid = {"grid": 1, "i": 0, "j": 0, "d1": 7e-11, "s1": 2.7e-11, "d2": 1.1e-10, "s2": 2.2e-11,
             "pw1": -6.6e-15, "pw2": 8.3e-15, **levels(state, stuck)}
     for number in range(1, 5):
@@ -180,8 +194,10 @@ def records(state="IQ", stuck=False, pulses=(4.4e-11, 2.8e-11)):
         found.append({"hold": number, "clk": clk, "state": held, "i": -1e-9, "iclk": 0.0,
                       "q": 1.2 * D.state_level(state, held)})
     found += [{"dc": 0, "i": -1e-7, "iclk": 0.0}, {"dc": 1, "i": -1e-5, "iclk": -1e-9}]
-    for number, value in enumerate(pulses):
-        found.append({"pulse": number, "b": 0, "value": value, "bad": value - 1e-12, "okgood": 1, "okbad": 1})
+    for number, values in enumerate(pulses):
+        for a, value in enumerate(values):
+            found.append({"pulse": number, "a": a, "b": 0, "value": value, "bad": value - 1e-12, "okgood": 1,
+                          "okbad": 1})
     return found
 
 
@@ -247,13 +263,14 @@ def test_missing_records_fail(drop, message):
         assemble(found)
 
 
-@pytest.mark.parametrize("pulses", [(4.4e-11, -3e-11), (-3e-11, 4.4e-11)])
-def test_pulse_below_zero_is_stated_as_zero_in_either_order(pulses):
-    result = assemble(records(pulses=pulses))
+@pytest.mark.parametrize("high, low", [((4.4e-11, 5.1e-11), (-3e-11, -1e-11)), ((5.1e-11, 4.4e-11), (-1e-11, -3e-11))])
+def test_stated_pulse_is_the_greatest_over_the_states_and_no_less_than_zero_in_either_order(high, low):
+    result = assemble(records(pulses=(high, low)))
 
-    assert result.found == {"high": [pytest.approx(pulses[0] * 1e9)], "low": [pytest.approx(pulses[1] * 1e9)]}
-    assert result.pulse == {"high": [pytest.approx(max(pulses[0], 0) * 1e9)],
-                            "low": [pytest.approx(max(pulses[1], 0) * 1e9)]}
+    # a high pulse acts on state 0 after no full edge and on state 1 after one, a low one on state 0 after two
+    assert result.found == {"high": {0: [pytest.approx(high[0] * 1e9)], 1: [pytest.approx(high[1] * 1e9)]},
+                            "low": {2: [pytest.approx(low[0] * 1e9)], 1: [pytest.approx(low[1] * 1e9)]}}
+    assert result.pulse == {"high": [pytest.approx(0.051)], "low": [0.0]}
 
 
 def test_bracket_that_holds_no_edge_fails():
@@ -292,7 +309,7 @@ def test_liberty_divider_groups(tmp_path, state):
     clock = cell.one("pin", "CLK")
     assert clock.attributes["clock"] == "true"
     assert clock.one("timing").attributes["timing_type"] == "min_pulse_width"
-    assert numbers(clock.one("timing").one("rise_constraint").complex["values"][0][0]) == [0.044, 0.044]
+    assert numbers(clock.one("timing").one("rise_constraint").complex["values"][0][0]) == [0.051, 0.051]
     assert [group.kind for group in clock.one("internal_power").groups] == ["fall_power"]
     output = cell.one("pin", "Q")
     assert output.attributes["function"] == state

@@ -194,7 +194,11 @@ def test_netlist_with_other_ports_fails(logic):
 
 # ASSEMBLY OF RECORDS
 
-def records(constraints=(1e-10, 2e-10, 3e-11, -5e-11), pulses=(7e-11, 2e-11), mode_q=1.2):
+PULSES = ((7e-11, 7.5e-11, 6e-11, 9e-11, 6.5e-11), (2e-11, 1e-11, 3e-11, 2.5e-11, -1e-11))
+
+
+def records(constraints=(1e-10, 2e-10, 3e-11, -5e-11), pulses=PULSES, mode_q=1.2):
+    """Records of one grid point; PULSES gives the high and the low widths from each of the five positions."""
     levels = {f"l{number}": 1.2 * level for number, level in enumerate((1, 0, 0, 1, 1))}
     grid = {"grid": 1, "i": 0, "j": 0, "d1": 1.3e-10, "s1": 2.6e-11, "d2": 8e-11, "s2": 2.5e-11,
             "pw1": -1.6e-14, "pw2": 1.2e-14, **levels}
@@ -210,8 +214,10 @@ def records(constraints=(1e-10, 2e-10, 3e-11, -5e-11), pulses=(7e-11, 2e-11), mo
     for number, value in enumerate(constraints):
         found.append({"constraint": number, "a": 0, "b": 0, "value": value, "bad": value - 1e-12,
                       "okgood": 1, "okbad": 1})
-    for number, value in enumerate(pulses):
-        found.append({"pulse": number, "b": 0, "value": value, "bad": value - 1e-12, "okgood": 1, "okbad": 1})
+    for number, values in enumerate(pulses):
+        for a, value in enumerate(values):
+            found.append({"pulse": number, "a": a, "b": 0, "value": value, "bad": value - 1e-12, "okgood": 1,
+                          "okbad": 1})
     return found
 
 
@@ -226,6 +232,28 @@ def test_records_give_constraints_by_mode_edge(logic):
     assert result.hold == {"rise": [[pytest.approx(0.03)]], "fall": [[pytest.approx(-0.05)]]}
     assert result.delay_fall == [[pytest.approx(0.13)]]
     assert result.delay_rise == [[pytest.approx(0.08)]]
+
+
+def test_pulse_positions_of_both_cycles(logic):
+    positions, before_each, labels = P.pulse_plan(logic, START, 1.2)
+
+    # MC low runs 00 11, MC high 00 01 11; a low pulse acting on the start follows a whole cycle
+    assert labels == [(0, 0), (0, 1), (0, 2), (0, 1), (1, 0), (1, 1), (1, 2), (1, 3), (1, 1), (1, 2)]
+    assert [kind for kind, _, _ in positions] == ["high", "high", "low", "low"] + ["high"] * 3 + ["low"] * 3
+    assert positions[4][2][:4] == [1, 1, 0, 1]
+    assert before_each["high", 2] == ["alter @vinmc[pwl] = [ 0 1.2 1 1.2 ]"]
+    assert before_each["low", 1] == ["alter @vinmc[pwl] = [ 0 0 1 0 ]"]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_stated_pulse_is_the_greatest_over_both_cycles_and_no_less_than_zero_in_either_order(logic, order):
+    high, low = PULSES
+    result = assemble(records(pulses=(high[::order], low[::order])), logic)
+
+    assert result.pulse == {"high": [pytest.approx(0.09)], "low": [pytest.approx(0.03)]}
+    labels = [label for (kind, _, _), label in zip(*P.pulse_plan(logic, START, 1.2)[::2]) if kind == "high"]
+    assert result.found["pulse"]["high"] == {label: [pytest.approx(value * 1e9)]
+                                             for label, value in zip(labels, high[::order])}
 
 
 def test_mode_energy_is_the_supply_charge_less_the_held_current(logic):

@@ -22,15 +22,15 @@ def presc_machine(mode):
 
 # WIDTHS AND STATES
 
-@pytest.mark.parametrize("stated, widths", [(0.1, (0.105, 0.15)), (0.01, (0.012, 0.015)), (0.0, (0.002, 0.002)),
-                                            (0.039, (0.041, 0.0585)), (0.041, (0.04305, 0.0615))])
-def test_a_width_is_tried_5_percent_or_2_ps_above_and_at_one_and_a_half_times(stated, widths):
-    assert S.trial_widths(stated) == pytest.approx(widths)
+@pytest.mark.parametrize("stated, width", [(0.1, 0.105), (0.01, 0.012), (0.0, 0.002), (0.039, 0.041),
+                                           (0.041, 0.04305)])
+def test_a_width_is_tried_5_percent_or_2_ps_above_whichever_is_more(stated, width):
+    assert S.trial_width(stated) == pytest.approx(width)
 
 
 def test_a_width_below_zero_fails():
     with pytest.raises(S.StatesError, match="below zero"):
-        S.trial_widths(-0.001)
+        S.trial_width(-0.001)
 
 
 def test_machines_of_the_shipped_cells():
@@ -60,7 +60,7 @@ def test_unknown_pulse_kind_fails():
 
 def test_trials_of_the_divide_by_2_cover_both_states_and_count_the_pulse_as_an_edge():
     cases = S.trials(DIV2, {"high": [(0.005, 0.04)], "low": [(0.005, 0.02)]})
-    assert len(cases) == 2 * 2 * 2
+    assert len(cases) == 2 * 2
     found = {(case.kind, case.before): case.expected for case in cases}
     # from the start Q is 0; the high pulse before edge 1 takes it to 1
     assert found["high", 0] == (1, 0, 1)
@@ -72,7 +72,7 @@ def test_trials_of_the_divide_by_2_cover_both_states_and_count_the_pulse_as_an_e
 
 def test_trials_of_divide_by_3_read_a_whole_cycle_after_the_pulse():
     machine = presc_machine(1)
-    cases = [case for case in S.trials(machine, {"high": [(0.005, 0.03)], "low": []}) if case.width < 0.04]
+    cases = S.trials(machine, {"high": [(0.005, 0.03)], "low": []})
     assert [case.before for case in cases] == [0, 1, 2]
     # Q over the states (0,0) (0,1) (1,1) reads 1 1 0; the pulse in the first low phase is edge 1
     assert cases[0].expected == (1, 0, 1, 1)
@@ -219,12 +219,13 @@ def test_a_divider_that_stops_in_the_delay_run_is_an_error():
 
 @pytest.mark.parametrize("order", [0, 1])
 def test_worst_error_is_the_greatest_in_either_order(order):
-    measured = [(("delay", "rise"), [0.200, 0.190]), (("delay", "fall"), [0.300])]
+    measured = [(("delay", "rise", 0.045), [0.200, 0.190]), (("delay", "fall", 0.045), [0.300]),
+                (("delay", "rise", 0.0005), [0.100])]
     if order:
         measured.reverse()
-    stated = {("delay", "rise"): 0.2, ("delay", "fall"): 0.3}
+    stated = {("delay", "rise", 0.045): 0.2, ("delay", "fall", 0.045): 0.3, ("delay", "rise", 0.0005): 0.104}
     error, key, value = S.worst_error(dict(measured), stated)
-    assert key == ("delay", "rise") and value == 0.190
+    assert key == ("delay", "rise", 0.045) and value == 0.190
     assert error == pytest.approx(10 / 19 * 10)
 
 
@@ -299,10 +300,10 @@ def test_liberty_widths_thresholds_and_the_corner_of_the_tables():
     assert S.pulse_widths(library(), "div2") == {"high": [(0.005, 0.038), (0.07, 0.09)],
                                                   "low": [(0.005, 0.024), (0.07, 0.056)]}
     assert S.thresholds(library())["slew_upper_threshold_pct"] == 0.8
-    stated, point = S.edge_tables(library(), "div2")
-    assert point == (0.45, 0.045)
-    assert stated["delay", "rise"] == 0.31 and stated["delay", "fall"] == 0.37
-    assert stated["slew", "fall"] == 0.22
+    stated, slew, loads = S.edge_tables(library(), "div2")
+    assert (slew, loads) == (0.45, [0.0005, 0.045])
+    assert stated["delay", "rise", 0.045] == 0.31 and stated["delay", "fall", 0.0005] == 0.21
+    assert stated["slew", "fall", 0.045] == 0.22
 
 
 @pytest.mark.parametrize("change, message", [

@@ -95,21 +95,30 @@ A bisection whose pass end fails or whose fail end passes has no edge in its bra
 
 ## Dividers
 
-`char/divider.py` characterises a divide-by-2 without reset from the start state that its `[[cell]]` entry in `signoff/rhd.toml` declares to signoff, which Liberty takes as state 0, set with `.ic` in every transient. The first rising CLK edge moves Q to state 1 and the second moves it back, so one run gives the Q rise and the Q fall at each grid point. Q is read before each edge and at the end, and a Q that misses a toggle stops the run. The minimum pulse widths are bisected until Q reaches its toggled rail and the next full edge restores it, because a marginal pulse can leave Q mid-rail. A width below zero (a clock dip that never reaches 50% and still toggles the cell) is stated as zero. The divider runs at a largest time step of 2 ps, because at 10 ps signoff's arcs check found the ff slew of Q rising 11% slow. Leakage is the DC operating point with the clock stopped at each level. With CLK stopped high, node B of the TSPC stage floats to about 0.63 V at tt and the third stage then draws 16.7 uW, which Liberty states. The charge that holds a state through one clock phase costs far less (0.3 to 40 nW on the schematic at tt). The CLK pin carries only its falling-edge energy, since every rising edge moves Q.
+`char/divider.py` characterises a divide-by-2 without reset from the start state that its `[[cell]]` entry in `signoff/rhd.toml` declares to signoff, which Liberty takes as state 0, set with `.ic` in every transient.
+
+- **Tables in continuous operation.** Each grid run first clocks the cell through one whole cycle of the divider (two clock cycles at the run's slew and phase). The next rising edge moves Q to state 1 and the one after moves it back, so one run gives the Q rise and the Q fall at each grid point. The lead-in matters on slow edges: on each falling CLK edge XP2 precharges B while XN3 still conducts, so the third stage pulls QB below VDD before XN3 turns off, and the next Q rise starts from there and not from the VDD that `.ic` sets. At ff, 0.45 ns and 0.045 pF the first Q rise from the start takes 199.3 ps and every later one 186.7 ps, with an 8 ns and with a 20 ns clock. Q is read before each measured edge and at the end, and a Q that misses a toggle stops the run.
+- **Pulse widths from every state of the cycle.** A high pulse is bisected in the low phase after no full cycle and after one full edge, so that it acts on each state. A low pulse is bisected in the high phase after one full edge and after two, so that its rising edge acts on each state. The two states need different widths: from the start state a high pulse only has to discharge QB through XN3 and XN4 with B already high. From the other state it must first discharge B and then lift QB through XP3, which is the CLK to B to QB path. Liberty states the greatest width over the states.
+- **When a pulse trial passes.** Q must sit within 10% of its rail before the pulse (the lead-in reached its state), at the end of each phase after the pulse, and after the next full rising edge, because a marginal pulse can leave Q mid-rail. A low pulse that leaves B part way precharged lets XP3 lift the floating QB once CLK falls, so Q sags in the low phase after the pulse, and Q is read at the end of that phase too.
+- **Widths below zero.** A width below zero (a clock dip that never reaches 50% and still toggles the cell) is stated as zero.
+- **Time step.** The divider runs at a largest time step of 2 ps, because at 10 ps signoff's arcs check found the ff slew of Q rising 11% slow.
+- **Leakage and energy.** Leakage is the DC operating point with the clock stopped at each level. With CLK stopped high, node B of the TSPC stage floats to about 0.63 V at tt and the third stage then draws 16.7 uW, which Liberty states. The charge that holds a state through one clock phase costs far less (0.3 to 40 nW on the schematic at tt). The CLK pin carries only its falling-edge energy, since every rising edge moves Q.
+
+The bench `states` (`benches/states.py`) judges both claims of the Liberty under signoff, at every corner. It tries each min_pulse_width 5% or 2 ps above it, whichever is more, from each state of the cycle, with the pulse in the middle of a phase of an 8 ns clock. A trial fails where Q, read before each later CLK rise, is not within 10% of its rail, or where Q stays between 20% and 80% of VDD for more than 0.5 ns after the pulse. The bench also reads Q's edges at the greatest slew and load on every edge after one full cycle and sets them beside the tables.
 
 The Verilog writer gives a divider a behavioural state register with a parameter START, whose default is the declared start state, and Q toggles on every rising CLK edge. `tests/test_div2_char.py` simulates the shipped model with iverilog from both values of START and checks the ratio and phase.
 
-| corner | CLK-to-Q rise / fall at 0.025 ns, 0.008 pF (ps) | least pulse high at 0.005 / 0.07 / 0.45 ns slew (ps) | least pulse low (ps) | leakage, CLK high / low |
+| corner | CLK-to-Q rise / fall at 0.025 ns, 0.008 pF (ps) | pulse high at 0.005 / 0.07 / 0.45 ns slew, greatest over the states (ps) | pulse low (ps) | leakage, CLK high / low |
 |---|---|---|---|---|
-| tt | 93.4 / 142.2 | 38.0 / 91.1 / 191.1 | 23.9 / 55.8 / 5.8 | 16.7 uW / 164 nW |
-| ss | 144.3 / 224.7 | 58.9 / 117.3 / 279.8 | 39.0 / 84.1 / 109.1 | 6.93 uW / 3.62 nW |
-| ff | 65.9 / 96.8 | 27.8 / 70.3 / 95.3 | 14.6 / 27.9 / 0 | 41.1 uW / 17.0 uW |
+| tt | 94.8 / 142.2 | 65.2 / 97.1 / 209.6 | 23.9 / 64.4 / 101.9 | 16.7 uW / 164 nW |
+| ss | 146.6 / 224.7 | 105.1 / 131.7 / 306.7 | 39.0 / 86.2 / 198.8 | 6.93 uW / 3.62 nW |
+| ff | 66.7 / 96.8 | 45.3 / 71.8 / 146.8 | 15.1 / 44.3 / 0 | 41.1 uW / 17.0 uW |
 
 These figures are from `python -m char.run` on the tree that became commit 04a1be0, whose Liberty that commit holds.
 
 ## Prescaler
 
-`char/prescaler.py` characterises rhd_presc23_1 from its declared start, state 00 with S1 and S2 low, set with `.ic` in every transient. The clock-to-Q tables, the clock energy and the minimum pulse widths come from divide-by-2 mode (MC low), where the cell runs 00, 11, 00 and every rising edge moves Q, so the divider's grid runs and pulse bisections apply unchanged. The stage that drives Q is the same in both modes. Liberty describes the cell with a `statetable` over CLK and MC with the internal nodes IS1 and IS2 (S1 and S2), written from the next-state functions in `cells/rhd_presc23_1/cell.toml`, and Q reads `!IS1`.
+`char/prescaler.py` characterises rhd_presc23_1 from its declared start, state 00 with S1 and S2 low, set with `.ic` in every transient. The clock-to-Q tables and the clock energy come from divide-by-2 mode (MC low), where the cell runs 00, 11, 00 and every rising edge moves Q, so the divider's grid runs apply unchanged, with the same lead-in of a whole cycle. The stage that drives Q is the same in both modes. The minimum pulse widths are bisected as for the divider from each state of both cycles: 00 and 11 with MC low, and 00, 01 and 11 with MC high. Liberty states the greatest. Liberty describes the cell with a `statetable` over CLK and MC with the internal nodes IS1 and IS2 (S1 and S2), written from the next-state functions in `cells/rhd_presc23_1/cell.toml`, and Q reads `!IS1`.
 
 MC acts only in state 00, where it chooses between 11 (MC low) and 01 (MC high), so its setup and hold are bisected from the start state at the first rising edge, with Q high if the cell took MC high and low if it took MC low. A trial passes when Q is past half the supply toward the level of the MC value that the constraint asks for, 1.1 times the clock-to-Q delay after the edge, and sits within 10% of that rail at the end of the high phase and of the next low phase. Two things were learnt from signoff's arcs check, which first failed the hold of MC falling by about 6 ps at each corner:
 
@@ -120,13 +129,13 @@ The MC pin capacitance and energy come from MC edges with CLK held low in state 
 
 The Verilog writer reads the statetable into a `case` over MC, IS1 and IS2 on each rising CLK edge, with a parameter START for the power-up state. signoff is told one start state, so START defaults to it (2'b00). signoff's logic check simulates the model from its default and needs a known start there. `tests/test_presc23_char.py` simulates the shipped model with iverilog from all four states in both modes and sets the samples beside the sequence worked by hand from the state table.
 
-| corner | CLK-to-Q rise / fall at 0.025 ns, 0.008 pF (ps) | MC setup, rise / fall, 0.07 ns both slews (ps) | MC hold, rise / fall (ps) | least pulse high / low at 0.005 ns (ps) | leakage, CLK high, MC low / high |
+| corner | CLK-to-Q rise / fall at 0.025 ns, 0.008 pF (ps) | MC setup, rise / fall, 0.07 ns both slews (ps) | MC hold, rise / fall (ps) | pulse high / low at 0.005 ns, greatest over the states (ps) | leakage, CLK high, MC low / high |
 |---|---|---|---|---|---|
-| tt | 124.6 / 189.9 | -16.7 / 183.4 | 48.6 / -105.2 | 101.2 / 26.8 | 24.8 / 40.4 uW |
-| ss | 194.6 / 303.1 | -22.0 / 261.7 | 79.1 / -151.9 | 164.9 / 40.9 | 18.0 / 13.7 uW |
-| ff | 87.4 / 126.9 | -1.4 / 127.7 | 38.3 / -74.1 | 68.1 / 18.0 | 59.8 / 107.9 uW |
+| tt | 124.5 / 186.9 | -16.7 / 183.9 | 50.2 / -105.2 | 101.2 / 44.3 | 24.8 / 40.4 uW |
+| ss | 194.5 / 298.5 | -22.0 / 262.7 | 81.4 / -151.9 | 164.9 / 75.9 | 18.0 / 13.7 uW |
+| ff | 87.4 / 125.0 | -1.4 / 129.2 | 39.1 / -74.1 | 68.1 / 25.8 | 59.8 / 107.9 uW |
 
-A falling MC must come 183 ps before the edge at tt, because A1 then rises through three PMOS in series, while a rising MC may come 17 ps after it, because the short NMOS path pulls A1 down within the high phase before B1 has discharged. The window of each edge (setup plus hold) is 32 ps for MC rising and 78 ps for MC falling at tt, so the cell takes MC in a window about one tenth of a 500 MHz period. These figures are from `make library` on the working tree that became commit 16f1ca7, whose Liberty that commit holds.
+A falling MC must come 184 ps before the edge at tt, because A1 then rises through three PMOS in series, while a rising MC may come 17 ps after it, because the short NMOS path pulls A1 down within the high phase before B1 has discharged. The window of each edge (setup plus hold) is 34 ps for MC rising and 79 ps for MC falling at tt, so the cell takes MC in a window about one tenth of a 500 MHz period. These figures are from `make library` on the working tree that became commit 16f1ca7, whose Liberty that commit holds.
 
 ## Beside the kit
 
