@@ -104,7 +104,9 @@ A bisection whose pass end fails or whose fail end passes has no edge in its bra
 - **Time step.** The divider runs at a largest time step of 2 ps, because at 10 ps signoff's arcs check found the ff slew of Q rising 11% slow.
 - **Leakage and energy.** Leakage is the DC operating point with the clock stopped at each level. With CLK stopped high, node B of the TSPC stage floats to about 0.63 V at tt and the third stage then draws 16.7 uW, which Liberty states. The charge that holds a state through one clock phase costs far less (0.3 to 40 nW on the schematic at tt). The CLK pin carries only its falling-edge energy, since every rising edge moves Q.
 
-The bench `states` (`benches/states.py`) judges both claims of the Liberty under signoff, at every corner. It tries each min_pulse_width 5% or 2 ps above it, whichever is more, from each state of the cycle, with the pulse in the middle of a phase of an 8 ns clock. A trial fails where Q, read before each later CLK rise, is not within 10% of its rail, or where Q stays between 20% and 80% of VDD for more than 0.5 ns after the pulse. The bench also reads Q's edges at the greatest slew and load on every edge after one full cycle and sets them beside the tables.
+The bench `states` (`benches/states.py`) judges both claims of the Liberty under signoff, at every corner. It tries each min_pulse_width 5% or 2 ps above it, whichever is more, from each state of the cycle, with the pulse in the middle of a phase of an 8 ns clock. A trial fails where Q, read before each later CLK rise, is not within 10% of its rail, or where Q stays between 20% and 80% of VDD for more than 0.5 ns after the pulse. The bench also reads Q's edges at the greatest slew, at each load, on every edge after one full cycle and sets them beside the tables. signoff's own arcs check times the first edge after the declared start instead, and its item rhd_div2_1/ff/delay/CLK-Q/rise/bend3 (0.45 ns, 0.5 fF) reads 109.3 ps there against the table's 94.9 ps, which the states bench gives for every later rise. That item is a tool row of `signoff/pending`.
+
+The bench's continuous delay was set once beside a second simulation, its own delay deck with a 20 ns clock in place of 8 ns, run from a script outside the repository with the bench of commit a3b54e7. At ff, 0.45 ns and 0.045 pF both clocks gave 186.7 ps for every Q rise after the first and 247.9 ps for every fall, and 199.3 ps for the first rise, which is what the table held when it was taken from the first edge.
 
 The Verilog writer gives a divider a behavioural state register with a parameter START, whose default is the declared start state, and Q toggles on every rising CLK edge. `tests/test_div2_char.py` simulates the shipped model with iverilog from both values of START and checks the ratio and phase.
 
@@ -114,7 +116,7 @@ The Verilog writer gives a divider a behavioural state register with a parameter
 | ss | 146.6 / 224.7 | 105.1 / 131.7 / 306.7 | 39.0 / 86.2 / 198.8 | 6.93 uW / 3.62 nW |
 | ff | 66.7 / 96.8 | 45.3 / 71.8 / 146.8 | 15.1 / 44.3 / 0 | 41.1 uW / 17.0 uW |
 
-These figures are from `python -m char.run` on the tree that became commit 04a1be0, whose Liberty that commit holds.
+These figures are from `python -m char.run` on the working tree that became commit 87c0e2d, whose Liberty that commit holds.
 
 ## Prescaler
 
@@ -135,7 +137,7 @@ The Verilog writer reads the statetable into a `case` over MC, IS1 and IS2 on ea
 | ss | 194.5 / 298.5 | -22.0 / 262.7 | 81.4 / -151.9 | 164.9 / 75.9 | 18.0 / 13.7 uW |
 | ff | 87.4 / 125.0 | -1.4 / 129.2 | 39.1 / -74.1 | 68.1 / 25.8 | 59.8 / 107.9 uW |
 
-A falling MC must come 184 ps before the edge at tt, because A1 then rises through three PMOS in series, while a rising MC may come 17 ps after it, because the short NMOS path pulls A1 down within the high phase before B1 has discharged. The window of each edge (setup plus hold) is 34 ps for MC rising and 79 ps for MC falling at tt, so the cell takes MC in a window about one tenth of a 500 MHz period. These figures are from `make library` on the working tree that became commit 16f1ca7, whose Liberty that commit holds.
+A falling MC must come 184 ps before the edge at tt, because A1 then rises through three PMOS in series, while a rising MC may come 17 ps after it, because the short NMOS path pulls A1 down within the high phase before B1 has discharged. The window of each edge (setup plus hold) is 34 ps for MC rising and 79 ps for MC falling at tt, so the cell takes MC in a window about one tenth of a 500 MHz period. These figures are from `python -m char.run` on the working tree that became commit 87c0e2d, whose Liberty that commit holds.
 
 ## Beside the kit
 
