@@ -92,7 +92,7 @@ rhd_presc23_1 runs on the same bench as rhd_div2_1: 500 MHz through an rhd_inv_1
 | ss | 0 | 0 | 0 | 0 |
 | ff | 0 | 0 | 0 | 0 |
 
-The locked rows presc23_ratio2 and presc23_ratio3 (0 samples) and presc23_lock (4 periods) and the project's row presc23_glitches (0) are met. Every one of the 40 changes read a lock of 0 output periods at each corner, so from the first edge after the change every sample matched the new ratio at its best phase. MC reaches the cell 17 to 44 ps before its intended offset in the runs of 16f1ca7 and ee3965f, because the inverter that drives CLK carries more load than the one that drives MC, and the script allows a quarter of the offset spacing (62.5 ps). The fmax, leakage and qcrit rows of the prescaler come with their benches (pending). The stage delays of the schematic give about 4.6 GHz at tt and 2.9 GHz at ss (cell README).
+The locked rows presc23_ratio2 and presc23_ratio3 (0 samples) and presc23_lock (4 periods) and the project's row presc23_glitches (0) are met. Every one of the 40 changes read a lock of 0 output periods at each corner, so from the first edge after the change every sample matched the new ratio at its best phase. MC reaches the cell 17 to 44 ps before its intended offset in the runs of 16f1ca7 and ee3965f, because the inverter that drives CLK carries more load than the one that drives MC, and the script allows a quarter of the offset spacing (62.5 ps). The fmax, leakage and qcrit rows of the prescaler come with their benches (pending).
 
 ## Hardening rules
 

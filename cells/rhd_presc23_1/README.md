@@ -88,7 +88,7 @@ The deck `delays.sp` clocks the schematic at 1 GHz from state 00 in each mode an
 | S1 rise to Q fall | both | 54.6 | 85.7 |
 | S1 fall to Q rise | divide by 3 | 48.4 | 76.2 |
 
-The high phase must hold CLK to B1 to S1, 107.7 ps at tt and 169.6 ps at ss, in both modes. In divide-by-3 mode the path through the second flip-flop is longer: CLK to B2 to S2 to N2 takes 124.7 ps at tt and 197.7 ps at ss, and A1 can only start to rise once N2 has fallen and CLK is low, then takes 55 ps at tt and 88 ps at ss. With a 50% clock the high phase alone gives 1 / (2 x 107.7 ps) = 4.6 GHz at tt and 1 / (2 x 169.6 ps) = 2.9 GHz at ss, and in divide-by-3 mode A1 is high 124.7 + 55.3 = 180 ps after the edge at tt (285.5 ps at ss), inside that period. The locked rows ask for 3 GHz at tt and 1.8 GHz at ss. The fmax bench of a later issue measures the extracted cell.
+The high phase must hold CLK to B1 to S1, 107.7 ps at tt and 169.6 ps at ss, in both modes. In divide-by-3 mode the path through the second flip-flop is longer: CLK to B2 to S2 to N2 takes 124.7 ps at tt and 197.7 ps at ss, and A1 can only start to rise once N2 has fallen and CLK is low, then takes 55 ps at tt and 88 ps at ss. In divide-by-3 mode A1 is high 124.7 + 55.3 = 180 ps after the edge at tt (285.5 ps at ss). These stage delays of the schematic bound no clock rate of the extracted cell, and no fmax is estimated from them here. The locked rows ask for 3 GHz at tt and 1.8 GHz at ss, and the fmax bench of a later issue measures the extracted cell.
 
 The figures above are from `delays.sp` on the schematic, run on the working tree at 472925d plus the uncommitted changes of issue 12, in a folder set up as for rhd_div2_1 (`corner.inc` with `.lib cornerMOSlv.lib mos_tt`, `.temp 25`, `.param vd=1.2`, and the ss equivalents with 1.08 V and 125 C).
 
