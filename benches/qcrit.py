@@ -4,7 +4,6 @@ bisected inside ngspice from the cell's settled holding state."""
 import argparse
 import itertools
 import math
-import os
 import sys
 import time
 import tomllib
@@ -15,6 +14,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from benches.environment import BENCH_KEYS, BenchEnvironmentError, signoff_environment  # noqa: E402
 from char.spice import CharError, run_deck  # noqa: E402
 from char.table import TableError  # noqa: E402
 from char.table import bisect as bisect_bracket  # noqa: E402
@@ -1163,21 +1163,13 @@ def main(argv=None):
                              "hand; nothing in the repository is written")
     args = parser.parse_args(argv)
     try:
-        keys = ("NETLIST", "HEADER", "VDD", "DIR", "CORNER")
-        environment = {key: os.environ.get(f"SIGNOFF_{key}") for key in keys}
-        unset = [f"SIGNOFF_{key}" for key, value in environment.items() if not value]
-        if unset:
-            raise QcritError(f"{', '.join(unset)} not set; the bench runs under signoff")
-        try:
-            vdd = float(environment["VDD"])
-        except ValueError:
-            raise QcritError(f"SIGNOFF_VDD is no number: {environment['VDD']}") from None
-        where = (environment["NETLIST"], environment["HEADER"], vdd, environment["DIR"])
+        environment = signoff_environment((*BENCH_KEYS, "CORNER"))
+        where = (environment["NETLIST"], environment["HEADER"], environment["VDD"], environment["DIR"])
         if args.search:
             return search_main(args.cells, where, environment["CORNER"])
         results = [divider_figures(cell, where, environment["CORNER"]) if cell in DIVIDER_CELLS
                    else cell_figures(cell, *where, corner=environment["CORNER"]) for cell in args.cells]
-    except QcritError as error:
+    except (BenchEnvironmentError, QcritError) as error:
         print(f"qcrit: {error}", file=sys.stderr)
         return 1
     stale = []

@@ -13,6 +13,7 @@ sys.path.insert(0, str(ROOT))
 
 from benches.qcrit import (DELIVERED_TOLERANCE, DURATION, HIGH_FC, LOW_FC, SENTINEL, SHAPES, STEPS,  # noqa: E402
                            QcritError, load_nodes, netlist_nets, read_table, run_ngspice)
+from benches.environment import BenchEnvironmentError, signoff_environment  # noqa: E402
 from benches.ratio import expected as expected_sample  # noqa: E402
 from char.table import TableError  # noqa: E402
 from char.table import bisect as bisect_bracket  # noqa: E402
@@ -710,18 +711,11 @@ def main(argv=None):
                                                         "processes")
     args = parser.parse_args(argv)
     try:
-        environment = {key: os.environ.get(f"SIGNOFF_{key}") for key in ("NETLIST", "HEADER", "VDD", "DIR")}
-        unset = [f"SIGNOFF_{key}" for key, value in environment.items() if not value]
-        if unset:
-            raise QcritError(f"{', '.join(unset)} not set; the search runs under signoff")
-        try:
-            vdd = float(environment["VDD"])
-        except ValueError:
-            raise QcritError(f"SIGNOFF_VDD is no number: {environment['VDD']}") from None
+        environment = signoff_environment(what="the search")
         for cell in args.search:
-            search(cell, environment["NETLIST"], environment["HEADER"], vdd, environment["DIR"], args.first_steps,
-                   out=lambda line: print(line, flush=True), modes=args.mode)
-    except QcritError as error:
+            search(cell, environment["NETLIST"], environment["HEADER"], environment["VDD"], environment["DIR"],
+                   args.first_steps, out=lambda line: print(line, flush=True), modes=args.mode)
+    except (BenchEnvironmentError, QcritError) as error:
         print(f"qcrit_div: {error}", file=sys.stderr)
         return 1
     return 0

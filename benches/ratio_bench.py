@@ -1,5 +1,4 @@
 import argparse
-import os
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -9,6 +8,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from benches import ratio, ratio_presc  # noqa: E402
+from benches.environment import BenchEnvironmentError, signoff_environment  # noqa: E402
 from char.spice import CharError, run_deck  # noqa: E402
 
 DIV2_DECK = ROOT / "benches" / "ratio.sp"
@@ -80,19 +80,10 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="divide ratio, lock and breaches of rhd_div2_1 and rhd_presc23_1, "
                                                  "run under signoff as a command bench")
     parser.parse_args(argv)
-    environment = {key: os.environ.get(f"SIGNOFF_{key}") for key in ("NETLIST", "HEADER", "VDD", "DIR")}
-    unset = [f"SIGNOFF_{key}" for key, value in environment.items() if not value]
-    if unset:
-        print(f"ratio: {', '.join(unset)} not set; the bench runs under signoff", file=sys.stderr)
-        return 1
     try:
-        vdd = float(environment["VDD"])
-    except ValueError:
-        print(f"ratio: SIGNOFF_VDD is no number: {environment['VDD']}", file=sys.stderr)
-        return 1
-    try:
-        lines = run_bench(environment["HEADER"], environment["NETLIST"], vdd, environment["DIR"])
-    except (CharError, ratio.RatioError, OSError, UnicodeDecodeError) as error:
+        environment = signoff_environment()
+        lines = run_bench(environment["HEADER"], environment["NETLIST"], environment["VDD"], environment["DIR"])
+    except (BenchEnvironmentError, CharError, ratio.RatioError, OSError, UnicodeDecodeError) as error:
         print(f"ratio: {error}", file=sys.stderr)
         return 1
     print("\n".join(lines))

@@ -1,7 +1,6 @@
 """Lift of each guard stripe at 1 mA of collected current, from the layout's worst stripe point."""
 
 import argparse
-import os
 import subprocess
 import sys
 from pathlib import Path
@@ -10,6 +9,7 @@ import klayout.db as kdb
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+from benches.environment import BenchEnvironmentError, signoff_environment  # noqa: E402
 from tech import template as T  # noqa: E402
 from char.spice import CharError, subckt_ports  # noqa: E402
 from layout.geometry import read_cell, region  # noqa: E402
@@ -157,13 +157,10 @@ def main(argv=None):
     parser.add_argument("cell")
     args = parser.parse_args(argv)
     try:
-        environment = {key: os.environ.get(f"SIGNOFF_{key}") for key in ("NETLIST", "HEADER", "VDD", "DIR")}
-        unset = [f"SIGNOFF_{key}" for key, value in environment.items() if not value]
-        if unset:
-            raise RingError(f"{', '.join(unset)} not set; the bench runs under signoff")
+        environment = signoff_environment()
         figures = lift_figures(Path(args.gds_dir).resolve() / f"{args.cell}.gds", args.cell, environment["NETLIST"],
                                environment["HEADER"], environment["VDD"], environment["DIR"])
-    except RingError as error:
+    except (BenchEnvironmentError, RingError) as error:
         print(f"ring: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():

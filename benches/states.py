@@ -21,7 +21,6 @@ run, never a figure.
 
 import argparse
 import itertools
-import os
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -29,6 +28,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from benches.environment import BENCH_KEYS, BenchEnvironmentError, signoff_environment  # noqa: E402
 from char import divider, prescaler  # noqa: E402
 from char.corners import CornerError, load_corners  # noqa: E402
 from char.liberty_read import LibertyError, numbers, read, table  # noqa: E402
@@ -554,23 +554,14 @@ def main(argv=None):
                                                  "operation of the dividers, run under signoff as a command bench")
     parser.add_argument("cells", nargs="*", default=list(CELLS))
     args = parser.parse_args(argv)
-    environment = {key: os.environ.get(f"SIGNOFF_{key}") for key in ("NETLIST", "HEADER", "VDD", "DIR", "CORNER")}
-    unset = [f"SIGNOFF_{key}" for key, value in environment.items() if not value]
-    if unset:
-        print(f"states: {', '.join(unset)} not set; the bench runs under signoff", file=sys.stderr)
-        return 1
     try:
-        vdd = float(environment["VDD"])
-    except ValueError:
-        print(f"states: SIGNOFF_VDD is no number: {environment['VDD']}", file=sys.stderr)
-        return 1
-    try:
+        environment = signoff_environment((*BENCH_KEYS, "CORNER"))
         library = read(liberty_path(environment["CORNER"]))
         lines = []
         for cell in args.cells:
-            lines += cell_figures(cell, environment["HEADER"], environment["NETLIST"], vdd, environment["DIR"],
-                                  library)
-    except (StatesError, CharError, LibertyError, OSError, UnicodeDecodeError) as error:
+            lines += cell_figures(cell, environment["HEADER"], environment["NETLIST"], environment["VDD"],
+                                  environment["DIR"], library)
+    except (BenchEnvironmentError, StatesError, CharError, LibertyError, OSError, UnicodeDecodeError) as error:
         print(f"states: {error}", file=sys.stderr)
         return 1
     print("\n".join(lines))

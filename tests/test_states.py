@@ -80,21 +80,27 @@ def test_trials_of_divide_by_3_read_a_whole_cycle_after_the_pulse():
 
 # ONE TRIAL, JUDGED ON STRAIGHT PIECES
 
+def level_at(points, time):
+    """The level of straight pieces through POINTS, (time, level) in order, held before the first and after the last."""
+    if time <= points[0][0]:
+        return points[0][1]
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        if t0 <= time <= t1:
+            return v0 if t1 == t0 else v0 + (v1 - v0) * (time - t0) / (t1 - t0)
+    return points[-1][1]
+
+
+def sampled(clock, q, extra):
+    """Times at every corner of CLOCK and Q and at EXTRA, and both waveforms there in volts."""
+    times = sorted({time for time, _ in clock} | {time for time, _ in q} | set(extra))
+    return times, [level_at(clock, time) * VDD for time in times], [level_at(q, time) * VDD for time in times]
+
+
 def waves(trial, rc, q_points):
     """Times, clock and Q on a fine grid from corner points of each."""
     clock_points = S.clock_points(trial.edges, rc, (trial.kind, S.pulse_centre(trial), trial.width * 1e-9))
     stop = S.read_times(trial.edges, rc)[-1] + 1e-12
-    times = sorted({time for time, _ in clock_points} | {time for time, _ in q_points} | {0.0, stop})
-
-    def at(points, time):
-        if time <= points[0][0]:
-            return points[0][1]
-        for (t0, v0), (t1, v1) in zip(points, points[1:]):
-            if t0 <= time <= t1:
-                return v0 if t1 == t0 else v0 + (v1 - v0) * (time - t0) / (t1 - t0)
-        return points[-1][1]
-
-    return times, [at(clock_points, time) * VDD for time in times], [at(q_points, time) * VDD for time in times]
+    return sampled(clock_points, q_points, {0.0, stop})
 
 
 def high_trial():
@@ -190,15 +196,7 @@ def continuous(rise_delay, fall_delay, edges=6, rc=50e-12, swing=100e-12):
         level = 1 - level
     stop = S.read_times(edges, rc)[-1] + 1e-12
     q.append((stop, level))
-    times = sorted({time for time, _ in clock} | {time for time, _ in q} | {stop})
-
-    def at(points, time):
-        for (t0, v0), (t1, v1) in zip(points, points[1:]):
-            if t0 <= time <= t1:
-                return v0 if t1 == t0 else v0 + (v1 - v0) * (time - t0) / (t1 - t0)
-        return points[-1][1]
-
-    return times, [at(clock, time) * VDD for time in times], [at(q, time) * VDD for time in times]
+    return sampled(clock, q, {stop})
 
 
 def test_edges_after_a_full_cycle_give_delay_and_slew_of_each_sense():
