@@ -76,3 +76,9 @@ Loading Q of each ratio-bench copy with a capacitor in place of two rhd_inv_1 in
 In the CI run of commit ee3965f (`bash .ci/run` on a clean clone with an empty HOME, on 2 cores with `taskset -c 0,1`), before the ratio bench stopped on a broken divider, the build took about 16 minutes, 1077 unit tests 348 s, and signoff's logic, arcs and spec checks 1544 s, 1622 s and 1839 s, partly side by side.
 
 At commit 4ce2c8a, with the hardening and spacing benches, the narrowed guard ring fault, the ratio bench that stops on a broken divider and the unit tests beside signoff, `bash .ci/run` on a clean clone with an empty HOME took 2629 s (43.8 min) on 2 cores (`taskset -c 2,3`), within the 60 minute budget. For its first 21 minutes the faults check of another CI run (commit ee3965f) shared the machine's other cores. Inside it, 1081 unit tests took 480 s beside signoff, and signoff's logic, arcs and spec checks took 1327 s, 1401 s and 1524 s, partly side by side, and its faults check 183 s after them, both faults caught (60 RH.GR.a markers, 32 wrong samples).
+
+### Dividers from every state of the cycle
+
+On the working tree that became commit 87c0e2d, `python -m char.run` of the eleven built cells with `--jobs 2` took 516 s, with the machine's other cores free: rhd_presc23_1 157 to 186 s a corner, rhd_div2_1 42 to 48 s and rhd_dfftg_1 77 to 81 s, one ngspice process each. The lead-in of a whole cycle doubles the length of each grid run of the dividers, and the pulse widths are bisected from 4 positions (rhd_div2_1) and 10 (rhd_presc23_1) where there were 2. In the `signoff run` on the same tree, on 8 cores, the states bench took 180 to 189 s a corner: at tt its pulse decks took 16 s for rhd_div2_1 and 120 s for rhd_presc23_1, and its delay decks 18 s and 31 s.
+
+At commit 87c0e2d, with the states bench and the characterisation from every state, `bash .ci/run` on a clean clone with an empty HOME took 1599 s (26.6 min) on 2 cores (`taskset -c 2,3`), within the 60 minute budget. For about ten minutes of it, `signoff sim` runs of four benches shared the machine's other cores. The build took about 8.5 minutes, of which the characterisation 7.4 minutes. Inside the run, 1135 unit tests took 307 s beside signoff, and signoff's logic, arcs and spec checks took 606 s, 650 s and 1001 s, partly side by side, with the states bench 149 to 195 s a corner, and its faults check 92 s after them.

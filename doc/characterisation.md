@@ -98,7 +98,7 @@ A bisection whose pass end fails or whose fail end passes has no edge in its bra
 `char/divider.py` characterises a divide-by-2 without reset from the start state that its `[[cell]]` entry in `signoff/rhd.toml` declares to signoff, which Liberty takes as state 0, set with `.ic` in every transient.
 
 - **Tables in continuous operation.** Each grid run first clocks the cell through one whole cycle of the divider (two clock cycles at the run's slew and phase). The next rising edge moves Q to state 1 and the one after moves it back, so one run gives the Q rise and the Q fall at each grid point. The lead-in matters on slow edges: on each falling CLK edge XP2 precharges B while XN3 still conducts, so the third stage pulls QB below VDD before XN3 turns off, and the next Q rise starts from there and not from the VDD that `.ic` sets. At ff, 0.45 ns and 0.045 pF the first Q rise from the start takes 199.3 ps and every later one 186.7 ps, with an 8 ns and with a 20 ns clock. Q is read before each measured edge and at the end, and a Q that misses a toggle stops the run.
-- **Pulse widths from every state of the cycle.** A high pulse is bisected in the low phase after no full cycle and after one full edge, so that it acts on each state. A low pulse is bisected in the high phase after one full edge and after two, so that its rising edge acts on each state. The two states need different widths: from the start state a high pulse only has to discharge QB through XN3 and XN4 with B already high. From the other state it must first discharge B and then lift QB through XP3, which is the CLK to B to QB path. Liberty states the greatest width over the states.
+- **Pulse widths from every state of the cycle.** A high pulse is bisected in the low phase before the first full edge and after one full edge, so that it acts on each state. A low pulse is bisected in the high phase after one full edge and after two, so that its rising edge acts on each state. The two states need different widths: from the start state a high pulse only has to discharge QB through XN3 and XN4 with B already high. From the other state it must first discharge B and then lift QB through XP3, which is the CLK to B to QB path. Liberty states the greatest width over the states.
 - **When a pulse trial passes.** Q must sit within 10% of its rail before the pulse (the lead-in reached its state), at the end of each phase after the pulse, and after the next full rising edge, because a marginal pulse can leave Q mid-rail. A low pulse that leaves B part way precharged lets XP3 lift the floating QB once CLK falls, so Q sags in the low phase after the pulse, and Q is read at the end of that phase too.
 - **Widths below zero.** A width below zero (a clock dip that never reaches 50% and still toggles the cell) is stated as zero.
 - **Time step.** The divider runs at a largest time step of 2 ps, because at 10 ps signoff's arcs check found the ff slew of Q rising 11% slow.
@@ -106,7 +106,7 @@ A bisection whose pass end fails or whose fail end passes has no edge in its bra
 
 The bench `states` (`benches/states.py`) judges both claims of the Liberty under signoff, at every corner. It tries each min_pulse_width 5% or 2 ps above it, whichever is more, from each state of the cycle, with the pulse in the middle of a phase of an 8 ns clock. A trial fails where Q, read before each later CLK rise, is not within 10% of its rail, or where Q stays between 20% and 80% of VDD for more than 0.5 ns after the pulse. The bench also reads Q's edges at the greatest slew, at each load, on every edge after one full cycle and sets them beside the tables. signoff's own arcs check times the first edge after the declared start instead, and its item rhd_div2_1/ff/delay/CLK-Q/rise/bend3 (0.45 ns, 0.5 fF) reads 109.3 ps there against the table's 94.9 ps, which the states bench gives for every later rise. That item is a tool row of `signoff/pending`.
 
-The bench's continuous delay was set once beside a second simulation, its own delay deck with a 20 ns clock in place of 8 ns, run from a script outside the repository with the bench of commit a3b54e7. At ff, 0.45 ns and 0.045 pF both clocks gave 186.7 ps for every Q rise after the first and 247.9 ps for every fall, and 199.3 ps for the first rise, which is what the table held when it was taken from the first edge.
+The bench's continuous delay was set once beside a second simulation, its own delay deck with a 20 ns clock in place of 8 ns, run from a script outside the repository with the bench of commit a3b54e7. At ff, 0.45 ns and 0.045 pF both clocks gave 186.7 ps for every Q rise after the first and 247.9 ps for every fall, and 199.3 ps for the first rise after the declared start, which is the edge that signoff's arcs check times.
 
 The Verilog writer gives a divider a behavioural state register with a parameter START, whose default is the declared start state, and Q toggles on every rising CLK edge. `tests/test_div2_char.py` simulates the shipped model with iverilog from both values of START and checks the ratio and phase.
 
