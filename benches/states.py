@@ -29,6 +29,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from benches.environment import BENCH_KEYS, BenchEnvironmentError, signoff_environment  # noqa: E402
+from benches.ratio import RatioError, crossings, read_columns, value_at  # noqa: E402
 from char import divider, prescaler  # noqa: E402
 from char.corners import CornerError, load_corners  # noqa: E402
 from char.liberty_read import LibertyError, numbers, read, table  # noqa: E402
@@ -219,55 +220,22 @@ def read_times(edges, rc):
 
 # WAVEFORMS
 
-def read_waves(path, names):
-    """Columns of a wrdata file written with wr_singlescale and wr_vecnames: time, then NAMES."""
+def read_waves(path, names, max_step):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames: time, then NAMES; read by the ratio
+    bench's reader, which also holds every time step to MAX_STEP."""
     path = Path(path)
     if not path.is_file():
         raise StatesError(f"waveform file {path} is missing")
-    lines = path.read_text().split("\n")
-    header = lines[0].split()
+    header, columns = read_columns(path.read_text(), max_step)
     if [word.lower() for word in header] != ["time", *names]:
         raise StatesError(f"{path}: the header reads {' '.join(header)!r}, not time {' '.join(names)}")
-    columns = [[] for _ in range(len(names) + 1)]
-    for number, line in enumerate(lines[1:], 2):
-        if not line.strip():
-            continue
-        words = line.split()
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            raise StatesError(f"{path}, line {number}: {line.strip()[:60]!r} is not numbers") from None
-        if len(values) != len(columns):
-            raise StatesError(f"{path}, line {number}: {len(values)} columns where {len(columns)} were due")
-        for column, value in zip(columns, values):
-            column.append(value)
-    times = columns[0]
-    if len(times) < 2 or any(later < earlier for earlier, later in zip(times, times[1:])):
-        raise StatesError(f"{path}: fewer than two points, or time runs backwards")
     return columns
-
-
-def value_at(times, values, at):
-    if not times[0] <= at <= times[-1]:
-        raise StatesError(f"no waveform point at {at:.4g} s, outside {times[0]:.4g} to {times[-1]:.4g} s")
-    for (t0, v0), (t1, v1) in zip(zip(times, values), zip(times[1:], values[1:])):
-        if t0 <= at <= t1:
-            return v0 if t1 == t0 else v0 + (v1 - v0) * (at - t0) / (t1 - t0)
-    raise StatesError(f"no waveform point at {at:.4g} s")
 
 
 def crossing(times, values, level, sense, after):
     """The first time after AFTER at which VALUES cross LEVEL rising or falling, or None."""
-    for (t0, v0), (t1, v1) in zip(zip(times, values), zip(times[1:], values[1:])):
-        if t1 < after:
-            continue
-        up = v0 < level <= v1
-        down = v0 > level >= v1
-        if (sense == "rise" and up) or (sense == "fall" and down):
-            at = t0 + (t1 - t0) * (level - v0) / (v1 - v0)
-            if at >= after:
-                return at
-    return None
+    rises, falls = crossings(times, values, level)
+    return next((at for at in (rises if sense == "rise" else falls) if at >= after), None)
 
 
 def _inside(t0, v0, t1, v1, low, high):
@@ -436,13 +404,19 @@ def run(points, stop, step, vdd, file):
             f"wrdata {file} v(clk) v(q)", "destroy all"]
 
 
+def pulse_step(trial, share):
+    """The longest time step of a pulse trial: PULSE_STEP, or less for a quick ramp or a narrow pulse."""
+    rc = ramp(trial.slew, share)
+    return min(PULSE_STEP, max(rc / 5, 0.5e-12), max(trial.width * 1e-9 / 4, 0.5e-12))
+
+
 def pulse_deck(cell, ports, header, netlist, start, vdd, share, mode, cases):
     lines = preamble(cell, ports, header, netlist, start, vdd, CONSTRAINT_LOAD, mode)
     for number, trial in enumerate(cases):
         rc = ramp(trial.slew, share)
         points = clock_points(trial.edges, rc, (trial.kind, pulse_centre(trial), trial.width * 1e-9))
-        step = min(PULSE_STEP, max(rc / 5, 0.5e-12), max(trial.width * 1e-9 / 4, 0.5e-12))
-        lines += run(points, read_times(trial.edges, rc)[-1] + READ_BEFORE, step, vdd, f"trial_{number}.txt")
+        lines += run(points, read_times(trial.edges, rc)[-1] + READ_BEFORE, pulse_step(trial, share), vdd,
+                     f"trial_{number}.txt")
     return "\n".join(lines + ["quit", ".endc", ".end", ""])
 
 
@@ -521,7 +495,8 @@ def cell_figures(cell, header, netlist, vdd, folder, library):
         text = pulse_deck(cell, ports, header, netlist, start, vdd, share, machine.mode, cases)
         run_deck(text, Path(folder) / name, name, spiceinit=False, source_stepping=True)
         for number, trial in enumerate(cases):
-            times, clock, q = read_waves(Path(folder) / name / f"trial_{number}.txt", ["v(clk)", "v(q)"])
+            times, clock, q = read_waves(Path(folder) / name / f"trial_{number}.txt", ["v(clk)", "v(q)"],
+                                         pulse_step(trial, share))
             reasons = judge(trial, times, clock, q, vdd, ramp(trial.slew, share))
             count += 1
             if reasons:
@@ -537,7 +512,7 @@ def cell_figures(cell, header, netlist, vdd, folder, library):
              Path(folder) / name, name, spiceinit=False, source_stepping=True)
     measured = {}
     for number, load in enumerate(loads):
-        times, clock, q = read_waves(Path(folder) / name / f"delay_{number}.txt", ["v(clk)", "v(q)"])
+        times, clock, q = read_waves(Path(folder) / name / f"delay_{number}.txt", ["v(clk)", "v(q)"], DELAY_STEP)
         for (kind, sense), values in edge_figures(machine, times, clock, q, vdd, share, levels, edges).items():
             measured[kind, sense, load] = values
     for kind in ("delay", "slew"):
@@ -561,7 +536,8 @@ def main(argv=None):
         for cell in args.cells:
             lines += cell_figures(cell, environment["HEADER"], environment["NETLIST"], environment["VDD"],
                                   environment["DIR"], library)
-    except (BenchEnvironmentError, StatesError, CharError, LibertyError, OSError, UnicodeDecodeError) as error:
+    except (BenchEnvironmentError, StatesError, RatioError, CharError, LibertyError, OSError,
+            UnicodeDecodeError) as error:
         print(f"states: {error}", file=sys.stderr)
         return 1
     print("\n".join(lines))

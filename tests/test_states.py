@@ -5,6 +5,7 @@ from pathlib import Path
 import pytest
 
 from benches import states as S
+from benches.ratio import RatioError
 from char.corners import Corner
 from char.liberty_read import parse
 from char.spice import header, run_deck
@@ -238,28 +239,37 @@ def test_worst_error_of_nothing_or_of_a_negative_edge_fails():
 
 def test_waveform_file_is_read(tmp_path):
     path = tmp_path / "wave.txt"
-    path.write_text(" time v(clk) v(q)\n 0 0 0\n 1e-9 1.2 0.6\n")
-    assert S.read_waves(path, ["v(clk)", "v(q)"]) == [[0.0, 1e-9], [0.0, 1.2], [0.0, 0.6]]
+    path.write_text(" time v(clk) v(q)\n 0 0 0\n 5e-12 1.2 0.6\n")
+    assert S.read_waves(path, ["v(clk)", "v(q)"], 5e-12) == [[0.0, 5e-12], [0.0, 1.2], [0.0, 0.6]]
 
 
-@pytest.mark.parametrize("text, message", [
-    (None, "missing"),
-    (" time v(clk)\n 0 0\n 1 1\n", "header"),
-    (" time v(clk) v(q)\n 0 0 x\n 1 1 1\n", "not numbers"),
-    (" time v(clk) v(q)\n 0 0\n 1 1 1\n", "columns"),
-    (" time v(clk) v(q)\n 1 0 0\n 0 1 1\n", "backwards"),
+@pytest.mark.parametrize("text, error, message", [
+    (None, S.StatesError, "missing"),
+    (" time v(clk)\n 0 0\n 1e-12 1\n", S.StatesError, "header"),
+    (" time v(clk) v(q)\n 0 0 x\n 1e-12 1 1\n", RatioError, "not a number"),
+    (" time v(clk) v(q)\n 0 0\n 1e-12 1 1\n", RatioError, "fields"),
+    (" time v(clk) v(q)\n 1e-12 0 0\n 0 1 1\n", RatioError, "time step"),
+    (" time v(clk) v(q)\n 0 0 0\n 5.1e-12 1 1\n", RatioError, "time step"),
 ])
-def test_missing_or_garbled_waveform_fails(tmp_path, text, message):
+def test_missing_or_garbled_waveform_or_a_step_just_past_the_deck_s_fails(tmp_path, text, error, message):
     path = tmp_path / "wave.txt"
     if text is not None:
         path.write_text(text)
-    with pytest.raises(S.StatesError, match=message):
-        S.read_waves(path, ["v(clk)", "v(q)"])
+    with pytest.raises(error, match=message):
+        S.read_waves(path, ["v(clk)", "v(q)"], 5e-12)
 
 
 def test_reading_outside_the_waveform_fails():
-    with pytest.raises(S.StatesError, match="outside"):
+    with pytest.raises(RatioError, match="no waveform"):
         S.value_at([0.0, 1.0], [0.0, 1.0], 2.0)
+
+
+@pytest.mark.parametrize("kind, width, step", [("high", 0.2, 1e-12 / 0.6), ("high", 0.002, 0.5e-12),
+                                               ("low", 0.2, 5e-12)])
+def test_pulse_step_follows_a_quick_ramp_or_a_narrow_pulse(kind, width, step):
+    slew = 0.005 if width == 0.2 and kind == "high" else 0.45
+    trial = S.Trial("div2", None, kind, slew, width, width, 1, 3, (0, 0, 1, 0))
+    assert S.pulse_step(trial, 0.6) == pytest.approx(step)
 
 
 LIBERTY = """library (case) {
@@ -346,6 +356,6 @@ def test_a_pulse_far_too_short_fails_and_a_wide_one_passes_from_the_state_after_
     deck = S.pulse_deck("div2_case", ["CLK", "Q", "VDD", "VSS"], tmp_path / "header.spice", netlist, {"QB": "vdd"},
                         VDD, 0.6, None, [trial])
     run_deck(deck, tmp_path, "trial", source_stepping=True)
-    times, clock, q = S.read_waves(tmp_path / "trial_0.txt", ["v(clk)", "v(q)"])
+    times, clock, q = S.read_waves(tmp_path / "trial_0.txt", ["v(clk)", "v(q)"], S.pulse_step(trial, 0.6))
     reasons = S.judge(trial, times, clock, q, VDD, S.ramp(0.005, 0.6))
     assert bool(reasons) is failed
