@@ -13,6 +13,10 @@ and one clock-to-Q table for every edge. This bench judges both claims:
   one full cycle of the divider (the prescaler with MC low), and set beside the Liberty's cell_rise, cell_fall,
   rise_transition and fall_transition there. The slowest clock edge is where the history of the cycle shows most.
   The figures are the worst error in percent of the simulated value.
+- Q's rise and fall delays with unequal clock edges, the greatest slew of the tables rising and the least falling
+  and the other way round, at the least and the greatest load. Liberty indexes an arc by its rising clock edge
+  alone, so each delay must lie within 5% or 2 ps (whichever is more) of the table at the rising edge's slew. The
+  figure is the count of delays outside that band.
 
 The trials take the declared start of signoff/rhd.toml, as signoff and the characteriser do, and reach each other
 state through full clock cycles. The lead-in is checked: a divider that does not count there is an error of the
@@ -40,6 +44,7 @@ CELLS = ("rhd_div2_1", "rhd_presc23_1")
 PERIOD = 8e-9                     # clock period of every run
 FIRST_RISE = 4e-9                 # 50% point of the first full rising edge; the low phase before it holds a pulse
 TOLERANCE = (0.05, 2e-12)         # a pulse 5% or 2 ps above the stated width, whichever is more
+MATCH = (0.05, 0.002)             # a delay within 5% or 2 ps (ns) of the table, whichever is more
 SETTLED = 0.1                     # share of the supply within which Q must sit at its rail when read
 BAND = (0.2, 0.8)                 # of the supply: Q in between is mid-rail
 DWELL = 0.5e-9                    # longest stretch mid-rail after a pulse; an edge of Q at this load takes < 0.1 ns
@@ -187,14 +192,15 @@ def pulse_points(kind, centre, width, rc):
     return points
 
 
-def clock_points(edges, rc, pulse=None):
-    """The clock as (time, level): full rising edges 1 to EDGES at rise_time(n), falling edges half a period later,
-    and PULSE, (kind, centre, width), in its phase."""
+def clock_points(edges, rc, pulse=None, fall=None):
+    """The clock as (time, level): full rising edges 1 to EDGES at rise_time(n), falling edges half a period later
+    with a ramp of FALL (RC where none is given), and PULSE, (kind, centre, width), in its phase."""
+    fall = rc if fall is None else fall
     points = [(0.0, 0)]
     for n in range(1, edges + 1):
         rise = rise_time(n)
-        points += [(rise - rc / 2, 0), (rise + rc / 2, 1), (rise + PERIOD / 2 - rc / 2, 1),
-                   (rise + PERIOD / 2 + rc / 2, 0)]
+        points += [(rise - rc / 2, 0), (rise + rc / 2, 1), (rise + PERIOD / 2 - fall / 2, 1),
+                   (rise + PERIOD / 2 + fall / 2, 0)]
     if pulse:
         extra = pulse_points(*pulse, rc)
         begin, end, base = extra[0][0], extra[-1][0], extra[0][1]
@@ -352,8 +358,8 @@ def pulse_widths(library, cell, clock="CLK"):
     return found
 
 
-def edge_tables(library, cell, output="Q", clock="CLK"):
-    """{(kind, sense, load): value in ns} at the greatest slew and every load, that slew (ns) and the loads (pF)."""
+def arc_tables(library, cell, output="Q", clock="CLK"):
+    """{(kind, sense): (slews, loads, rows)} of the arc from CLK to Q, every table on the same indices."""
     try:
         pin = cell_group(library, cell).one("pin", output)
     except LibertyError as error:
@@ -361,7 +367,7 @@ def edge_tables(library, cell, output="Q", clock="CLK"):
     groups = [group for group in pin.find("timing") if group.attributes.get("related_pin") == clock]
     if len(groups) != 1:
         raise StatesError(f"{cell}: {len(groups)} timing groups of {output} from {clock}, not one")
-    found, point = {}, None
+    found, indices = {}, None
     for kind, sense, name in TABLES:
         tables = groups[0].find(name)
         if len(tables) != 1:
@@ -370,13 +376,56 @@ def edge_tables(library, cell, output="Q", clock="CLK"):
             slews, loads, rows = table(tables[0])
         except (KeyError, IndexError, LibertyError) as error:
             raise StatesError(f"{cell}: {name} is garbled ({error})") from None
-        here = (max(slews), tuple(loads))
-        if point not in (None, here):
+        if indices not in (None, (slews, loads)):
             raise StatesError(f"{cell}: the tables of {output} have different indices")
-        point = here
-        for load, value in zip(loads, rows[slews.index(here[0])]):
+        indices = (slews, loads)
+        found[kind, sense] = (slews, loads, rows)
+    return found
+
+
+def edge_tables(library, cell, output="Q", clock="CLK"):
+    """{(kind, sense, load): value in ns} at the greatest slew and every load, that slew (ns) and the loads (pF)."""
+    tables = arc_tables(library, cell, output, clock)
+    found = {}
+    for (kind, sense), (slews, loads, rows) in tables.items():
+        for load, value in zip(loads, rows[slews.index(max(slews))]):
             found[kind, sense, load] = value
-    return found, point[0], list(point[1])
+    slews, loads, _ = next(iter(tables.values()))
+    return found, max(slews), list(loads)
+
+
+def edge_pairs(tables):
+    """Unequal clock edges as (rise slew, fall slew) in ns, and the loads in pF, at the ends of the indices."""
+    slews, loads, _ = tables["delay", "rise"]
+    least, greatest = min(slews), max(slews)
+    if least == greatest:
+        raise StatesError("the tables have one clock slew, so no unequal edges lie within them")
+    return [(greatest, least), (least, greatest)], sorted({min(loads), max(loads)})
+
+
+def stated_delay(tables, sense, slew, load):
+    """cell_rise or cell_fall at an index point of the tables."""
+    slews, loads, rows = tables["delay", sense]
+    if slew not in slews or load not in loads:
+        raise StatesError(f"no index point at {slew:g} ns and {load:g} pF")
+    return rows[slews.index(slew)][loads.index(load)]
+
+
+def outside(simulated, stated):
+    """Whether STATED lies further from SIMULATED (ns) than MATCH allows."""
+    if simulated <= 0:
+        raise StatesError(f"a simulated delay of {simulated:g} ns is not above zero")
+    return abs(stated - simulated) > max(MATCH[0] * simulated, MATCH[1])
+
+
+def pair_misses(points):
+    """Points (label, simulated, stated) outside the band, and the point furthest outside or nearest to it,
+    as a share of its band."""
+    if not points:
+        raise StatesError("no delay was measured on unequal edges")
+    misses = [point for point in points if outside(point[1], point[2])]
+    worst = max(points, key=lambda point: abs(point[2] - point[1]) / max(MATCH[0] * point[1], MATCH[1]))
+    return misses, worst
 
 
 # DECKS
@@ -420,14 +469,14 @@ def pulse_deck(cell, ports, header, netlist, start, vdd, share, mode, cases):
     return "\n".join(lines + ["quit", ".endc", ".end", ""])
 
 
-def delay_deck(cell, ports, header, netlist, start, vdd, share, mode, slew, loads, edges):
-    """A continuous run at SLEW for each of LOADS (pF), written to delay_N.txt."""
-    lines = preamble(cell, ports, header, netlist, start, vdd, loads[0], mode)
-    rc = ramp(slew, share)
-    for number, load in enumerate(loads):
+def delay_deck(cell, ports, header, netlist, start, vdd, share, mode, runs, edges):
+    """A continuous run for each of RUNS, (rise slew, fall slew, load) in ns and pF, written to delay_N.txt."""
+    lines = preamble(cell, ports, header, netlist, start, vdd, runs[0][2], mode)
+    for number, (slew, fall, load) in enumerate(runs):
+        rc = ramp(slew, share)
         lines.append(f"alter cload = {load * 1e-12:.6g}")
-        lines += run(clock_points(edges, rc), read_times(edges, rc)[-1] + READ_BEFORE, DELAY_STEP, vdd,
-                     f"delay_{number}.txt")
+        lines += run(clock_points(edges, rc, fall=ramp(fall, share)), read_times(edges, rc)[-1] + READ_BEFORE,
+                     DELAY_STEP, vdd, f"delay_{number}.txt")
     return "\n".join(lines + ["quit", ".endc", ".end", ""])
 
 
@@ -505,22 +554,39 @@ def cell_figures(cell, header, netlist, vdd, folder, library):
     lines += [f"{cell}_pulse_trials = {count}", f"{cell}_pulse_failures = {failures}"]
 
     stated, slew, loads = edge_tables(library, cell)
+    tables = arc_tables(library, cell)
+    pairs, pair_loads = edge_pairs(tables)
+    runs = [(slew, slew, load) for load in loads] + [(*pair, load) for pair in pairs for load in pair_loads]
     machine = machines(cell)[0]                   # the divide-by-2, or the prescaler with MC low
     edges = 3 * len(machine.cycle())
     name = f"states_{cell}_delay"
-    run_deck(delay_deck(cell, ports, header, netlist, start, vdd, share, machine.mode, slew, loads, edges),
+    run_deck(delay_deck(cell, ports, header, netlist, start, vdd, share, machine.mode, runs, edges),
              Path(folder) / name, name, spiceinit=False, source_stepping=True)
-    measured = {}
-    for number, load in enumerate(loads):
+    measured, points = {}, []
+    for number, (rise, fall, load) in enumerate(runs):
         times, clock, q = read_waves(Path(folder) / name / f"delay_{number}.txt", ["v(clk)", "v(q)"], DELAY_STEP)
         for (kind, sense), values in edge_figures(machine, times, clock, q, vdd, share, levels, edges).items():
-            measured[kind, sense, load] = values
+            if rise == fall:
+                measured[kind, sense, load] = values
+            elif kind == "delay":
+                label = f"Q {sense} at CLK rise {rise:g} ns, fall {fall:g} ns, {load:g} pF"
+                points += [(label, value, stated_delay(tables, sense, rise, load)) for value in values]
     for kind in ("delay", "slew"):
         error, (_, sense, load), value = worst_error(
             {key: values for key, values in measured.items() if key[0] == kind}, stated)
         lines.append(f"note: {cell} {kind} at {slew:g} ns, worst on Q {sense} at {load:g} pF: {value * 1e3:.1f} ps "
                      f"simulated after a full cycle, {stated[kind, sense, load] * 1e3:.1f} ps in the Liberty")
         lines.append(f"{cell}_{kind}_error_pct = {error:.3f}")
+    misses, worst = pair_misses(points)
+    shown = {}
+    for point in misses or [worst]:
+        if point[0] not in shown or abs(point[2] - point[1]) > abs(shown[point[0]][2] - shown[point[0]][1]):
+            shown[point[0]] = point
+    for label, value, table_value in shown.values():
+        side = "below" if table_value < value else "above"
+        lines.append(f"note: {cell} {label}: {value * 1e3:.1f} ps simulated, {table_value * 1e3:.1f} ps in the "
+                     f"Liberty, {abs(table_value - value) / value * 100:.1f}% {side}")
+    lines.append(f"{cell}_edge_pair_misses = {len(misses)}")
     return lines
 
 

@@ -235,6 +235,64 @@ def test_worst_error_of_nothing_or_of_a_negative_edge_fails():
         S.worst_error({("delay", "rise"): [-0.1]}, {("delay", "rise"): 0.1})
 
 
+# UNEQUAL CLOCK EDGES
+
+def test_a_clock_with_a_slower_fall_keeps_its_rising_edges():
+    even = S.clock_points(2, 50e-12)
+    slow = S.clock_points(2, 50e-12, fall=700e-12)
+    assert [point for point in even if point[1] == 0 and point[0] > 0][::2] == \
+        [point for point in slow if point[1] == 0 and point[0] > 0][::2]
+    falls = [(t0, t1) for (t0, v0), (t1, v1) in zip(slow, slow[1:]) if v0 == 1 and v1 == 0]
+    assert [t1 - t0 for t0, t1 in falls] == pytest.approx([700e-12, 700e-12])
+
+
+def test_edge_pairs_are_the_ends_of_the_slew_index_both_ways_round():
+    pairs, loads = S.edge_pairs(S.arc_tables(library(), "div2"))
+    assert pairs == [(0.45, 0.005), (0.005, 0.45)] and loads == [0.0005, 0.045]
+
+
+def test_one_slew_gives_no_unequal_edges():
+    text = LIBERTY.replace('index_1 ("0.005, 0.45"); index_2 ("0.0005, 0.045"); values ("0.06, 0.18", "0.18, 0.31")',
+                           'index_1 ("0.45"); index_2 ("0.0005, 0.045"); values ("0.18, 0.31")')
+    text = text.replace('"0.10, 0.25", "0.21, 0.37"', '"0.21, 0.37"').replace(
+        '"0.02, 0.17", "0.04, 0.18"', '"0.04, 0.18"').replace('"0.02, 0.21", "0.02, 0.22"', '"0.02, 0.22"')
+    text = text.replace('index_1 ("0.005, 0.45")', 'index_1 ("0.45")')
+    with pytest.raises(S.StatesError, match="one clock slew"):
+        S.edge_pairs(S.arc_tables(library(text), "div2"))
+
+
+def test_stated_delay_is_read_at_an_index_point_only():
+    tables = S.arc_tables(library(), "div2")
+    assert S.stated_delay(tables, "rise", 0.005, 0.045) == 0.18
+    assert S.stated_delay(tables, "fall", 0.45, 0.0005) == 0.21
+    with pytest.raises(S.StatesError, match="no index point"):
+        S.stated_delay(tables, "rise", 0.07, 0.045)
+
+
+@pytest.mark.parametrize("simulated, stated, out", [
+    (0.1000, 0.10499, False), (0.1000, 0.10501, True), (0.1000, 0.09501, False), (0.1000, 0.09499, True),
+    (0.0200, 0.02199, False), (0.0200, 0.02201, True), (0.0200, 0.01799, True),
+])
+def test_a_delay_is_matched_within_5_percent_or_2_ps_whichever_is_more(simulated, stated, out):
+    assert S.outside(simulated, stated) is out
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_pair_misses_count_each_delay_outside_and_name_the_furthest_in_either_order(order):
+    points = [("a", 0.1109, 0.0949), ("b", 0.1000, 0.1040), ("c", 0.0380, 0.0421)]
+    if order:
+        points.reverse()
+    misses, worst = S.pair_misses(points)
+    assert sorted(point[0] for point in misses) == ["a", "c"] and worst[0] == "a"
+
+
+def test_pair_misses_of_nothing_or_of_a_negative_delay_fail():
+    with pytest.raises(S.StatesError, match="no delay"):
+        S.pair_misses([])
+    with pytest.raises(S.StatesError, match="not above zero"):
+        S.pair_misses([("a", -0.1, 0.1)])
+
+
 # READERS
 
 def test_waveform_file_is_read(tmp_path):

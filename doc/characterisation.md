@@ -104,7 +104,7 @@ A bisection whose pass end fails or whose fail end passes has no edge in its bra
 - **Time step.** The divider runs at a largest time step of 2 ps, because at 10 ps signoff's arcs check found the ff slew of Q rising 11% slow.
 - **Leakage and energy.** Leakage is the DC operating point with the clock stopped at each level. With CLK stopped high, node B of the TSPC stage floats to about 0.63 V at tt and the third stage then draws 16.7 uW, which Liberty states. The charge that holds a state through one clock phase costs far less (0.3 to 40 nW on the schematic at tt). The CLK pin carries only its falling-edge energy, since every rising edge moves Q.
 
-The bench `states` (`benches/states.py`) judges both claims of the Liberty under signoff, at every corner. It tries each min_pulse_width 5% or 2 ps above it, whichever is more, from each state of the cycle, with the pulse in the middle of a phase of an 8 ns clock. A trial fails where Q, read before each later CLK rise, is not within 10% of its rail, or where Q stays between 20% and 80% of VDD for more than 0.5 ns after the pulse. The bench also reads Q's edges at the greatest slew, at each load, on every edge after one full cycle and sets them beside the tables. signoff's own arcs check times the first edge after the declared start instead, and its item rhd_div2_1/ff/delay/CLK-Q/rise/bend3 (0.45 ns, 0.5 fF) reads 109.3 ps there against the table's 94.9 ps, which the states bench gives for every later rise. That item is a tool row of `signoff/pending`.
+The bench `states` (`benches/states.py`) judges both claims of the Liberty under signoff, at every corner. It tries each min_pulse_width 5% or 2 ps above it, whichever is more, from each state of the cycle, with the pulse in the middle of a phase of an 8 ns clock. A trial fails where Q, read before each later CLK rise, is not within 10% of its rail, or where Q stays between 20% and 80% of VDD for more than 0.5 ns after the pulse. The bench also reads Q's edges at the greatest slew, at each load, on every edge after one full cycle and sets them beside the tables. Last, it clocks each cell with unequal edges, the greatest slew of the tables rising and the least falling and the other way round, at the least and the greatest load, and counts the delays more than 5% or 2 ps from the table at the rising edge's slew. At ff both dividers miss there, because the Q rise follows the falling edge before it (rows `div2_delay_edge_pairs` and `presc23_delay_edge_pairs` of `signoff/pending`). signoff's arcs check times the first edge after the declared start, and its item rhd_div2_1/ff/delay/CLK-Q/rise/bend3 (0.45 ns, 0.5 fF) reads 109.3 ps there against the table's 94.9 ps. That is the steady delay of a clock that falls in 0.07 ns or less, so the item is the same miss of the cell.
 
 The bench's continuous delay was set once beside a second simulation, its own delay deck with a 20 ns clock in place of 8 ns, run from a script outside the repository with the bench of commit a3b54e7. At ff, 0.45 ns and 0.045 pF both clocks gave 186.7 ps for every Q rise after the first and 247.9 ps for every fall, and 199.3 ps for the first rise after the declared start, which is the edge that signoff's arcs check times.
 
