@@ -12,16 +12,20 @@ class ColumnError(Exception):
     pass
 
 
-def place(strips, start, n_width, p_width, widths=None):
+def place(strips, start, n_width, p_width, widths=None, narrow=None):
     """Stacks for layout.draw and the x of every column, keyed by strip and column index.
 
     STRIPS are lists of columns; each begins and ends with a diffusion. START is the core x of the
     first Activ edge. Strips are separated by Act.b. WIDTHS, if given, holds an (NMOS, PMOS) finger
     width for each strip in place of N_WIDTH and P_WIDTH. A row may leave columns at either end of a
-    strip empty (None), so that its diffusion is shorter than the other row's.
+    strip empty (None), so that its diffusion is shorter than the other row's. NARROW maps a gate,
+    keyed (strip, column, row) with row "n" or "p", to a width below its row's.
     """
     if widths is not None and len(widths) != len(strips):
         raise ColumnError(f"{len(widths)} widths given for {len(strips)} strips")
+    narrow = dict(narrow or {})
+    for key in narrow:
+        _check_narrow(strips, key)
     stacks, centres = [], {}
     edge = start
     for number, strip in enumerate(strips):
@@ -37,10 +41,24 @@ def place(strips, start, n_width, p_width, widths=None):
         for row, width, position in (("n", n_strip, 1), ("p", p_strip, 2)):
             first, last = _row_span(strip, position, number, row)
             left = edge if first == 0 else centres[(number, first)] - R["Cnt.a"] / 2 - R["Cnt.c"]
-            stacks.append({"row": row, "x": round(left, 4), "w": width, "gap": GAP,
-                           "items": [column[position] for column in strip[first:last + 1]]})
+            stack = {"row": row, "x": round(left, 4), "w": width, "gap": GAP,
+                     "items": [column[position] for column in strip[first:last + 1]]}
+            gates = range(first + 1, last, 2)
+            if any((number, index, row) in narrow for index in gates):
+                stack["widths"] = [narrow.get((number, index, row), width) for index in gates]
+            stacks.append(stack)
         edge = end + R["Act.b"]
     return stacks, centres
+
+
+def _check_narrow(strips, key):
+    try:
+        strip, index, row = key
+        column = strips[strip][index] if strip >= 0 and index >= 0 else None
+    except (TypeError, ValueError, IndexError):
+        column = None
+    if column is None or column[0] != "g" or row not in ("n", "p") or column[1 if row == "n" else 2] is None:
+        raise ColumnError(f"narrow gate {key!r} is no gate of the strips")
 
 
 def _row_span(strip, position, number, row):

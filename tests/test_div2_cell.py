@@ -75,6 +75,19 @@ def test_width_count_must_match_the_strips():
         place([STRIP], start=0.16, n_width=None, p_width=None, widths=[(0.88, 1.24), (0.88, 1.24)])
 
 
+def test_a_narrow_gate_gives_its_stack_a_width_list():
+    strip = [("d", "VSS", "QB"), ("g", "A", "CLK"), ("d", "Y", "K"), ("g", "B", "Q"), ("d", "Z", "VDD")]
+    n, p = place([strip], start=0.16, n_width=0.88, p_width=1.24, narrow={(0, 3, "p"): 0.30})[0]
+    assert "widths" not in n
+    assert p["widths"] == [1.24, 0.30] and p["w"] == 1.24
+
+
+@pytest.mark.parametrize("key", [(0, 2, "p"), (0, 3, "p"), (0, 1, "x"), (1, 1, "n"), (0, 9, "n"), (0, 1), "g1"])
+def test_narrow_gate_off_the_strips_fails(key):
+    with pytest.raises(ColumnError, match="no gate"):
+        place([STRIP], start=0.16, n_width=0.88, p_width=1.24, narrow={key: 0.30})
+
+
 # DRAWN CELL
 
 @pytest.fixture(scope="module")

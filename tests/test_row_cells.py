@@ -187,3 +187,71 @@ def test_source_metal_reaches_the_rail_unless_told(rail, reaches):
     source = region(layout, cell, "Metal1").merged().interacting(kdb.Region(box(0.14, 3.60, 0.16, 3.62)))
 
     assert (source.bbox().top >= nm(T.VDD_Y)) == reaches
+
+
+# NARROW GATES
+
+KEEPER = {"row": "p", "x": 0.0, "w": 1.24, "gap": 0.255, "items": ["QB", "CLK", "K", "Q", "VDD"],
+          "widths": [1.24, 0.30]}
+
+
+def contact_columns(layout, cell):
+    columns = {}
+    for contact in region(layout, cell, "Cont").each():
+        if contact.bbox().bottom >= nm(T.PMOS_ZONE[0]):
+            columns.setdefault(contact.bbox().left, []).append(contact.bbox().bottom)
+    return [len(rows) for _, rows in sorted(columns.items())]
+
+
+def test_narrow_gate_steps_down_at_its_contacted_diffusion():
+    layout, cell = drawn(KEEPER)
+    activ = region(layout, cell, "Activ").merged()
+    poly = region(layout, cell, "GatPoly")
+    narrow_gate = poly.interacting(kdb.Region(box(1.345, 3.30, 1.355, 3.40)))
+    wide = activ - kdb.Region(box(0.0, T.PMOS_ZONE[0], 5.0, T.PMOS_ZONE[0] + 0.30))
+    k_contact = 0.07 + 0.16 + 0.255 + 0.13 + 0.255
+
+    assert activ.count() == 1
+    assert contact_columns(layout, cell) == [3, 3, 1]
+    assert wide.bbox().right == nm(k_contact + 0.16 + 0.07)
+    assert (narrow_gate & activ).bbox().height() == nm(0.30)
+    assert narrow_gate.bbox().top == nm(T.PMOS_ZONE[0] + 0.30 + R["Gat.c"])
+    assert narrow_gate.separation_check(wide, nm(0.185)).is_empty()
+    assert not narrow_gate.separation_check(wide, nm(0.186)).is_empty()
+
+
+def test_narrow_gate_may_come_first():
+    layout, cell = drawn(dict(KEEPER, items=["VDD", "Q", "K", "CLK", "QB"], widths=[0.30, 1.24]))
+
+    assert contact_columns(layout, cell) == [1, 3, 3]
+
+
+@pytest.mark.parametrize("gap, fits", [(R["Cnt.c"] + R["Gat.d"], True), (R["Cnt.c"] + R["Gat.d"] - 0.005, False)])
+def test_step_holds_gat_d_from_the_narrow_gate(gap, fits):
+    stack = dict(KEEPER, gap=gap)
+    if fits:
+        drawn(stack)
+    else:
+        with pytest.raises(DrawError, match="Gat.d"):
+            drawn(stack)
+
+
+@pytest.mark.parametrize("width, fits", [(0.30, True), (0.295, False), (1.24, True), (1.245, False)])
+def test_narrow_width_lies_between_one_contact_and_the_stack(width, fits):
+    stack = dict(KEEPER, widths=[1.24, width])
+    if fits:
+        drawn(stack)
+    else:
+        with pytest.raises(DrawError, match="outside"):
+            drawn(stack)
+
+
+@pytest.mark.parametrize("widths", [[0.30], [1.24, 0.30, 0.30], [1.24, "0.30"], [1.24, None], [1.24, True], "1.24 0.30"])
+def test_garbled_width_lists_fail(widths):
+    with pytest.raises(DrawError, match="one width"):
+        drawn(dict(KEEPER, widths=widths))
+
+
+def test_step_at_a_diffusion_without_contact_fails():
+    with pytest.raises(DrawError, match="no contact"):
+        drawn(dict(KEEPER, items=["QB", "CLK", "~K", "Q", "VDD"]))
