@@ -3,6 +3,8 @@
 # column carries vertical Metal1, one wire where both rows share a net, else one wire a row. Joins
 # between columns run on horizontal Metal2 tracks, none above y = 3.73, with a Via1 on each member,
 # so that both pins take a Via1 at y = 4.20 over the top of the cell Metal2.
+import math
+
 from layout.columns import place
 from tech import template as T
 from tech.sg13g2_rhd import RULES as R
@@ -10,22 +12,24 @@ from tech.sg13g2_rhd import RULES as R
 KIND = "drawn"
 SITES = 15
 
-# STRIPS, as (kind, NMOS net, PMOS net); None where a row has no device. Stack nodes PA, NQ and NB
+# STRIPS, as (kind, NMOS net, PMOS net); None where a row has no device. Stack nodes PA, NQ, NB and K
 # are contacted diffusions joined to nothing, so that both rows keep the 0.40 column pitch.
 # First strip: output inverter (XN5, XP4), first stage (XN0; XP0 and XP1 in series).
 FIRST = [
     ("d", "Q", "Q"), ("g", "QB", "QB"), ("d", "VSS", "VDD"), ("g", "QB", "QB"), ("d", "A", "PA"),
     ("g", None, "CLK"), ("d", None, "A"),
 ]
-# Second strip: third stage (XN3 and XN4 in series, XP3), second stage (XP2; XN2 and XN1 in series).
+# Second strip: third stage (XN3 and XN4 in series; XP2, XP3), second stage (XN2 and XN1 in series)
+# and the keeper (XP5, with XP6 narrow from the step at K).
 SECOND = [
-    ("d", "QB", None), ("g", "CLK", None), ("d", "NQ", "QB"), ("g", "B", "B"), ("d", "VSS", "VDD"),
-    ("g", "CLK", "CLK"), ("d", "NB", "B"), ("g", "A", None), ("d", "B", None),
+    ("d", "QB", "B"), ("g", "CLK", "CLK"), ("d", "NQ", "VDD"), ("g", "B", "B"), ("d", "VSS", "QB"),
+    ("g", "CLK", "CLK"), ("d", "NB", "K"), ("g", "A", "Q"), ("d", "B", "VDD"),
 ]
 STRIPS = [FIRST, SECOND]
 WIDTHS = [(0.52, 1.24), (0.88, 1.24)]
+NARROW = {(1, 7, "p"): 0.30}
 
-STACKS, X = place(STRIPS, start=0.16, n_width=None, p_width=None, widths=WIDTHS)
+STACKS, X = place(STRIPS, start=0.16, n_width=None, p_width=None, widths=WIDTHS, narrow=NARROW)
 
 # HEIGHTS
 HALF = R["Cnt.a"] / 2
@@ -39,9 +43,10 @@ PIN_TOP = 4.60                               # room for a Via1 at 4.20 to 4.45, 
 # METAL2 TRACKS: net, centre y and members (strip, column)
 TRACKS = [
     ("A", 1.16, [(0, 4), (0, 6), (1, 7)]),
-    ("CLK", 1.99, [(0, 5), (1, 1), (1, 5)]),
-    ("QB", 2.40, [(0, 1), (0, 3), (1, 0), (1, 2)]),
-    ("B", 2.81, [(1, 3), (1, 6), (1, 8)]),
+    ("QB", 1.99, [(0, 1), (0, 3), (1, 0), (1, 4)]),
+    ("CLK", 2.40, [(0, 5), (1, 1), (1, 5)]),
+    ("B", 2.81, [(1, 0), (1, 3), (1, 8)]),
+    ("Q", 3.22, [(0, 0), (1, 7)]),
 ]
 PINS_AT = {"CLK": (0, 5), "Q": (0, 0)}
 
@@ -56,7 +61,7 @@ for (strip, index), x in X.items():
         SEGMENTS[(strip, index, "np")] = [n_net, n_base[0], p_base[1]]
         continue
     for row, net, base in (("n", n_net, n_base), ("p", p_net, p_base)):
-        if net is not None and net not in ("VSS", "VDD", "PA", "NQ", "NB"):
+        if net is not None and net not in ("VSS", "VDD", "PA", "NQ", "NB", "K"):
             SEGMENTS[(strip, index, row)] = [net, base[0], base[1]]
 
 
@@ -79,6 +84,15 @@ for net, y, members in TRACKS:
         segment = _segment(member, net)
         segment[1] = min(segment[1], y - VIA_REACH)
         segment[2] = max(segment[2], y + VIA_REACH)
+
+# M1.d, a stub too short for its area stretched away from its track, on the 5 nm grid
+LEAST = R["M1.d"] / R["Cnt.a"]
+for (strip, index, row), segment in SEGMENTS.items():
+    short = LEAST - (segment[2] - segment[1])
+    if short > 0 and row == "p":
+        segment[2] = math.ceil((segment[2] + short) / 0.005 - 1e-6) * 0.005
+    elif short > 0:
+        segment[1] = math.floor((segment[1] - short) / 0.005 + 1e-6) * 0.005
 
 # PIN REACH
 for net, member in PINS_AT.items():
