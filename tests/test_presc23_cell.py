@@ -15,7 +15,7 @@ from tech import template as T
 from tech.sg13g2_rhd import RULES as R
 from tests.test_div2_cell import labels, pin_metal
 
-SITES = 29
+SITES = 32
 PAD = (R["V1.a"] + 2 * R["V1.c"], R["V1.a"] + 2 * R["V1.c1"])
 VIA_Y = 4.20
 PIN_TOP = 4.60

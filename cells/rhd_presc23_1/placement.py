@@ -3,65 +3,56 @@
 # column carries vertical Metal1, one wire where both rows share a net, else one wire a row. Joins
 # between columns run on horizontal Metal2 tracks, none above y = 3.73, with a Via1 on each member,
 # so that every pin takes a Via1 at y = 4.20 over the top of the cell Metal2.
-from layout.columns import GAP, PITCH
+import math
+
+from layout.columns import place
 from tech import template as T
 from tech.sg13g2_rhd import RULES as R
 
 KIND = "drawn"
-SITES = 29
+SITES = 32
 
-# STRIPS, as (kind, NMOS net, PMOS net); None where a row has no device. A row may stop and start
-# again after an empty gate column, which leaves 0.50 um of Activ space. Stack nodes N1, P2, M1, R1,
-# M2 and R2 are contacted diffusions joined to nothing, so that both rows keep the column pitch.
-# Second stage of the first flip-flop (XN3, XN4, XP4), its third stage (XN5, XN6, XP5) and the
-# output inverter's PMOS (XP11).
+# STRIPS, as (kind, NMOS net, PMOS net); None where a row has no device. Stack nodes N1, P2, P3, M1,
+# R1, M2, R2, K1 and K2 are contacted diffusions joined to nothing, so that both rows keep the
+# column pitch.
+# Second flip-flop: its second and third stages (XN8 to XN11, XP9), its keeper (XP14, with XP15
+# narrow from the left edge to the step at K2) and its first stage's pull-up (XP6 and XP7 in series).
+# The first column's VDD contact lies against the edge strap and reaches the rail through it.
 FIRST = [
-    ("d", "S1", "B1"), ("g", "CLK", "CLK"), ("d", "R1", "VDD"), ("g", "B1", "B1"), ("d", "VSS", "S1"),
-    ("g", "CLK", None), ("d", "M1", "Q"), ("g", "A1", "S1"), ("d", "B1", "VDD"),
+    ("d", None, "VDD"), ("g", None, "N2"), ("d", "S2", "K2"), ("g", "CLK", "CLK"), ("d", "R2", "S2"),
+    ("g", "B2", "B2"), ("d", "VSS", "VDD"), ("g", "CLK", "S1"), ("d", "M2", "P3"), ("g", "A2", "CLK"),
+    ("d", "B2", "A2"),
 ]
-# First stage of the first flip-flop (XN0 to XN2, XP0 to XP3) and the output inverter's NMOS (XN13).
-SECOND = [
-    ("d", "Q", "A1"), ("g", "S1", "CLK"), ("d", "VSS", "P2"), ("g", "S1", "S1"), ("d", "A1", "P1"),
-    ("g", "N2", "N2"), ("d", "N1", "VDD"), ("g", "MC", "MC"), ("d", "VSS", "P1"),
+# Inverters N2 = not S2 (XN12, XP10) and Q = not S1 (XN13, XP11) on the VDD and VSS column that
+# takes the inner strap.
+SECOND = [("d", "N2", "N2"), ("g", "S2", "S2"), ("d", "VSS", "VDD"), ("g", "S1", "S1"), ("d", "Q", "Q")]
+# First stage of the first flip-flop (XN0 to XN2, XP0 to XP3) and the second flip-flop's first
+# stage pull-down (XN7).
+THIRD = [
+    ("d", "VSS", "P1"), ("g", "MC", "MC"), ("d", "N1", "VDD"), ("g", "N2", "N2"), ("d", "A1", "P1"),
+    ("g", "S1", "S1"), ("d", "VSS", "P2"), ("g", "S1", "CLK"), ("d", "A2", "A1"),
 ]
-# Inverter N2 = not S2 (XN12, XP10), first stage of the second flip-flop (XN7; XP6 and XP7 in series,
-# XP7 in the fourth strip), and the VSS and VDD column that takes the inner strap.
-THIRD = [("d", "N2", "N2"), ("g", "S2", "S2"), ("d", "VSS", "VDD"), ("g", "S1", "S1"), ("d", "A2", "P3")]
-# XP7, then the second and third stages of the second flip-flop (XN8 to XN11, XP8, XP9).
+# Second and third stages of the first flip-flop (XN3 to XN6, XP4, XP5), its keeper (XP12, with XP13
+# narrow between the steps at K1 and VDD) and the second flip-flop's precharge (XP8).
 FOURTH = [
-    ("d", "B2", "P3"), ("g", "A2", "CLK"), ("d", "M2", "A2"), ("g", "CLK", None), ("d", "VSS", "S2"),
-    ("g", "B2", "B2"), ("d", "R2", "VDD"), ("g", "CLK", "CLK"), ("d", "S2", "B2"),
+    ("d", "S1", "B1"), ("g", "CLK", "CLK"), ("d", "R1", "VDD"), ("g", "B1", "B1"), ("d", "VSS", "S1"),
+    ("g", "CLK", "CLK"), ("d", "M1", "K1"), ("g", "A1", "Q"), ("d", "B1", "VDD"), ("g", None, "CLK"),
+    ("d", None, "B2"),
 ]
 STRIPS = [FIRST, SECOND, THIRD, FOURTH]
 WIDTHS = [(0.88, 1.24), (0.52, 1.24), (0.52, 1.24), (0.88, 1.24)]
-START = 0.16
-UNJOINED = ("VSS", "VDD", "N1", "P2", "M1", "R1", "M2", "R2")
+NARROW = {(0, 1, "p"): 0.30, (3, 7, "p"): 0.30}
+START = -0.06                     # Activ 0.18 from the side edge, for pSD.c and pSD.d against the tap's implant
+UNJOINED = ("VSS", "VDD", "N1", "P2", "P3", "M1", "R1", "M2", "R2", "K1", "K2")
 
-# COLUMNS AND STACKS, one stack for each run of devices in a row
-EDGE = R["Cnt.a"] / 2 + R["Cnt.c"]
-X, STACKS = {}, []
-left = START
-for strip, columns in enumerate(STRIPS):
-    for index in range(len(columns)):
-        X[(strip, index)] = round(left + EDGE + index * PITCH, 4)
-    for row, position in (("n", 1), ("p", 2)):
-        runs, run = [], []
-        for index, column in enumerate(columns):
-            if column[position] is None:
-                if run:
-                    runs.append(run)
-                run = []
-            else:
-                run.append(index)
-        if run:
-            runs.append(run)
-        for run in runs:
-            if columns[run[0]][0] != "d" or columns[run[-1]][0] != "d":
-                raise ValueError(f"strip {strip} {row}MOS run {run} must begin and end with a diffusion")
-            STACKS.append({"row": row, "x": round(X[(strip, run[0])] - EDGE, 4),
-                           "w": WIDTHS[strip][position - 1], "gap": GAP,
-                           "items": [columns[index][position] for index in run]})
-    left = X[(strip, len(columns) - 1)] + EDGE + R["Act.b"]
+STACKS, X = place(STRIPS, start=START, n_width=None, p_width=None, widths=WIDTHS, narrow=NARROW)
+
+# The edge column's Metal1 stops at its contact, so that, joined to the strap, it is 0.32 wide over
+# 0.26 only, under the 1.0 run of M1.e beside a neighbour's strap. The stack's other VDD column gets
+# its own wire to the rail below.
+for stack in STACKS:
+    if stack["row"] == "p" and stack["items"][0] == "VDD" and stack["x"] == START:
+        stack["rail"] = False
 
 # HEIGHTS
 HALF = R["Cnt.a"] / 2
@@ -75,22 +66,23 @@ N1_TOP = 1.18                                            # N1 over one contact i
 
 # METAL2 TRACKS: net, centre y and members (strip, column). An N wire and a P wire in one column keep
 # their vias 0.47 apart (two pads and M1.b), tracks over one another stand 0.41 apart, and no track
-# takes vias on neighbouring columns (V1.b), so A2 runs on two tracks joined in column (2, 4).
+# takes vias on neighbouring columns (V1.b). S1 runs on two tracks joined in column (1, 3), above CLK
+# in the first strip and below it in the third and fourth. A2 reaches column (0, 10) through the jog
+# below.
 TRACKS = [
-    ("N2", 0.55, [(1, 5), (2, 0)]),
-    ("A2", 1.135, [(2, 4), (3, 1)]),
-    ("Q", 1.545, [(0, 6), (1, 0)]),
-    ("S2", 1.545, [(2, 1), (3, 4), (3, 8)]),
-    ("A2", 1.955, [(2, 4), (3, 2)]),
-    ("A1", 2.015, [(0, 7), (1, 0), (1, 4)]),
-    ("B2", 2.365, [(3, 0), (3, 5), (3, 8)]),
-    ("S1", 2.485, [(0, 0), (0, 4), (0, 7), (1, 1), (1, 3), (2, 3)]),
-    ("P1", 2.895, [(1, 4), (1, 8)]),
-    ("P3", 2.895, [(2, 4), (3, 0)]),
-    ("B1", 2.955, [(0, 0), (0, 3), (0, 8)]),
-    ("CLK", 3.365, [(0, 1), (0, 5), (1, 1), (3, 1), (3, 3), (3, 7)]),
+    ("N2", 0.55, [(0, 1), (1, 0), (2, 3)]),
+    ("B2", 0.96, [(0, 5), (0, 10), (3, 10)]),
+    ("A2", 1.37, [(0, 9), (2, 8)]),
+    ("S2", 1.78, [(0, 2), (0, 4), (1, 1)]),
+    ("S1", 1.78, [(1, 3), (2, 5), (2, 7), (3, 0), (3, 4)]),
+    ("A1", 2.19, [(2, 4), (2, 8), (3, 7)]),
+    ("CLK", 2.60, [(0, 3), (0, 7), (0, 9), (2, 7), (3, 1), (3, 5), (3, 9)]),
+    ("P1", 3.01, [(2, 0), (2, 4)]),
+    ("B1", 3.01, [(3, 0), (3, 3), (3, 8)]),
+    ("S1", 3.07, [(0, 7), (1, 3)]),
+    ("Q", 3.48, [(1, 4), (3, 7)]),
 ]
-PINS_AT = {"CLK": (0, 1), "Q": (0, 6), "MC": (1, 7)}
+PINS_AT = {"CLK": (0, 3), "MC": (2, 1), "Q": (3, 7)}
 
 # METAL1 SEGMENTS: [low, high] of each column's wire, keyed by (strip, column, row), row "np" where both
 # rows share the net or one row is empty; supply columns and the stack nodes keep the Metal1 that
@@ -132,6 +124,20 @@ for net, y, members in TRACKS:
         segment[1] = min(segment[1], y - VIA_REACH)
         segment[2] = max(segment[2], y + VIA_REACH)
 
+# A2 JOG: the drain of XP7 comes down its column to the height of the gate pad of XN8 beside it,
+# where a Metal1 jog joins them, since vias on the two neighbouring columns would break V1.b.
+_segment((0, 10), "A2")[1] = N_PAD[0]
+WIRES.append(("A2", round(X[(0, 9)] - HALF, 4), N_PAD[0], round(X[(0, 10)] + HALF, 4), N_PAD[1]))
+
+# M1.d, a stub too short for its area stretched away from its track, on the 5 nm grid
+LEAST = R["M1.d"] / R["Cnt.a"]
+for (strip, index, row), segment in SEGMENTS.items():
+    short = LEAST - (segment[2] - segment[1])
+    if short > 0 and row == "p":
+        segment[2] = math.ceil((segment[2] + short) / 0.005 - 1e-6) * 0.005
+    elif short > 0:
+        segment[1] = math.floor((segment[1] - short) / 0.005 + 1e-6) * 0.005
+
 # PIN REACH
 for net, member in PINS_AT.items():
     _segment(member, net)[2] = PIN_TOP
@@ -141,10 +147,14 @@ for (strip, index, row), (net, low, high) in SEGMENTS.items():
     WIRES.append((net, round(x - HALF, 4), round(low, 4), round(x + HALF, 4), round(high, 4)))
 
 # STACK NODE STUB
-x = X[(1, 6)]
+x = X[(2, 2)]
 WIRES.append(("N1", round(x - HALF, 4), N_CONTACTS[0.52][0], round(x + HALF, 4), N1_TOP))
 
-# INNER STRAPS: one on the VSS and VDD column of the third strip, since the cell is wider than 11.04 um (RH.GR.d)
-INNER_STRAPS = (X[(2, 2)],)
+# VDD of the first strip's middle column, to the rail
+x = X[(0, 6)]
+WIRES.append(("VDD", round(x - HALF, 4), P_CONTACTS[0], round(x + HALF, 4), T.VDD_Y))
+
+# INNER STRAPS: one on the VSS and VDD column of the second strip, since the cell is wider than 11.04 um (RH.GR.d)
+INNER_STRAPS = (X[(1, 2)],)
 
 PINS = {net: (X[member], 4.3) for net, member in PINS_AT.items()}
