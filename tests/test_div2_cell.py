@@ -142,6 +142,16 @@ def test_each_pin_takes_a_via1_pad_with_space_on_both_sides(drawn, net):
     assert pad.separation_check(others, nm(R["M1.b"])).is_empty()
 
 
+def pmos_gate_widths(layout, cell):
+    zone = kdb.Region(kdb.Box(0, nm(T.PMOS_ZONE[0]), cell.bbox().right, nm(T.PMOS_ZONE[1])))
+    gates = (region(layout, cell, "GatPoly") & region(layout, cell, "Activ") & zone).merged()
+    return sorted(round(gate.bbox().height() * layout.dbu, 3) for gate in gates.each())
+
+
+def test_pmos_gates_with_the_narrow_keeper(drawn):
+    assert pmos_gate_widths(*drawn) == [0.30] + [1.24] * 6
+
+
 def test_metal2_stays_in_its_band(drawn):
     layout, cell = drawn
     extent = region(layout, cell, "Metal2").bbox()

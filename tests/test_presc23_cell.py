@@ -13,7 +13,7 @@ from layout.geometry import layer, nm, read_cell, region
 from layout.template import TemplateError, strap_contacts
 from tech import template as T
 from tech.sg13g2_rhd import RULES as R
-from tests.test_div2_cell import labels, pin_metal
+from tests.test_div2_cell import labels, pin_metal, pmos_gate_widths
 
 SITES = 32
 PAD = (R["V1.a"] + 2 * R["V1.c"], R["V1.a"] + 2 * R["V1.c1"])
@@ -78,6 +78,10 @@ def test_each_pin_takes_a_via1_pad_with_space_on_both_sides(drawn, net):
     pad = kdb.Region(kdb.Box(x - nm(PAD[0] / 2), nm(VIA_Y - PAD[1] / 2), x + nm(PAD[0] / 2), nm(VIA_Y + PAD[1] / 2)))
     assert (pad & others).is_empty()
     assert pad.separation_check(others, nm(R["M1.b"])).is_empty()
+
+
+def test_pmos_gates_with_the_two_narrow_keepers(drawn):
+    assert pmos_gate_widths(*drawn) == [0.30] * 2 + [1.24] * 14
 
 
 def test_metal2_stays_in_its_band(drawn):
