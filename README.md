@@ -34,7 +34,7 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 | rhd_dfftg_1 | D flip-flop, rising edge, static transmission-gate latches | 23 | 55.64 | klayout.db (`layout/draw.py`) |
 | rhd_inv_1 | Y = !A | 3 | 7.26 | klayout.db (`layout/draw.py`) |
 | rhd_div2_1 | TSPC divide-by-2, Q toggles on every rising CLK | 15 | 36.29 | klayout.db (`layout/draw.py`) |
-| rhd_presc23_1 | TSPC divide-by-2/3, MC high divides by 3 | 29 | 70.16 | klayout.db (`layout/draw.py`) |
+| rhd_presc23_1 | TSPC divide-by-2/3, MC high divides by 3 | 32 | 77.41 | klayout.db (`layout/draw.py`) |
 | rhd_buf_1 | X = A, the block's clock and output buffer | 5 | 12.10 | klayout.db (`layout/draw.py`) |
 | rhd_tiehi | HI = 1 | 3 | 7.26 | klayout.db (`layout/draw.py`) |
 | rhd_tielo | LO = 0 | 4 | 9.68 | klayout.db (`layout/draw.py`) |

@@ -11,12 +11,15 @@ True single-phase clock (TSPC) divide-by-2/3 prescaler, rising edge, with no res
 
 ## Circuit
 
-The cell holds two nine-transistor TSPC D flip-flops whose state nodes S1 and S2 are the two state bits, a static inverter N2 = not S2, and an output inverter Q = not S1, so that the external load never sits on a dynamic node.
+The cell holds two nine-transistor TSPC D flip-flops whose state nodes S1 and S2 are the two state bits, a clocked keeper on each state bit, a static inverter N2 = not S2, and an output inverter Q = not S1, so that the external load never sits on a dynamic node.
 
 - The first flip-flop's first stage is a merged NOR-AND gate. While CLK is low it sets A1 = not (S1 or (N2 and MC)). Its pull-up is XP0 (N2) and XP1 (MC) in parallel, then XP2 (S1) and XP3 (CLK) in series. Its pull-down is XN0 (S1) in parallel with XN1 (N2) and XN2 (MC) in series.
 - The second stages precharge B1 and B2 while CLK is low and discharge them while CLK is high if A1 or A2 is high.
 - The third stages drive S1 and S2 to the inverse of B1 and B2 while CLK is high.
 - The second flip-flop's first stage is an inverter of S1 (XP6 and XP7 in series, XN7), so S2 takes not S1 at each edge.
+- The keepers hold a high state bit at VDD while CLK is low: XP12 (CLK) and XP13 (Q) in series from S1 to VDD, and XP14 (CLK) and XP15 (N2) from S2. Q and N2 are the inverses of S1 and S2, so each keeper conducts only while its bit is high.
+
+The keepers mend a slow falling CLK edge at ff (1.32 V, -40 C), as in rhd_div2_1. While CLK falls, the precharge device starts to lift B1 or B2 before XN5 or XN10 has turned off, so the third stage pulls a high state bit part way down. The next edge then depends on the slew of the falling edge, which Liberty cannot index. With the keepers each high state bit is back at VDD before every rising edge.
 
 At each rising edge of CLK the state moves as follows.
 
@@ -31,13 +34,13 @@ At each rising edge of CLK the state moves as follows.
 | high | 10 | 00 | 0 |
 | high | 11 | 00 | 0 |
 
-With MC low the cell runs 00, 11, 00, so Q toggles on every edge. With MC high it runs 00, 01, 11, 00, and Q reads 1, 1, 0. MC acts only in state 00, where it decides between 11 and 01. State 10 is used in neither mode and leaves for 00 at the first edge, so every start state is on its cycle within one clock period in both modes. The stack nodes between series devices are P1, P2 and N1 in the merged gate, M1, R1, P3, M2 and R2 in the flip-flops.
+With MC low the cell runs 00, 11, 00, so Q toggles on every edge. With MC high it runs 00, 01, 11, 00, and Q reads 1, 1, 0. MC acts only in state 00, where it decides between 11 and 01. State 10 is used in neither mode and leaves for 00 at the first edge, so every start state is on its cycle within one clock period in both modes. The stack nodes between series devices are P1, P2 and N1 in the merged gate, M1, R1, P3, M2 and R2 in the flip-flops, and K1 and K2 in the keepers.
 
 ## Power-up state
 
 The cell has no reset, and it can power up in any of its four states. Its state 0, S1 and S2 low, is declared to signoff in `signoff/rhd.toml` as `start = {S1 = "0", S2 = "0"}`. Liberty takes this as state 0 of its statetable. The Verilog model takes the power-up state from its parameter START, whose default is this declared state (2'b00), because signoff takes one start a cell and its logic check simulates the model from its default. A user who needs another power-up state sets START.
 
-`start.py` sets each of the 64 rail combinations of the six dynamic nodes A1, B1, S1, A2, B2 and S2 with `.ic`, with CLK starting low and starting high, in each mode, and clocks the schematic at 500 MHz through rhd_inv_1 with Q loaded by two rhd_inv_1 inputs. After a lock window of four output periods it samples Q in the middle of 12 input periods and sets the samples against the mode's ratio at its best phase. At tt all 256 starts divide, each with a lock of 0 output periods (`python cells/rhd_presc23_1/start.py --jobs 6`, 5.7 minutes on 6 cores, on the working tree at 2e53e4b plus this check). The signoff ratio bench covers the four states of S1 and S2 in each mode, with the other dynamic nodes at the levels that hold each state.
+`start.py` sets each of the 64 rail combinations of the six dynamic nodes A1, B1, S1, A2, B2 and S2 with `.ic`, with CLK starting low and starting high, in each mode, and clocks the schematic at 500 MHz through rhd_inv_1 with Q loaded by two rhd_inv_1 inputs. After a lock window of four output periods it samples Q in the middle of 12 input periods and sets the samples against the mode's ratio at its best phase. It leaves K1 and K2 to the operating point, and it has not been run in full since the keepers were added. Its unit test in `tests/test_presc23_cell.py` runs the start 000000 in divide-by-2 at tt, which divides on the working tree at commit 0664de1. The signoff ratio bench covers the four states of S1 and S2 in each mode, with the other dynamic nodes at the levels that hold each state.
 
 ## Dynamic nodes
 
@@ -47,7 +50,7 @@ The cell has no reset, and it can power up in any of its four states. Its state 
 |---|---|---|
 | A1, A2 | CLK high (holds_at_clk = 1) | XP3 or XP7 is off, so the node can only be pulled down |
 | B1, B2 | CLK high (holds_at_clk = 1) | the precharge device is off; the node floats high when A1 or A2 was low at the edge |
-| S1, S2 | CLK low (holds_at_clk = 0) | the third stage's NMOS stack is off and B1 or B2 is precharged, so both of its devices are off |
+| S1, S2 | CLK low (holds_at_clk = 0) | the third stage's NMOS stack is off and B1 or B2 is precharged, so both of its devices are off. A high bit is held at VDD by its keeper, and a low bit floats |
 
 N2 and Q are static.
 
@@ -67,77 +70,79 @@ N2 and Q are static.
 | XP9, XN10, XN11 | third of S2 | S2 | 1.24, 0.88, 0.88 | as the first flip-flop |
 | XP10, XN12 | N2 | N2 = not S2 | 1.24, 0.52 | drives two gates of the merged stage |
 | XP11, XN13 | output | Q = not S1 | 1.24, 0.52 | output inverter, small to limit the load on S1 |
+| XP12, XP14 | keepers | S1, CLK, K1 and S2, CLK, K2 | 1.24 | restore the bit in the low phase, at the width of rhd_div2_1's XP5, whose narrower trials failed at ff and 125 C |
+| XP13, XP15 | keepers | K1, Q, VDD and K2, N2, VDD | 0.30 | the least contacted Activ (Cnt.a + 2 Cnt.c), to keep the load on Q and N2 small |
 
-Every device is one finger with L = 0.13 um, within the template's zones (0.88 um NMOS, 1.24 um PMOS).
+Every device is one finger with L = 0.13 um, within the template's zones (0.88 um NMOS, 1.24 um PMOS). The keepers take the sizes of rhd_div2_1's keeper, which schematic runs with an ideal clock, a 5 ns period and Q on 0.5 fF found to give the same rise of Q for every pair of CLK rise and fall slews at tt, ss, ff and ff at 125 C.
 
 ### Loop delay
 
-The deck `delays.sp` clocks the schematic at 1 GHz from state 00 in each mode and measures each stage from the 50% crossing of its input to that of its output (ps):
+The deck `delays.sp` clocks the schematic at 1 GHz from state 00 in each mode and measures each stage from the 50% crossing of its input to that of its output (ps). The figures are from runs on commit 0664de1, in a folder set up as for rhd_div2_1 (`corner.inc` with `.lib cornerMOSlv.lib mos_tt`, `.temp 25`, `.param vd=1.2`, and the ss equivalents with 1.08 V and 125 C):
 
 | stage | mode | tt | ss |
 |---|---|---|---|
-| CLK rise to B1 fall (XN3, XN4) | both | 55.6 | 88.2 |
-| B1 fall to S1 rise (XP5) | both | 52.1 | 81.4 |
-| CLK rise to B2 fall (XN8, XN9) | divide by 3 | 53.9 | 84.8 |
-| B2 fall to S2 rise (XP9) | divide by 3 | 38.2 | 60.7 |
-| S2 rise to N2 fall | divide by 3 | 32.6 | 52.2 |
-| CLK fall to A1 rise (XP0, XP2, XP3) | divide by 3 | 55.3 | 87.8 |
-| CLK fall to A1 rise (XP1, XP2, XP3) | divide by 2 | 43.8 | 69.9 |
-| CLK rise to S1 fall (XN5, XN6) | both | 62.3 | 96.2 |
-| S1 rise to A1 fall (XN0) | divide by 3 | 29.2 | 48.2 |
-| S1 rise to Q fall | both | 54.6 | 85.7 |
-| S1 fall to Q rise | divide by 3 | 48.4 | 76.2 |
+| CLK rise to B1 fall (XN3, XN4) | divide by 2 | 58.0 | 91.5 |
+| CLK rise to B1 fall (XN3, XN4) | divide by 3 | 60.2 | 94.6 |
+| B1 fall to S1 rise (XP5) | divide by 2 | 53.6 | 84.1 |
+| B1 fall to S1 rise (XP5) | divide by 3 | 54.5 | 85.4 |
+| CLK rise to B2 fall (XN8, XN9) | divide by 3 | 56.3 | 89.1 |
+| B2 fall to S2 rise (XP9) | divide by 3 | 40.6 | 64.9 |
+| S2 rise to N2 fall | divide by 3 | 35.6 | 57.2 |
+| CLK fall to A1 rise (XP0, XP2, XP3) | divide by 3 | 58.4 | 93.0 |
+| CLK fall to A1 rise (XP1, XP2, XP3) | divide by 2 | 45.3 | 72.6 |
+| CLK rise to S1 fall (XN5, XN6) | both | 79.0 | 121.5 |
+| S1 rise to A1 fall (XN0) | divide by 3 | 30.3 | 50.2 |
+| S1 rise to Q fall | both | 58.0 | 91.2 |
+| S1 fall to Q rise | divide by 3 | 52.5 | 83.0 |
 
-The high phase must hold CLK to B1 to S1, 107.7 ps at tt and 169.6 ps at ss, in both modes. In divide-by-3 mode the path through the second flip-flop is longer: CLK to B2 to S2 to N2 takes 124.7 ps at tt and 197.7 ps at ss, and A1 can only start to rise once N2 has fallen and CLK is low, then takes 55 ps at tt and 88 ps at ss. In divide-by-3 mode A1 is high 124.7 + 55.3 = 180 ps after the edge at tt (285.5 ps at ss). These stage delays of the schematic bound no clock rate of the extracted cell, and no fmax is estimated from them here. The locked rows ask for 3 GHz at tt and 1.8 GHz at ss, and the fmax bench of a later issue measures the extracted cell.
-
-The figures above are from `delays.sp` on the schematic, run on the working tree at 472925d plus the uncommitted changes of issue 12, in a folder set up as for rhd_div2_1 (`corner.inc` with `.lib cornerMOSlv.lib mos_tt`, `.temp 25`, `.param vd=1.2`, and the ss equivalents with 1.08 V and 125 C).
+The high phase must hold CLK to B1 to S1, 111.6 ps at tt and 175.6 ps at ss in divide-by-2 mode, 114.7 ps and 180.0 ps in divide-by-3 mode. In divide-by-3 mode the path through the second flip-flop is longer: CLK to B2 to S2 to N2 takes 132.5 ps at tt and 211.2 ps at ss, and A1 can only start to rise once N2 has fallen and CLK is low. The fall of S1 is slowed by its keeper, which XN5 and XN6 overcome while CLK rises and XP12 turns off. These stage delays of the schematic bound no clock rate of the extracted cell, and no fmax is estimated from them here. The locked rows ask for 3 GHz at tt and 1.8 GHz at ss, and the fmax bench of a later issue measures the extracted cell.
 
 ## Layout
 
-The cell is drawn by our klayout.db generator from `placement.py`, in four diffusion strips whose NMOS and PMOS columns line up at 0.40 um, as in rhd_div2_1. It is 29 sites wide (13.92 um by 5.04 um, 70.16 um2).
+The cell is drawn by our klayout.db generator from `placement.py`, in four diffusion strips whose NMOS and PMOS columns line up at 0.40 um, as in rhd_div2_1. It is 32 sites wide (15.36 um by 5.04 um, 77.41 um2).
 
-| strip | NMOS (width) | PMOS (1.24 um) | columns |
+| strip | NMOS (width) | PMOS (1.24 um unless narrow) | columns |
 |---|---|---|---|
-| first | second and third stages of the first flip-flop, XN3 to XN6 (0.88 um) | XP4 and XP5, then XP11 of the output inverter | 9 |
-| second | first stage of the first flip-flop, XN0 to XN2, and XN13 of the output inverter (0.52 um) | XP0 to XP3 | 9 |
-| third | XN12 of the N2 inverter and XN7 (0.52 um) | XP10 of the N2 inverter and XP6 | 5 |
-| fourth | second and third stages of the second flip-flop, XN8 to XN11 (0.88 um) | XP7, then XP8 and XP9 | 9 |
+| first | second and third stages of the second flip-flop, XN8 to XN11 (0.88 um), from the third column | XP15 (0.30 um), XP14, XP9, XP6 and XP7 | 11 |
+| second | XN12 and XN13 of the two inverters (0.52 um) | XP10 and XP11 | 5 |
+| third | first stage of the first flip-flop, XN0 to XN2, and XN7 (0.52 um) | XP1, XP0, XP2 and XP3 | 9 |
+| fourth | second and third stages of the first flip-flop, XN3 to XN6 (0.88 um) | XP4, XP5, XP12, XP13 (0.30 um) and XP8 | 11 |
 
-The NMOS rows take two finger widths, and their diffusion runs must end at B1, S1, B2, S2, N2, Q and A2 and at one VSS source (there are nine), so they need four runs. Four strips of 32 columns in all are therefore the fewest at this pitch, and with the strap keep-outs they need at least 13.75 um, more than 28 sites give. The PMOS rows need at least five runs, because VDD has nine sources and P1 three terminals, and they take six. The first and fourth strips each carry two PMOS runs, separated by an empty gate column that leaves 0.50 um of Activ space. A row that stops and starts again in this way is built by `placement.py` itself, since `layout/columns.py` accepts empty columns only at a strip end. The stack nodes N1, P2, M1, R1, M2 and R2 are contacted diffusions joined to nothing. N1 sits over a single contact of a 0.52 um finger, so its Metal1 is drawn up to y = 1.18 um to meet M1.d. P1 is contacted twice in the second strip, and P3 once in each of the third and fourth strips, and both are joined on Metal2.
+The keepers add four PMOS gates to the twelve, and every PMOS row now runs its strip without a break. The PMOS rows need at least four runs, because VDD, P1, A1, B1, A2, B2, N2 and Q are each on an odd number of PMOS terminals, and the NMOS rows need four runs as well. Four strips of 16 gate columns, 36 columns in all, are therefore the fewest at this pitch. Their first and last columns stand 14.33 um apart, which 31 sites cannot hold beside the edge straps. In 32 sites they fit only because the first column is a VDD source whose contact lies against the left edge strap, as in rhd_inv_1, so that it reaches the rail through the strap. That column's Metal1 stops at its one contact, so the joined metal is 0.32 um wide over 0.26 um only, under the 1.0 um run that makes it wide metal for M1.e. Device Activ starts 0.18 um from the left edge, for pSD.c and pSD.d against the tap's implant, and ends 0.55 um from the right edge.
 
-Every column carries vertical Metal1, one wire where both rows share a net, else one wire a row. Joins between columns run on horizontal Metal2 tracks with one Via1 on each member, all between y = 0.45 um and y = 3.465 um:
+XP13 and XP15 are 0.30 um wide, bottom-aligned in the PMOS zone, and the PMOS Activ steps at the contacted diffusions beside them: at K2 and at the strip's left end for XP15, at K1 and at the VDD source shared with XP8 for XP13. Each step keeps its contacts over the full 1.24 um, and the wide Activ ends Cnt.c beyond the contact, 0.185 um from the narrow gate's poly (Gat.d is 0.07 um). The stack nodes N1, P2, P3, M1, R1, M2, R2, K1 and K2 are contacted diffusions joined to nothing. N1 sits over a single contact of a 0.52 um finger, so its Metal1 is drawn up to y = 1.18 um to meet M1.d. The VDD source in the middle of the first strip has its own Metal1 to the rail, since its stack draws none.
+
+Every column carries vertical Metal1, one wire where both rows share a net, else one wire a row. Joins between columns run on horizontal Metal2 tracks with one Via1 on each member, all between y = 0.45 um and y = 3.58 um:
 
 | net | track centre y (um) | net | track centre y (um) |
 |---|---|---|---|
-| N2 | 0.55 | B2 | 2.365 |
-| A2 | 1.135 and 1.955 | S1 | 2.485 |
-| Q, S2 | 1.545 | P1, P3 | 2.895 |
-| A1 | 2.015 | B1 | 2.955 |
-| CLK | 3.365 | | |
+| N2 | 0.55 | A1 | 2.19 |
+| B2 | 0.96 | CLK | 2.60 |
+| A2 | 1.37 | P1, B1 | 3.01 |
+| S2, S1 | 1.78 | S1 | 3.07 |
+| Q | 3.48 | | |
 
-Three rules set these heights. Where a column carries one net in its NMOS row and another in its PMOS row, the two vias stand at least 0.47 um apart (two Via1 pads of 0.29 um and M1.b), so the lower net must run on a lower track. Tracks that overlap in x stand at least 0.41 um apart. Two vias on neighbouring columns are only 0.21 um apart in x, under V1.b (0.22 um), so no track takes vias on neighbouring columns. In the fourth strip A2 reaches a gate and a drain on neighbouring columns, so it runs on two tracks, joined through the A2 drain of XN7 in the third strip. Several of these spacings are met exactly, with no margin.
+Three rules set these heights. Where a column carries one net in its NMOS row and another in its PMOS row, the two vias stand at least 0.47 um apart (two Via1 pads of 0.29 um and M1.b), so the lower net must run on a lower track. Tracks that overlap in x stand at least 0.41 um apart. Two vias on neighbouring columns are only 0.21 um apart in x, under V1.b (0.22 um), so no track takes vias on neighbouring columns. S1 runs below CLK in the third and fourth strips and above it in the first, where the gate of XN9 (CLK) lies under that of XP6 (S1), so it takes two tracks joined in the S1 gate column of the second strip. In the first strip A2 reaches the gate of XN8 and the drain of XP7 on neighbouring columns, so a Metal1 jog at the height of the NMOS gate pad joins them, and the A2 track takes its via on the gate column alone. Several of these spacings are met exactly, with no margin.
 
 | pin | column, x from the cell's left edge (um) | Metal1 | Via1 room |
 |---|---|---|---|
-| CLK | 0.95 | gates of XN5 and XP4, from y = 1.45 to 4.60 um | pad of 0.21 by 0.29 um centred at y = 4.20 um, 0.215 um from the Metal1 on both sides |
-| Q | 2.95 | drain of XP11, from y = 1.40 to 4.60 um | the same pad, 0.47 um or more from other Metal1 |
-| MC | 7.06 | gates of XN2 and XP1, from y = 1.45 to 4.60 um | the same pad, 0.215 um from the Metal1 on both sides |
+| CLK | 1.53 | gates of XN10 and XP14, from y = 1.45 to 4.60 um | pad of 0.21 by 0.29 um centred at y = 4.20 um, 0.215 um from the Metal1 on both sides |
+| MC | 7.35 | gates of XN2 and XP1, from y = 1.45 to 4.60 um | the same pad, 0.215 um from the Metal1 on both sides |
+| Q | 13.46 | gate of XP13, from y = 2.97 to 4.60 um | the same pad, 0.215 um from the Metal1 on both sides |
 
-The pins stand 2.00 um and 4.11 um apart. Device Activ starts 0.40 um from the left edge and ends 0.49 um from the right edge, and no source column joins an edge strap.
+The pins stand 5.82 um and 6.11 um apart. The cell is wider than 11.04 um, so it takes one inner strap for RH.GR.d, on the VSS and VDD column between the two inverters at x = 5.64 um. Its stripe contacts leave gaps of 5.47 um and 9.55 um to those of the edge straps.
 
-The cell is wider than 11.04 um, so it takes one inner strap for RH.GR.d, on the VSS and VDD column in the middle of the third strip at x = 8.77 um. Its stripe contacts leave gaps of 8.60 um and 4.98 um to those of the edge straps.
-
-The GDS, LEF and extracted netlist are built by `make library`, as for every cell. The cell passes drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, rebuilt and routed in `signoff run signoff/rhd.toml` on the working tree that became commit 16f1ca7, where LVS matched its 26 devices and 5 ports and the extracted wiring is 21.43 fF.
+The cell passes drc, abutment, lvs, pex, lef and original in `signoff run signoff/rhd.toml --only drc,abutment,lvs,pex,lef,original`, run on commit a9fce10 with the layouts and LEF built by `make library JOBS=2`.
 
 ## Area
 
 | cell | sites | height (um) | area (um2) | ratio |
 |---|---|---|---|---|
-| rhd_presc23_1 | 29 | 5.04 | 70.16 | 0.72 |
+| rhd_presc23_1 | 32 | 5.04 | 77.41 | 0.79 |
 | two sg13g2_dfrbpq_1 | 2 x 27 (of 0.48 um) | 3.78 | 97.98 | 1 |
 
 The kit has no prescaler cell. A divide-by-2/3 from the kit takes two flip-flops, and sg13g2_dfrbpq_1 is the nearest. The gate into the first flip-flop and the inverters would come on top of the two flip-flops.
 
 ## Figures
 
-The ratio bench in both modes and across changes of MC is described in the library's Results note, section Prescaler, and the characterised timing in its Characterisation note, section Prescaler. In the signoff run of commit 16f1ca7 the cell divided from every start state in both modes and after all 40 changes of MC, with no wrong sample, a lock of 0 output periods and no breach at tt, ss and ff.
+The ratio bench in both modes and across changes of MC is described in the library's Results note, section Prescaler, and the characterised timing in its Characterisation note, section Prescaler. Those figures are of the cell before the keepers were added, and neither bench has been run on this cell.
