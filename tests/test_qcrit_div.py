@@ -520,11 +520,15 @@ def test_listed_case_that_no_longer_applies_fails(monkeypatch):
 
 
 # HAND CHECK ON THE EXTRACTED NETLIST
+QB_LOW = Case(("QB",), (-1,), "div2", 0, 0)
+
+
 def test_qb_critical_charge_against_its_capacitance(tmp_path):
-    """QB of rhd_div2_1 floats high through the low phase of cycle 1, with no device to restore it. Its extracted
-    wire capacitance alone takes C VDD / 2 to reach mid-supply, so that is a lower bound. With the gate capacitance
-    of its four loads (Liberty's rhd_inv_1 pin A over its gate width) the same charge is an estimate that leaves
-    out the drain junctions of XP3 and XN3, and the bisected figure lies within a factor of 2 above it."""
+    """QB of rhd_div2_1 floats low through the low phase of cycle 0, with no device to restore it, since the keeper
+    holds only a high QB. Its extracted wire capacitance alone takes C VDD / 2 to reach mid-supply, so that is a
+    lower bound. With the gate capacitance of its four loads (Liberty's rhd_inv_1 pin A over its gate width) the
+    same charge is an estimate that leaves out the drain junctions of XP3, XP5 and XN3, and the bisected figure lies
+    within a factor of 2 above it."""
     netlists = [ROOT / "build" / "extracted" / f"{cell}.spice" for cell in ("rhd_div2_1", "rhd_inv_1")]
     corner, header = prepare(tmp_path, "tt")
     liberty = ROOT / "build" / "lib" / "tt" / f"{corner.liberty}.lib"
@@ -534,9 +538,9 @@ def test_qb_critical_charge_against_its_capacitance(tmp_path):
     bound, estimate = wire * corner.vdd / 2 * 1e15, (wire + gate) * corner.vdd / 2 * 1e15
 
     prepared = qcrit_div.setup("rhd_div2_1", netlists, header, corner.vdd, tmp_path, None, True)
-    charges = qcrit_div.strike_runs("rhd_div2_1", prepared, [(SINGLE, "short")], header, corner.vdd, tmp_path,
+    charges = qcrit_div.strike_runs("rhd_div2_1", prepared, [(QB_LOW, "short")], header, corner.vdd, tmp_path,
                                     "hand", spiceinit=True)
-    found = charges[(SINGLE, "short")]
+    found = charges[(QB_LOW, "short")]
     print(f"QB: wire to mid-supply {bound:.2f} fC, wire and gates {estimate:.2f} fC, bisected {found:.2f} fC")
 
     assert found is not None and math.isfinite(found)

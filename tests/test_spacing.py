@@ -360,7 +360,7 @@ def test_div2_drain_space_by_hand(tmp_path):
     cdl = write_cdl(ROOT / "cells/rhd_div2_1/rhd_div2_1.spice", tmp_path / "rhd_div2_1.cdl")
     lvsdb = run_lvs(ROOT / "build/gds/rhd_div2_1.gds", cdl, tmp_path / "lvs", "rhd_div2_1")
     drains, counts, dbu = read_drains(lvsdb, "rhd_div2_1", ["A", "QB"])
-    assert counts == {"A": {"nmos": 1, "pmos": 1}, "QB": {"nmos": 1, "pmos": 1}}
+    assert counts == {"A": {"nmos": 1, "pmos": 1}, "QB": {"nmos": 1, "pmos": 2}}   # XP3 and XP5 share QB's PMOS drain
     assert set(drains["A"]) == {"nmos", "pmos"} and set(drains["QB"]) == {"nmos", "pmos"}
     assert region_distance(drains["A"]["nmos"], drains["QB"]["nmos"]) * dbu == pytest.approx(A_QB_UM, abs=1e-6)
     assert A_QB_UM == pytest.approx(1.01)
