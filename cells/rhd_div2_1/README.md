@@ -20,7 +20,7 @@ The core is the nine-transistor TSPC D flip-flop (positive edge) with its invert
 
 At a rising edge QB takes the inverse of its previous value, so the cell divides by 2. The stack nodes between series devices are PA (XP0 and XP1), NB (XN1 and XN2), NQ (XN3 and XN4) and K (XP5 and XP6).
 
-The keeper mends a slow falling CLK edge at ff (1.32 V, -40 C). While CLK falls, XP2 starts to precharge B before XN3 has turned off, so the third stage pulls QB part way down through XN3 and XN4, to about 1.04 V after a 0.45 ns fall and 1.21 V after a 0.005 ns fall. Without the keeper QB then floats at that level through the low phase, and the next rise of Q depends on the slew of the falling edge, which Liberty cannot index. With the keeper QB is back at VDD before every rising edge.
+The keeper mends a slow falling CLK edge at ff (1.32 V, -40 C). While CLK falls, XP2 starts to precharge B before XN3 has turned off, so the third stage pulls QB part way down through XN3 and XN4, to about 1.04 V after a 0.45 ns fall and 1.21 V after a 0.005 ns fall (schematic runs of 2026-12-21 on commit 34334be, ideal clock, 5 ns period, Q on 0.5 fF). Without the keeper QB then floats at that level through the low phase, and the next rise of Q depends on the slew of the falling edge, which Liberty cannot index. With the keeper QB is back at VDD before every rising edge.
 
 ## Power-up state
 
@@ -60,7 +60,7 @@ Q is static. The critical-charge bench of this cell is a later issue.
 
 Every device is one finger with L = 0.13 um, within the template's zones (0.88 um NMOS, 1.24 um PMOS). The layout gives each diffusion row of a strip one width, so XP2 takes XP3's width and XP4 takes that of XP0 and XP1, except where a gate is drawn narrower than its row (XP6).
 
-The keeper's sizes come from schematic runs with an ideal clock, a 5 ns period and Q on 0.5 fF. With them the rise of Q was the same for every pair of CLK rise and fall slews at tt, ss, ff and ff at 125 C.
+The keeper's sizes come from schematic runs of 2026-12-21 with the same clock and load. With them the rise of Q was the same for every pair of CLK rise and fall slews at tt, ss, ff and ff at 125 C.
 
 ### Loop delay
 

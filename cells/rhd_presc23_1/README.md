@@ -73,7 +73,7 @@ N2 and Q are static.
 | XP12, XP14 | keepers | S1, CLK, K1 and S2, CLK, K2 | 1.24 | restore the bit in the low phase, at the width of rhd_div2_1's XP5, whose narrower trials failed at ff and 125 C |
 | XP13, XP15 | keepers | K1, Q, VDD and K2, N2, VDD | 0.30 | the least contacted Activ (Cnt.a + 2 Cnt.c), to keep the load on Q and N2 small |
 
-Every device is one finger with L = 0.13 um, within the template's zones (0.88 um NMOS, 1.24 um PMOS). The keepers take the sizes of rhd_div2_1's keeper, which schematic runs with an ideal clock, a 5 ns period and Q on 0.5 fF found to give the same rise of Q for every pair of CLK rise and fall slews at tt, ss, ff and ff at 125 C.
+Every device is one finger with L = 0.13 um, within the template's zones (0.88 um NMOS, 1.24 um PMOS). The keepers take the sizes of rhd_div2_1's keeper, with which schematic runs of 2026-12-21 (ideal clock, 5 ns period, Q on 0.5 fF) gave the same rise of Q for every pair of CLK rise and fall slews at tt, ss, ff and ff at 125 C.
 
 ### Loop delay
 
@@ -95,7 +95,7 @@ The deck `delays.sp` clocks the schematic at 1 GHz from state 00 in each mode an
 | S1 rise to Q fall | both | 58.0 | 91.2 |
 | S1 fall to Q rise | divide by 3 | 52.5 | 83.0 |
 
-The high phase must hold CLK to B1 to S1, 111.6 ps at tt and 175.6 ps at ss in divide-by-2 mode, 114.7 ps and 180.0 ps in divide-by-3 mode. In divide-by-3 mode the path through the second flip-flop is longer: CLK to B2 to S2 to N2 takes 132.5 ps at tt and 211.2 ps at ss, and A1 can only start to rise once N2 has fallen and CLK is low. The fall of S1 is slowed by its keeper, which XN5 and XN6 overcome while CLK rises and XP12 turns off. These stage delays of the schematic bound no clock rate of the extracted cell, and no fmax is estimated from them here. The locked rows ask for 3 GHz at tt and 1.8 GHz at ss, and the fmax bench of a later issue measures the extracted cell.
+The high phase must hold CLK to B1 to S1, 111.6 ps at tt and 175.6 ps at ss in divide-by-2 mode, 114.7 ps and 180.0 ps in divide-by-3 mode. In divide-by-3 mode the path through the second flip-flop is longer: CLK to B2 to S2 to N2 takes 132.5 ps at tt and 211.2 ps at ss, and A1 can only start to rise once N2 has fallen and CLK is low. These stage delays of the schematic bound no clock rate of the extracted cell, and no fmax is estimated from them here. The locked rows ask for 3 GHz at tt and 1.8 GHz at ss, and the fmax bench of a later issue measures the extracted cell.
 
 ## Layout
 
