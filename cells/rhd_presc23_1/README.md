@@ -108,7 +108,7 @@ The cell is drawn by our klayout.db generator from `placement.py`, in four diffu
 | third | first stage of the first flip-flop, XN0 to XN2, and XN7 (0.52 um) | XP1, XP0, XP2 and XP3 | 9 |
 | fourth | second and third stages of the first flip-flop, XN3 to XN6 (0.88 um) | XP4, XP5, XP12, XP13 (0.30 um) and XP8 | 11 |
 
-The keepers add four PMOS gates to the twelve, and every PMOS row now runs its strip without a break. The PMOS rows need at least four runs, because VDD, P1, A1, B1, A2, B2, N2 and Q are each on an odd number of PMOS terminals, and the NMOS rows need four runs as well. Four strips of 16 gate columns, 36 columns in all, are therefore the fewest at this pitch. Their first and last columns stand 14.33 um apart, which 31 sites cannot hold beside the edge straps. In 32 sites they fit only because the first column is a VDD source whose contact lies against the left edge strap, as in rhd_inv_1, so that it reaches the rail through the strap. That column's Metal1 stops at its one contact, so the joined metal is 0.32 um wide over 0.26 um only, under the 1.0 um run that makes it wide metal for M1.e. Device Activ starts 0.18 um from the left edge, for pSD.c and pSD.d against the tap's implant, and ends 0.55 um from the right edge.
+The keepers add four PMOS gates to the twelve, and every PMOS row now runs its strip without a break. The PMOS rows need at least four runs, because VDD, P1, A1, B1, A2, B2, N2 and Q are each on an odd number of PMOS terminals, and the NMOS rows need four runs as well. Four strips with 16 gate columns between them, 36 columns in all, are therefore the fewest at this pitch. Their first and last columns stand 14.33 um apart, which 31 sites cannot hold beside the edge straps. In 32 sites they fit because the first column is a VDD source whose contact lies against the left edge strap, as in rhd_inv_1, so that it reaches the rail through the strap. That column's Metal1 stops at its one contact, so the joined metal is 0.32 um wide over 0.26 um only, under the 1.0 um run that makes it wide metal for M1.e. Device Activ starts 0.18 um from the left edge, for pSD.c and pSD.d against the tap's implant, and ends 0.55 um from the right edge.
 
 XP13 and XP15 are 0.30 um wide, bottom-aligned in the PMOS zone, and the PMOS Activ steps at the contacted diffusions beside them: at K2 and at the strip's left end for XP15, at K1 and at the VDD source shared with XP8 for XP13. Each step keeps its contacts over the full 1.24 um, and the wide Activ ends Cnt.c beyond the contact, 0.185 um from the narrow gate's poly (Gat.d is 0.07 um). The stack nodes N1, P2, P3, M1, R1, M2, R2, K1 and K2 are contacted diffusions joined to nothing. N1 sits over a single contact of a 0.52 um finger, so its Metal1 is drawn up to y = 1.18 um to meet M1.d. The VDD source in the middle of the first strip has its own Metal1 to the rail, since its stack draws none.
 
