@@ -86,6 +86,7 @@ MACRO rhd_div2_1
       RECT 6.18 3.365 6.34 3.535 ;
       RECT 6.155 3.075 6.365 3.365 ;
       RECT 6.18 2.97 6.34 3.075 ;
+      RECT 5.78 3.34 5.94 3.905 ;
       RECT 2.07 3.47 2.23 4.41 ;
       RECT 2.87 1.305 3.03 4.41 ;
       RECT 2.845 1.015 3.055 1.305 ;
@@ -93,7 +94,6 @@ MACRO rhd_div2_1
       RECT 3.355 2.665 3.565 2.955 ;
       RECT 4.98 2.135 5.14 4.41 ;
       RECT 4.955 1.845 5.165 2.135 ;
-      RECT 5.78 3.47 5.94 4.41 ;
     LAYER Metal2 ;
       RECT 2.005 1.06 6.405 1.26 ;
       RECT 0.805 1.89 5.205 2.09 ;

@@ -148,8 +148,8 @@ def pmos_gate_widths(layout, cell):
     return sorted(round(gate.bbox().height() * layout.dbu, 3) for gate in gates.each())
 
 
-def test_pmos_gates_with_the_narrow_keeper(drawn):
-    assert pmos_gate_widths(*drawn) == [0.30] + [1.24] * 6
+def test_pmos_gates_with_the_narrow_keepers(drawn):
+    assert pmos_gate_widths(*drawn) == [0.30] * 2 + [1.24] * 5
 
 
 def test_metal2_stays_in_its_band(drawn):

@@ -14,6 +14,6 @@ module rhd_div2_1 (CLK, Q);
 
   specify
     // delays at 0.025 ns clock slew and 0.004 pF load
-    (posedge CLK => (Q : IQN)) = (0.0827, 0.1269);
+    (posedge CLK => (Q : IQN)) = (0.0926, 0.1490);
   endspecify
 endmodule

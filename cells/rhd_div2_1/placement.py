@@ -27,7 +27,7 @@ SECOND = [
 ]
 STRIPS = [FIRST, SECOND]
 WIDTHS = [(0.52, 1.24), (0.88, 1.24)]
-NARROW = {(1, 7, "p"): 0.30}
+NARROW = {(1, 5, "p"): 0.30, (1, 7, "p"): 0.30}
 
 STACKS, X = place(STRIPS, start=0.16, n_width=None, p_width=None, widths=WIDTHS, narrow=NARROW)
 
@@ -63,6 +63,10 @@ for (strip, index), x in X.items():
     for row, net, base in (("n", n_net, n_base), ("p", p_net, p_base)):
         if net is not None and net not in ("VSS", "VDD", "PA", "NQ", "NB", "K"):
             SEGMENTS[(strip, index, row)] = [net, base[0], base[1]]
+
+# K sits on one contact of the narrow row, so its Metal1 is stretched for M1.d below
+SEGMENTS[(1, 6, "p")] = ["K", T.PMOS_ZONE[0] + R["Cnt.c"] - R["M1.c1"],
+                         T.PMOS_ZONE[0] + R["Cnt.c"] + R["Cnt.a"] + R["M1.c1"]]
 
 
 def _segment(member, net):

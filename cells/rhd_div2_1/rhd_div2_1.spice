@@ -13,7 +13,7 @@ XP3 QB B VDD VDD sg13_lv_pmos w=1.24u l=0.13u ng=1
 XN3 QB CLK NQ VSS sg13_lv_nmos w=0.88u l=0.13u ng=1
 XN4 NQ B VSS VSS sg13_lv_nmos w=0.88u l=0.13u ng=1
 * KEEPER, holds QB high while CLK is low and Q is low
-XP5 QB CLK K VDD sg13_lv_pmos w=1.24u l=0.13u ng=1
+XP5 QB CLK K VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 XP6 K Q VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 * OUTPUT
 XN5 Q QB VSS VSS sg13_lv_nmos w=0.52u l=0.13u ng=1

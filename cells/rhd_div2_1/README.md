@@ -53,31 +53,31 @@ Q is static. The critical-charge bench of this cell is a later issue.
 | XP3 | third | QB, B, VDD | 1.24 | lifts QB after B falls, the second half of the critical path |
 | XN3 | third | QB, CLK, NQ | 0.88 | series pull-down of QB on the rising edge |
 | XN4 | third | NQ, B, VSS | 0.88 | as XN3 |
-| XP5 | keeper | QB, CLK, K | 1.24 | restores QB in the low phase; a narrower XP5 failed at ff and 125 C |
+| XP5 | keeper | QB, CLK, K | 0.30 | restores QB in the low phase; narrow to keep the load on CLK and QB small, which sets fmax |
 | XP6 | keeper | K, Q, VDD | 0.30 | the least contacted Activ (Cnt.a + 2 Cnt.c), since a wider XP6 adds delay through the load on Q |
 | XN5 | output | Q, QB, VSS | 0.52 | output inverter, small to limit the load on QB |
 | XP4 | output | Q, QB, VDD | 1.24 | shares its diffusion row with XP0 and XP1 |
 
-Every device is one finger with L = 0.13 um, within the template's zones (0.88 um NMOS, 1.24 um PMOS). The layout gives each diffusion row of a strip one width, so XP2 takes XP3's width and XP4 takes that of XP0 and XP1, except where a gate is drawn narrower than its row (XP6).
+Every device is one finger with L = 0.13 um, within the template's zones (0.88 um NMOS, 1.24 um PMOS). The layout gives each diffusion row of a strip one width, so XP2 takes XP3's width and XP4 takes that of XP0 and XP1, except where a gate is drawn narrower than its row (XP5 and XP6).
 
-The keeper's sizes come from schematic runs of 2026-12-21 with the same clock and load. With them the rise of Q was the same for every pair of CLK rise and fall slews at tt, ss, ff and ff at 125 C.
+With these sizes the extracted cell gave the same Q rise for every pair of CLK rise and fall slews of 0.005 and 0.45 ns at ff and at ff and 125 C (runs of 2026-12-21 with an ideal clock, a 5 ns period and Q on 0.5 fF), and the states bench holds it at every corner. A 1.24 um XP5, drawn first, gave 4.0 GHz at tt in `fmax.sp` against 4.5 GHz with 0.30 um.
 
 ### Loop delay
 
-The deck `delays.sp` clocks the cell at 1 GHz and measures each stage from the 50% crossing of its input to that of its output (ps), on the schematic and on the extracted netlist. The figures below come from runs on the working tree at commit 0664de1, the extracted netlist being that of `make library` on the same tree:
+The deck `delays.sp` clocks the cell at 1 GHz and measures each stage from the 50% crossing of its input to that of its output (ps), on the schematic and on the extracted netlist. The figures come from runs of 2026-12-21 on the working tree that became the commit which narrowed XP5, the extracted netlist being that of `make library` on the same tree:
 
 | stage | tt | ss | tt, extracted | ss, extracted |
 |---|---|---|---|---|
-| CLK rise to B fall (XN1, XN2) | 46.9 | 73.5 | 55.7 | 89.9 |
-| B fall to QB rise (XP3) | 46.8 | 73.7 | 50.6 | 81.7 |
-| CLK rise to QB fall (XN3, XN4) | 53.8 | 83.4 | 63.1 | 100.0 |
-| QB rise to A fall (XN0) | 24.4 | 40.8 | 36.5 | 61.2 |
-| CLK fall to A rise (XP0, XP1) | 33.4 | 53.1 | 45.9 | 73.9 |
-| CLK fall to B rise (XP2) | 30.8 | 49.3 | 46.3 | 75.1 |
-| QB rise to Q fall | 52.4 | 82.8 | 63.6 | 102.5 |
-| QB fall to Q rise | 45.9 | 72.3 | 55.2 | 88.2 |
+| CLK rise to B fall (XN1, XN2) | 45.8 | 71.6 | 54.7 | 88.3 |
+| B fall to QB rise (XP3) | 45.4 | 71.3 | 49.9 | 80.5 |
+| CLK rise to QB fall (XN3, XN4) | 43.6 | 67.9 | 57.1 | 91.0 |
+| QB rise to A fall (XN0) | 23.6 | 39.3 | 35.9 | 60.1 |
+| CLK fall to A rise (XP0, XP1) | 32.8 | 52.1 | 45.4 | 73.1 |
+| CLK fall to B rise (XP2) | 28.4 | 45.5 | 44.6 | 72.4 |
+| QB rise to Q fall | 50.9 | 80.3 | 62.6 | 100.8 |
+| QB fall to Q rise | 44.1 | 69.2 | 54.0 | 86.1 |
 
-The high phase must hold the longest path, CLK to B to QB: 93.7 ps at tt and 147.2 ps at ss on the schematic, 106.3 ps and 171.6 ps extracted. The low phase needs only the A rise and the B precharge, and the keeper's restore of QB runs in the same phase. The A fall after QB rises has the rest of the period.
+The high phase must hold the longest path, CLK to B to QB: 91.2 ps at tt and 142.9 ps at ss on the schematic, 104.6 ps and 168.8 ps extracted. The low phase needs only the A rise and the B precharge, and the keeper's restore of QB runs in the same phase. The A fall after QB rises has the rest of the period.
 
 ## Figures on the schematic and the extracted cell
 
@@ -85,7 +85,16 @@ The decks `fmax.sp`, `hold.sp`, `start.sp` and `delays.sp` include `bench.inc`, 
 
 `fmax.sp` runs 50% duty clocks from 1 to 10 GHz from the declared start. At each frequency it prints two counts: the ratio errors, where Q sampled at half VDD once in every input period from 10 to 39, at the best of eight phases, equals the sample before, and the swing errors, the output periods in which Q does not come within 10% of both rails. A frequency passes with no error of either kind. `hold.sp` stretches the high or the low phase alone to 20 ns, 50 ns, 100 ns, 200 ns, 500 ns and 1 us, the other phase being 0.5 ns, and samples Q at the end of every phase of six periods. Q must hold each level within 10% of a rail over each long phase.
 
-The keeper loads QB and CLK, so the fmax and hold figures of the cell without it no longer hold, and `fmax.sp` and `hold.sp` have not been run on the cell with it.
+Runs of 2026-12-21 on the same tree as the loop delays:
+
+| figure | corner | schematic | extracted |
+|---|---|---|---|
+| highest passing clock, 50% duty (GHz) | tt, 1.20 V, 25 C | 5.0 (5.5 fails) | 4.5 (5.0 fails) |
+| highest passing clock, 50% duty (GHz) | ss, 1.08 V, 125 C | 3.0 (3.5 fails) | 2.5 (3.0 fails) |
+| longest high phase held (ns) | ff, 1.32 V, 125 C | 200 (500 fails) | 200 (500 fails) |
+| longest low phase held (ns) | ff, 1.32 V, 125 C | 200 (500 fails) | 200 (500 fails) |
+
+The locked rows ask for 4 GHz at tt, 2.5 GHz at ss and 20 ns for each phase, so all are met on these decks, the ss row with no step to spare. Every failing frequency fails on swing first: Q still divides, but does not reach both rails in every output period. The high-phase path of the extracted cell is 15% longer than the schematic's at tt and 18% at ss. The stretch goal of 6 GHz at tt is missed.
 
 ## Layout
 
@@ -96,7 +105,7 @@ The cell is drawn by our klayout.db generator from `placement.py`, in two diffus
 | NMOS | QB | CLK | NQ | B | VSS | CLK | NB | A | B |
 | PMOS | B | CLK | VDD | B | QB | CLK | K | Q | VDD |
 
-XP2 shares its CLK gate with XN3, XP3 its B gate with XN4, and XP5 its CLK gate with XN2. Column 7 is split: A reaches the gate of XN1 from below and Q the gate of XP6 from above. XP6 is 0.30 um wide, bottom-aligned in the PMOS zone, so that its gate poly comes straight up from the PMOS pad. The PMOS Activ steps down at K, which keeps its contacts over the full 1.24 um, and the wide Activ ends Cnt.c beyond the contact, 0.185 um from XP6's gate poly (Gat.d is 0.07 um). `layout/columns.py` takes a width for each strip, a narrower width for single gates, and lets a row leave columns empty at a strip end. The stack nodes PA, NB, NQ and K are contacted diffusions joined to nothing, so that both rows keep the column pitch.
+XP2 shares its CLK gate with XN3, XP3 its B gate with XN4, and XP5 its CLK gate with XN2. Column 7 is split: A reaches the gate of XN1 from below and Q the gate of XP6 from above. XP5 and XP6 are 0.30 um wide, bottom-aligned in the PMOS zone, so that their gate poly comes straight up from the PMOS pad. The PMOS Activ steps down at QB, which keeps its contacts over the full 1.24 um, and the wide Activ ends Cnt.c beyond the contact, 0.185 um from XP5's gate poly (Gat.d is 0.07 um). K has one contact on the narrow Activ, so its Metal1 is drawn up to y = 3.905 um to meet M1.d. `layout/columns.py` takes a width for each strip, a narrower width for single gates, and lets a row leave columns empty at a strip end. The stack nodes PA, NB, NQ and K are contacted diffusions joined to nothing, so that both rows keep the column pitch.
 
 Every column carries vertical Metal1, one wire where both rows share a net. A, QB, CLK, B and Q join their columns on horizontal Metal2 tracks at y = 1.16, 1.99, 2.40, 2.81 and 3.22 um with one Via1 on each member, all between y = 0.43 um and y = 3.73 um. Column 0 of the second strip carries QB below and B above, so the QB track lies below the CLK and B tracks, with the two vias of that column 0.82 um apart. The Q track runs from the Q pin column to the gate of XP6, whose wire is drawn up to y = 3.535 um to meet M1.d. The gates of XN0 and XP0 reach QB through their own Via1 at x = 1.75 um on the QB track.
 
