@@ -16,6 +16,8 @@ CONFIG = ROOT / "signoff" / "rhd.toml"
 
 PULSES = ("high", "low")
 SETTLED = 0.1                     # share of the supply within which Q must sit at a rail
+BAND = (0.2, 0.8)                 # of the supply: Q in between is mid-rail
+DWELL = 0.5e-9                    # longest time in all that Q may spend mid-rail after a pulse
 SHALLOWEST = 0.8                  # narrowest pulse tried, below zero, in clock ramps: a dip to 10% of the swing
 GRID_STEP = 2e-12                 # longest time step of a delay run; at 10 ps a 20 ps Q edge reads 11% slow
 LEAD = 2                          # full clock cycles before the measured edges, a whole cycle of a divide-by-2
@@ -324,17 +326,20 @@ def _relation(level, vdd):
 def _probe(t, corner, trial, levels):
     """One trial: PASS is 1 where Q sits at the rail of LEVELS[0] before the pulse (the lead-in reached its
     state), at that of LEVELS[1] at the end of each phase after the pulse, and at that of LEVELS[2] after the next
-    full rising edge.
+    full rising edge, and spends less than DWELL in all between the BAND levels from the pulse to the end.
 
     A marginal pulse can leave the state node part way, and Q floating near mid-rail through the next phase, so
-    Q must reach its rail, not merely cross 50%.
+    Q must reach its rail, not merely cross 50%, and must not linger on the way.
     """
     vdd = corner.vdd
     lines = _pulse_source(t, corner, trial)
     lines += [f"tran 1p {t['stop']:.9g} 0 {PROBE_STEP:.6g}",
               f"meas tran m_b find v(q) at={t['pulse'] - EDGE:.9g}",
               f"meas tran m_e find v(q) at={t['stop'] - EDGE:.9g}",
-              f"let pass = (m_b {_relation(levels[0], vdd)}) and (m_e {_relation(levels[2], vdd)})"]
+              f"let band = (v(q) gt {BAND[0] * vdd:.6g}) and (v(q) lt {BAND[1] * vdd:.6g})",
+              f"meas tran m_w integ band from={t['pulse']:.9g} to={t['stop'] - EDGE:.9g}",
+              f"let pass = (m_b {_relation(levels[0], vdd)}) and (m_e {_relation(levels[2], vdd)})",
+              f"let pass = pass and (m_w lt {DWELL:.6g})"]
     for read in t["reads"]:
         lines += [f"meas tran m_v find v(q) at={read - EDGE:.9g}", f"let pass = pass and (m_v {_relation(levels[1], vdd)})"]
     return lines + ["destroy all"]

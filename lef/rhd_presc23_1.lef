@@ -15,9 +15,8 @@ MACRO rhd_presc23_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.45 2.745 1.61 4.6 ;
-        RECT 1.425 2.455 1.635 2.745 ;
-        RECT 1.45 1.45 1.61 2.455 ;
+        RECT 0.65 2.745 0.81 4.6 ;
+        RECT 0.625 2.455 0.835 2.745 ;
     END
   END CLK
   PIN MC
@@ -33,9 +32,9 @@ MACRO rhd_presc23_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 13.38 3.625 13.54 4.6 ;
-        RECT 13.355 3.335 13.565 3.625 ;
-        RECT 13.38 2.97 13.54 3.335 ;
+        RECT 12.58 3.625 12.74 4.6 ;
+        RECT 12.555 3.335 12.765 3.625 ;
+        RECT 12.58 2.97 12.74 3.335 ;
     END
   END Q
   PIN VDD
@@ -73,16 +72,15 @@ MACRO rhd_presc23_1
   END VSS
   OBS
     LAYER Metal1 ;
+      RECT 10.045 0.815 10.255 1.105 ;
+      RECT 10.07 0.54 10.23 0.815 ;
       RECT 7.67 0.61 7.83 1.18 ;
       RECT 1.85 0.62 2.01 1.22 ;
       RECT 3.45 0.62 3.61 1.22 ;
-      RECT 4.25 1.105 4.41 1.22 ;
-      RECT 4.225 0.815 4.435 1.105 ;
-      RECT 4.25 0.62 4.41 0.815 ;
+      RECT 4.25 0.695 4.41 1.22 ;
+      RECT 4.225 0.405 4.435 0.695 ;
       RECT 11.38 0.62 11.54 1.22 ;
       RECT 12.98 0.62 13.14 1.22 ;
-      RECT 10.045 1.225 10.255 1.515 ;
-      RECT 10.07 0.61 10.23 1.225 ;
       RECT 1.025 1.635 1.235 1.925 ;
       RECT 1.05 0.62 1.21 1.635 ;
       RECT 9.645 1.635 9.855 1.925 ;
@@ -93,14 +91,16 @@ MACRO rhd_presc23_1
       RECT 8.47 0.61 8.63 2.045 ;
       RECT 13.355 2.045 13.565 2.335 ;
       RECT 13.38 1.45 13.54 2.045 ;
+      RECT 1.425 2.455 1.635 2.745 ;
+      RECT 1.45 1.45 1.61 2.455 ;
       RECT 3.025 2.455 3.235 2.745 ;
       RECT 3.05 1.45 3.21 2.455 ;
+      RECT 12.555 2.455 12.765 2.745 ;
+      RECT 12.58 1.45 12.74 2.455 ;
       RECT 13.755 2.865 13.965 3.155 ;
       RECT 13.78 0.62 13.94 2.865 ;
-      RECT 0.65 0.695 0.81 3.23 ;
-      RECT 0.625 0.405 0.835 0.695 ;
-      RECT 2.25 1.105 2.41 3.23 ;
-      RECT 2.225 0.815 2.435 1.105 ;
+      RECT 2.25 0.695 2.41 3.23 ;
+      RECT 2.225 0.405 2.435 0.695 ;
       RECT 3.85 2.745 4.01 3.23 ;
       RECT 3.825 2.455 4.035 2.745 ;
       RECT 5.16 1.925 5.32 3.23 ;
@@ -111,8 +111,8 @@ MACRO rhd_presc23_1
       RECT 5.96 1.925 6.12 2.925 ;
       RECT 5.935 1.635 6.145 1.925 ;
       RECT 5.96 1.45 6.12 1.635 ;
-      RECT 8.07 0.695 8.23 3.23 ;
-      RECT 8.045 0.405 8.255 0.695 ;
+      RECT 8.07 1.515 8.23 3.23 ;
+      RECT 8.045 1.225 8.255 1.515 ;
       RECT 8.87 1.925 9.03 3.23 ;
       RECT 8.845 1.635 9.055 1.925 ;
       RECT 8.87 1.45 9.03 1.635 ;
@@ -124,24 +124,29 @@ MACRO rhd_presc23_1
       RECT 11.78 3.155 11.94 3.23 ;
       RECT 11.755 2.865 11.965 3.155 ;
       RECT 11.78 1.45 11.94 2.865 ;
-      RECT 12.58 2.745 12.74 3.23 ;
-      RECT 12.555 2.455 12.765 2.745 ;
-      RECT 12.58 1.45 12.74 2.455 ;
-      RECT 14.18 2.745 14.34 3.23 ;
-      RECT 14.155 2.455 14.365 2.745 ;
       RECT 3.05 3.215 3.21 3.49 ;
       RECT 3.025 2.925 3.235 3.215 ;
-      RECT 1.05 3.47 1.21 4.41 ;
+      RECT 1.425 3.335 1.635 3.625 ;
+      RECT 1.45 2.97 1.61 3.335 ;
+      RECT 13.355 3.335 13.565 3.625 ;
+      RECT 13.38 2.97 13.54 3.335 ;
+      RECT 14.155 3.335 14.365 3.625 ;
+      RECT 14.18 2.745 14.34 3.335 ;
+      RECT 14.155 2.455 14.365 2.745 ;
+      RECT 1.05 3.34 1.21 3.905 ;
+      RECT 12.98 3.34 13.14 3.905 ;
       RECT 1.85 1.925 2.01 4.41 ;
       RECT 1.825 1.635 2.035 1.925 ;
       RECT 3.45 3.47 3.61 4.41 ;
-      RECT 3.85 1.515 4.035 1.71 ;
-      RECT 3.825 1.225 4.035 1.515 ;
-      RECT 3.85 1.145 4.01 1.225 ;
+      RECT 3.85 1.105 4.01 1.71 ;
+      RECT 3.825 0.815 4.035 1.105 ;
       RECT 4.25 1.71 4.41 4.41 ;
-      RECT 4.035 1.45 4.41 1.71 ;
-      RECT 4.76 0.695 4.92 4.41 ;
-      RECT 4.735 0.405 4.945 0.695 ;
+      RECT 4.01 1.45 4.41 1.71 ;
+      RECT 4.76 3.625 4.92 4.41 ;
+      RECT 4.735 3.335 4.945 3.625 ;
+      RECT 4.76 1.515 4.92 3.335 ;
+      RECT 4.735 1.225 4.945 1.515 ;
+      RECT 4.76 0.61 4.92 1.225 ;
       RECT 6.36 3.625 6.52 4.41 ;
       RECT 6.335 3.335 6.545 3.625 ;
       RECT 6.36 0.61 6.52 3.335 ;
@@ -156,21 +161,22 @@ MACRO rhd_presc23_1
       RECT 10.555 2.865 10.765 3.155 ;
       RECT 12.18 1.925 12.34 4.41 ;
       RECT 12.155 1.635 12.365 1.925 ;
-      RECT 12.98 3.47 13.14 4.41 ;
-      RECT 14.58 1.105 14.74 4.41 ;
-      RECT 14.555 0.815 14.765 1.105 ;
+      RECT 14.58 0.695 14.74 4.41 ;
+      RECT 14.555 0.405 14.765 0.695 ;
     LAYER Metal2 ;
-      RECT 0.585 0.45 8.295 0.65 ;
-      RECT 2.185 0.86 14.805 1.06 ;
-      RECT 3.785 1.27 10.295 1.47 ;
+      RECT 2.185 0.45 14.805 0.65 ;
+      RECT 3.785 0.86 10.295 1.06 ;
+      RECT 4.695 1.27 8.295 1.47 ;
       RECT 0.985 1.68 5.385 1.88 ;
       RECT 5.895 1.68 12.405 1.88 ;
       RECT 8.405 2.09 13.605 2.29 ;
-      RECT 1.385 2.5 14.405 2.7 ;
+      RECT 0.585 2.5 14.405 2.7 ;
       RECT 6.805 2.91 8.695 3.11 ;
       RECT 10.515 2.91 14.005 3.11 ;
       RECT 2.985 2.97 6.185 3.17 ;
-      RECT 6.295 3.38 13.605 3.58 ;
+      RECT 1.385 3.38 4.985 3.58 ;
+      RECT 6.295 3.38 12.805 3.58 ;
+      RECT 13.315 3.38 14.405 3.58 ;
   END
 END rhd_presc23_1
 

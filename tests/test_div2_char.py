@@ -63,6 +63,14 @@ def test_divider_counts_just_past_the_stated_pulse_from_each_state_and_not_just_
                    before=worst) == [False]
 
 
+def test_a_pulse_that_leaves_q_mid_rail_for_longer_than_the_dwell_fails(characterised, tmp_path, monkeypatch):
+    value = characterised.pulse["high"][0] + MARGIN
+    assert D.probe(CELL, TT, NETLIST, tmp_path / "full", START, LOGIC, "high", SLEW, [value], before=0) == [True]
+    # every edge of Q spends more than 1 ps between 20% and 80% of the supply
+    monkeypatch.setattr(D, "DWELL", 1e-12)
+    assert D.probe(CELL, TT, NETLIST, tmp_path / "short", START, LOGIC, "high", SLEW, [value], before=0) == [False]
+
+
 def test_the_two_states_of_the_cycle_need_different_high_pulses(characterised):
     # from the start QB is high and the edge only discharges it; from the other state B must fall first
     found = characterised.found["high"]

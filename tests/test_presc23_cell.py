@@ -80,8 +80,8 @@ def test_each_pin_takes_a_via1_pad_with_space_on_both_sides(drawn, net):
     assert pad.separation_check(others, nm(R["M1.b"])).is_empty()
 
 
-def test_pmos_gates_with_the_two_narrow_keepers(drawn):
-    assert pmos_gate_widths(*drawn) == [0.30] * 2 + [1.24] * 14
+def test_pmos_gates_with_the_narrow_keepers(drawn):
+    assert pmos_gate_widths(*drawn) == [0.30] * 4 + [1.24] * 12
 
 
 def test_metal2_stays_in_its_band(drawn):

@@ -27,7 +27,7 @@ module rhd_presc23_1 (CLK, MC, Q);
 
   specify
     // delays at 0.025 ns clock slew and 0.004 pF load; setup and hold at 0.025 ns slews, the later edge
-    (posedge CLK => (Q : IS1)) = (0.1209, 0.1647);
-    $setuphold(posedge CLK, MC, 0.1461, 0.0171);
+    (posedge CLK => (Q : IS1)) = (0.1242, 0.1695);
+    $setuphold(posedge CLK, MC, 0.1412, 0.0181);
   endspecify
 endmodule

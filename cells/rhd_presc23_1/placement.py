@@ -15,11 +15,11 @@ SITES = 32
 # STRIPS, as (kind, NMOS net, PMOS net); None where a row has no device. Stack nodes N1, P2, P3, M1,
 # R1, M2, R2, K1 and K2 are contacted diffusions joined to nothing, so that both rows keep the
 # column pitch.
-# Second flip-flop: its second and third stages (XN8 to XN11, XP9), its keeper (XP14, with XP15
-# narrow from the left edge to the step at K2) and its first stage's pull-up (XP6 and XP7 in series).
+# Second flip-flop: its second and third stages (XN8 to XN11, XP9), its keeper (XP14 and XP15, narrow
+# from the left edge to the step at S2) and its first stage's pull-up (XP6 and XP7 in series).
 # The first column's VDD contact lies against the edge strap and reaches the rail through it.
 FIRST = [
-    ("d", None, "VDD"), ("g", None, "N2"), ("d", "S2", "K2"), ("g", "CLK", "CLK"), ("d", "R2", "S2"),
+    ("d", None, "VDD"), ("g", None, "CLK"), ("d", "S2", "K2"), ("g", "CLK", "N2"), ("d", "R2", "S2"),
     ("g", "B2", "B2"), ("d", "VSS", "VDD"), ("g", "CLK", "S1"), ("d", "M2", "P3"), ("g", "A2", "CLK"),
     ("d", "B2", "A2"),
 ]
@@ -32,16 +32,16 @@ THIRD = [
     ("d", "VSS", "P1"), ("g", "MC", "MC"), ("d", "N1", "VDD"), ("g", "N2", "N2"), ("d", "A1", "P1"),
     ("g", "S1", "S1"), ("d", "VSS", "P2"), ("g", "S1", "CLK"), ("d", "A2", "A1"),
 ]
-# Second and third stages of the first flip-flop (XN3 to XN6, XP4, XP5), its keeper (XP12, with XP13
-# narrow between the steps at K1 and VDD) and the second flip-flop's precharge (XP8).
+# Second and third stages of the first flip-flop (XN3 to XN6, XP4, XP5), its keeper (XP13 and XP12,
+# narrow between the steps at S1 and VDD) and the second flip-flop's precharge (XP8).
 FOURTH = [
     ("d", "S1", "B1"), ("g", "CLK", "CLK"), ("d", "R1", "VDD"), ("g", "B1", "B1"), ("d", "VSS", "S1"),
-    ("g", "CLK", "CLK"), ("d", "M1", "K1"), ("g", "A1", "Q"), ("d", "B1", "VDD"), ("g", None, "CLK"),
+    ("g", "CLK", "Q"), ("d", "M1", "K1"), ("g", "A1", "CLK"), ("d", "B1", "VDD"), ("g", None, "CLK"),
     ("d", None, "B2"),
 ]
 STRIPS = [FIRST, SECOND, THIRD, FOURTH]
 WIDTHS = [(0.88, 1.24), (0.52, 1.24), (0.52, 1.24), (0.88, 1.24)]
-NARROW = {(0, 1, "p"): 0.30, (3, 7, "p"): 0.30}
+NARROW = {(0, 1, "p"): 0.30, (0, 3, "p"): 0.30, (3, 5, "p"): 0.30, (3, 7, "p"): 0.30}
 START = -0.06                     # Activ 0.18 from the side edge, for pSD.c and pSD.d against the tap's implant
 UNJOINED = ("VSS", "VDD", "N1", "P2", "P3", "M1", "R1", "M2", "R2", "K1", "K2")
 
@@ -68,21 +68,23 @@ N1_TOP = 1.18                                            # N1 over one contact i
 # their vias 0.47 apart (two pads and M1.b), tracks over one another stand 0.41 apart, and no track
 # takes vias on neighbouring columns (V1.b). S1 runs on two tracks joined in column (1, 3), above CLK
 # in the first strip and below it in the third and fourth. A2 reaches column (0, 10) through the jog
-# below.
+# below. S1 floats low in the low phase while A2 rises, so the quiet N2 track lies between them.
 TRACKS = [
-    ("N2", 0.55, [(0, 1), (1, 0), (2, 3)]),
-    ("B2", 0.96, [(0, 5), (0, 10), (3, 10)]),
-    ("A2", 1.37, [(0, 9), (2, 8)]),
+    ("B2", 0.55, [(0, 5), (0, 10), (3, 10)]),
+    ("A2", 0.96, [(0, 9), (2, 8)]),
+    ("N2", 1.37, [(1, 0), (2, 3)]),
     ("S2", 1.78, [(0, 2), (0, 4), (1, 1)]),
     ("S1", 1.78, [(1, 3), (2, 5), (2, 7), (3, 0), (3, 4)]),
     ("A1", 2.19, [(2, 4), (2, 8), (3, 7)]),
-    ("CLK", 2.60, [(0, 3), (0, 7), (0, 9), (2, 7), (3, 1), (3, 5), (3, 9)]),
+    ("CLK", 2.60, [(0, 1), (0, 3), (0, 7), (0, 9), (2, 7), (3, 1), (3, 5), (3, 9)]),
     ("P1", 3.01, [(2, 0), (2, 4)]),
     ("B1", 3.01, [(3, 0), (3, 3), (3, 8)]),
     ("S1", 3.07, [(0, 7), (1, 3)]),
-    ("Q", 3.48, [(1, 4), (3, 7)]),
+    ("Q", 3.48, [(1, 4), (3, 5)]),
+    ("N2", 3.48, [(0, 3), (1, 0)]),
+    ("CLK", 3.48, [(3, 7), (3, 9)]),
 ]
-PINS_AT = {"CLK": (0, 3), "MC": (2, 1), "Q": (3, 7)}
+PINS_AT = {"CLK": (0, 1), "MC": (2, 1), "Q": (3, 5)}
 
 # METAL1 SEGMENTS: [low, high] of each column's wire, keyed by (strip, column, row), row "np" where both
 # rows share the net or one row is empty; supply columns and the stack nodes keep the Metal1 that
@@ -102,6 +104,11 @@ for (strip, index), x in X.items():
     for row, net, base in (("n", n_net, n_base), ("p", p_net, p_base)):
         if net not in UNJOINED:
             SEGMENTS[(strip, index, row)] = [net, base[0], base[1]]
+
+# K1 and K2 sit on one contact of the narrow row, so their Metal1 is stretched for M1.d below
+for member, net in (((0, 2), "K2"), ((3, 6), "K1")):
+    SEGMENTS[(*member, "p")] = [net, T.PMOS_ZONE[0] + R["Cnt.c"] - R["M1.c1"],
+                                T.PMOS_ZONE[0] + R["Cnt.c"] + R["Cnt.a"] + R["M1.c1"]]
 
 
 def _segment(member, net):

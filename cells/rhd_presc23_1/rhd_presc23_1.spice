@@ -29,10 +29,10 @@ XP9 S2 B2 VDD VDD sg13_lv_pmos w=1.24u l=0.13u ng=1
 XN10 S2 CLK R2 VSS sg13_lv_nmos w=0.88u l=0.13u ng=1
 XN11 R2 B2 VSS VSS sg13_lv_nmos w=0.88u l=0.13u ng=1
 * KEEPERS, hold S1 and S2 high while CLK is low and Q, N2 are low
-XP12 S1 CLK K1 VDD sg13_lv_pmos w=1.24u l=0.13u ng=1
-XP13 K1 Q VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XP14 S2 CLK K2 VDD sg13_lv_pmos w=1.24u l=0.13u ng=1
-XP15 K2 N2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XP12 K1 CLK VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XP13 S1 Q K1 VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XP14 K2 CLK VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
+XP15 S2 N2 K2 VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 * N2 = not S2, static, into the first stage of the first flip-flop
 XN12 N2 S2 VSS VSS sg13_lv_nmos w=0.52u l=0.13u ng=1
 XP10 N2 S2 VDD VDD sg13_lv_pmos w=1.24u l=0.13u ng=1

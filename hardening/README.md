@@ -118,7 +118,7 @@ The dividers hold their state on dynamic nodes, and an upset shows as a wrong ou
 - The divider is upset when Q, sampled in the middle of each cycle over the struck output period and two more, differs from the unstruck run. A node that flips and recovers before it reaches Q is no upset.
 - A pair is struck at each cycle and CLK level at which one of its nodes floats at the level that the polarity pulls away from. The bisection is of the charge on each node, from 0.1 to 200 fC in 14 steps, so that the top strike on each node is that of a single strike. The joint charge is the total on both nodes.
 
-The search is `benches/qcrit_div.py --search CELL` at tt on the extracted netlist, and the prescaler can be split by `--mode`. It lists no pair in either divider. In every pair the joint charge is about twice the single charge of the more sensitive node, so the second strike adds nothing to the upset. The second flip-flop of the prescaler (A2, B2, S2) cannot upset it in divide-by-2 mode, because MC low keeps N2 out of the first stage.
+The search is `benches/qcrit_div.py --search CELL` at tt on the extracted netlist, and the prescaler can be split by `--mode`. It lists no pair in either divider. The tables below are of the dividers before their keepers were added. The search has been run since on rhd_div2_1 with its first keeper, whose XP5 was 1.24 um wide (the cell's `hardening.toml`), and not on the cells as they are now. In every pair the joint charge is about twice the single charge of the more sensitive node, so the second strike adds nothing to the upset. The second flip-flop of the prescaler (A2, B2, S2) cannot upset it in divide-by-2 mode, because MC low keeps N2 out of the first stage.
 
 | node | critical charge at tt (fC) | its case |
 |---|---|---|

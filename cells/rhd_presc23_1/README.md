@@ -17,7 +17,7 @@ The cell holds two nine-transistor TSPC D flip-flops whose state nodes S1 and S2
 - The second stages precharge B1 and B2 while CLK is low and discharge them while CLK is high if A1 or A2 is high.
 - The third stages drive S1 and S2 to the inverse of B1 and B2 while CLK is high.
 - The second flip-flop's first stage is an inverter of S1 (XP6 and XP7 in series, XN7), so S2 takes not S1 at each edge.
-- The keepers hold a high state bit at VDD while CLK is low: XP12 (CLK) and XP13 (Q) in series from S1 to VDD, and XP14 (CLK) and XP15 (N2) from S2. Q and N2 are the inverses of S1 and S2, so each keeper conducts only while its bit is high.
+- The keepers hold a high state bit at VDD while CLK is low: XP13 (Q) and XP12 (CLK) in series from S1 to VDD, and XP15 (N2) and XP14 (CLK) from S2. Q and N2 are the inverses of S1 and S2, so each keeper conducts only while its bit is high. The device gated by the inverse sits at the state bit, so that the stack nodes K1 and K2, charged to VDD in every low phase, never meet a low bit.
 
 The keepers mend a slow falling CLK edge at ff (1.32 V, -40 C), as in rhd_div2_1. While CLK falls, the precharge device starts to lift B1 or B2 before XN5 or XN10 has turned off, so the third stage pulls a high state bit part way down. The next edge then depends on the slew of the falling edge, which Liberty cannot index. With the keepers each high state bit is back at VDD before every rising edge.
 
@@ -70,10 +70,10 @@ N2 and Q are static.
 | XP9, XN10, XN11 | third of S2 | S2 | 1.24, 0.88, 0.88 | as the first flip-flop |
 | XP10, XN12 | N2 | N2 = not S2 | 1.24, 0.52 | drives two gates of the merged stage |
 | XP11, XN13 | output | Q = not S1 | 1.24, 0.52 | output inverter, small to limit the load on S1 |
-| XP12, XP14 | keepers | S1, CLK, K1 and S2, CLK, K2 | 1.24 | restore the bit in the low phase, at the width of rhd_div2_1's XP5, whose narrower trials failed at ff and 125 C |
-| XP13, XP15 | keepers | K1, Q, VDD and K2, N2, VDD | 0.30 | the least contacted Activ (Cnt.a + 2 Cnt.c), to keep the load on Q and N2 small |
+| XP12, XP14 | keepers | K1, CLK, VDD and K2, CLK, VDD | 0.30 | restore the bit in the low phase; narrow to keep the load on CLK small |
+| XP13, XP15 | keepers | S1, Q, K1 and S2, N2, K2 | 0.30 | the least contacted Activ (Cnt.a + 2 Cnt.c), to keep the load on Q and N2 small |
 
-Every device is one finger with L = 0.13 um, within the template's zones (0.88 um NMOS, 1.24 um PMOS). The keepers take the sizes of rhd_div2_1's keeper, with which schematic runs of 2026-12-21 (ideal clock, 5 ns period, Q on 0.5 fF) gave the same rise of Q for every pair of CLK rise and fall slews at tt, ss, ff and ff at 125 C.
+Every device is one finger with L = 0.13 um, within the template's zones (0.88 um NMOS, 1.24 um PMOS). The keepers take the sizes of rhd_div2_1's keeper. With them the extracted cell gave the same rise of Q (MC low) for every pair of 0.005 and 0.45 ns CLK edges at ff, and divided in both modes with 0.45 ns edges at ff and at ff and 125 C (runs of 2026-12-21, ideal clock, 5 ns period, Q on 0.5 fF). With XP12 and XP14 at 1.24 um, as first drawn, the ratio bench stopped at ss, where the slower CLK edge left S2 under the band in which the bench reads a level.
 
 ### Loop delay
 
@@ -103,36 +103,36 @@ The cell is drawn by our klayout.db generator from `placement.py`, in four diffu
 
 | strip | NMOS (width) | PMOS (1.24 um unless narrow) | columns |
 |---|---|---|---|
-| first | second and third stages of the second flip-flop, XN8 to XN11 (0.88 um), from the third column | XP15 (0.30 um), XP14, XP9, XP6 and XP7 | 11 |
+| first | second and third stages of the second flip-flop, XN8 to XN11 (0.88 um), from the third column | XP14 and XP15 (0.30 um), XP9, XP6 and XP7 | 11 |
 | second | XN12 and XN13 of the two inverters (0.52 um) | XP10 and XP11 | 5 |
 | third | first stage of the first flip-flop, XN0 to XN2, and XN7 (0.52 um) | XP1, XP0, XP2 and XP3 | 9 |
-| fourth | second and third stages of the first flip-flop, XN3 to XN6 (0.88 um) | XP4, XP5, XP12, XP13 (0.30 um) and XP8 | 11 |
+| fourth | second and third stages of the first flip-flop, XN3 to XN6 (0.88 um) | XP4, XP5, XP13 and XP12 (0.30 um) and XP8 | 11 |
 
 The keepers add four PMOS gates to the twelve, and every PMOS row now runs its strip without a break. The PMOS rows need at least four runs, because VDD, P1, A1, B1, A2, B2, N2 and Q are each on an odd number of PMOS terminals, and the NMOS rows need four runs as well. Four strips with 16 gate columns between them, 36 columns in all, are therefore the fewest at this pitch. Their first and last columns stand 14.33 um apart, which 31 sites cannot hold beside the edge straps. In 32 sites they fit because the first column is a VDD source whose contact lies against the left edge strap, as in rhd_inv_1, so that it reaches the rail through the strap. That column's Metal1 stops at its one contact, so the joined metal is 0.32 um wide over 0.26 um only, under the 1.0 um run that makes it wide metal for M1.e. Device Activ starts 0.18 um from the left edge, for pSD.c and pSD.d against the tap's implant, and ends 0.55 um from the right edge.
 
-XP13 and XP15 are 0.30 um wide, bottom-aligned in the PMOS zone, and the PMOS Activ steps at the contacted diffusions beside them: at K2 and at the strip's left end for XP15, at K1 and at the VDD source shared with XP8 for XP13. Each step keeps its contacts over the full 1.24 um, and the wide Activ ends Cnt.c beyond the contact, 0.185 um from the narrow gate's poly (Gat.d is 0.07 um). The stack nodes N1, P2, P3, M1, R1, M2, R2, K1 and K2 are contacted diffusions joined to nothing. N1 sits over a single contact of a 0.52 um finger, so its Metal1 is drawn up to y = 1.18 um to meet M1.d. The VDD source in the middle of the first strip has its own Metal1 to the rail, since its stack draws none.
+The four keeper devices are 0.30 um wide, bottom-aligned in the PMOS zone, and the PMOS Activ steps at the contacted diffusions beside them: at S2 for XP15 and XP14, which run to the strip's left end, and at S1 and at the VDD source shared with XP8 for XP13 and XP12. K1 and K2 sit on one contact of the narrow Activ each, so their Metal1 is drawn up to y = 3.905 um to meet M1.d. Each step keeps its contacts over the full 1.24 um, and the wide Activ ends Cnt.c beyond the contact, 0.185 um from the narrow gate's poly (Gat.d is 0.07 um). The stack nodes N1, P2, P3, M1, R1, M2, R2, K1 and K2 are contacted diffusions joined to nothing. N1 sits over a single contact of a 0.52 um finger, so its Metal1 is drawn up to y = 1.18 um to meet M1.d. The VDD source in the middle of the first strip has its own Metal1 to the rail, since its stack draws none.
 
 Every column carries vertical Metal1, one wire where both rows share a net, else one wire a row. Joins between columns run on horizontal Metal2 tracks with one Via1 on each member, all between y = 0.45 um and y = 3.58 um:
 
 | net | track centre y (um) | net | track centre y (um) |
 |---|---|---|---|
-| N2 | 0.55 | A1 | 2.19 |
-| B2 | 0.96 | CLK | 2.60 |
-| A2 | 1.37 | P1, B1 | 3.01 |
+| B2 | 0.55 | A1 | 2.19 |
+| A2 | 0.96 | CLK | 2.60 |
+| N2 | 1.37 | P1, B1 | 3.01 |
 | S2, S1 | 1.78 | S1 | 3.07 |
-| Q | 3.48 | | |
+| Q, N2, CLK | 3.48 | | |
 
 Three rules set these heights. Where a column carries one net in its NMOS row and another in its PMOS row, the two vias stand at least 0.47 um apart (two Via1 pads of 0.29 um and M1.b), so the lower net must run on a lower track. Tracks that overlap in x stand at least 0.41 um apart. Two vias on neighbouring columns are only 0.21 um apart in x, under V1.b (0.22 um), so no track takes vias on neighbouring columns. S1 runs below CLK in the third and fourth strips and above it in the first, where the gate of XN9 (CLK) lies under that of XP6 (S1), so it takes two tracks joined in the S1 gate column of the second strip. In the first strip A2 reaches the gate of XN8 and the drain of XP7 on neighbouring columns, so a Metal1 jog at the height of the NMOS gate pad joins them, and the A2 track takes its via on the gate column alone. Several of these spacings are met exactly, with no margin.
 
 | pin | column, x from the cell's left edge (um) | Metal1 | Via1 room |
 |---|---|---|---|
-| CLK | 1.53 | gates of XN10 and XP14, from y = 1.45 to 4.60 um | pad of 0.21 by 0.29 um centred at y = 4.20 um, 0.215 um from the Metal1 on both sides |
+| CLK | 0.73 | gate of XP14, from y = 2.455 to 4.60 um | pad of 0.21 by 0.29 um centred at y = 4.20 um; the Metal1 of the neighbouring columns ends below 3.91 um |
 | MC | 7.35 | gates of XN2 and XP1, from y = 1.45 to 4.60 um | the same pad, 0.215 um from the Metal1 on both sides |
-| Q | 13.46 | gate of XP13, from y = 2.97 to 4.60 um | the same pad, 0.215 um from the Metal1 on both sides |
+| Q | 12.66 | gate of XP13, from y = 2.97 to 4.60 um | the same pad, 0.215 um from the Metal1 of S1 on its left; K1's Metal1 on its right ends at 3.905 um |
 
-The pins stand 5.82 um and 6.11 um apart. The cell is wider than 11.04 um, so it takes one inner strap for RH.GR.d, on the VSS and VDD column between the two inverters at x = 5.64 um. Its stripe contacts leave gaps of 5.47 um and 9.55 um to those of the edge straps.
+The pins stand 6.62 um and 5.31 um apart. The gate columns of XP15 and XP12 carry CLK below and N2 or A1 above, so N2 and CLK each take a short second track at y = 3.48 um to a column that already carries them. The cell is wider than 11.04 um, so it takes one inner strap for RH.GR.d, on the VSS and VDD column between the two inverters at x = 5.64 um. Its stripe contacts leave gaps of 5.47 um and 9.55 um to those of the edge straps.
 
-The cell passes drc, abutment, lvs, pex, lef and original in `signoff run signoff/rhd.toml --only drc,abutment,lvs,pex,lef,original`, run on commit a9fce10 with the layouts and LEF built by `make library JOBS=2`.
+The cell passes drc, abutment, lvs, pex and lef in `signoff run signoff/rhd.toml --only drc,lvs,pex,lef,abutment`, run on 2026-12-21 on the working tree that became the commit which narrowed XP12 and XP14, with the layouts and LEF built by `make layouts lef extract`.
 
 ## Area
 
