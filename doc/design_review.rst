@@ -368,3 +368,47 @@ The decisions in the section Hardening checks of ``doc/plan_changes.md`` were gi
      - The plan's planted-fault table names the row hardening_violations; the locked row is hardening_rules.
      - low
      - Stated in the change note; the project follows the locked file.
+
+Review of the clocked keepers
+-----------------------------
+
+The change "The TSPC cells keep a high state bit in the low phase" in "Changes to the plan" (section Circuits) was reviewed by a fresh reviewer who had only the plan, the issue that asked for it and the change, with XP5 of rhd_div2_1 at 1.24 um as first drawn. The reviewer ran ngspice decks of their own on the schematics, with the kit's models and its mismatch sections, and made no extraction. The status column says what the project did with each finding.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 46
+
+   * - id
+     - failing case
+     - severity
+     - status
+   * - KR1
+     - rhd_div2_1 at ff and 125 C with 0.45 ns CLK edges, a 5 ns period and Q on 0.5 fF, kit mismatch, seeds 1 to 20: 4 of 20 fail (three divide by 1, one glitches to 0.22 V). On the slow rising edge QB falls while XP1 still conducts, so A rises to 0.33 V, B droops through XN1 in the high phase, XP3 lifts QB part way and the keeper completes the flip on the falling edge.
+     - high
+     - Open, row ``review2:case3:clk_max_transition``: the cell without the keeper already fails this edge without mismatch, and the longest-edge search is not built. The extracted cell with the 0.30 um XP5 divides at this condition without mismatch; no mismatch run was made on it.
+   * - KR2
+     - rhd_presc23_1 with MC high at ff and 125 C with 0.45 ns edges holds a stretched high phase for 11.7 ns, under the 20 ns of presc23_thigh (61.3 ns with 20 ps edges). The same race lifts A2 on the rising edge.
+     - medium
+     - Open, in the same row: the leakage bench is not built, and the longest-edge search must hold the stretched phases too.
+   * - KR3
+     - fmax of rhd_div2_1 at tt with an ideal 20 ps clock and two inverter loads falls from 4088 to 3939 MHz on the schematic, under the 4000 MHz of div2_fmax; through an rhd_inv_1 from 5643 to 5124 MHz. XP5 adds 29% to the CLK gate width.
+     - medium
+     - XP5 narrowed to 0.30 um. ``fmax.sp`` on the extracted cell passes 4.5 GHz at tt and 2.5 GHz at ss (4.0 and 2.5 GHz with the 1.24 um XP5, 5.5 and 3.5 GHz without the keeper). The fmax bench is not built, so the rows stay pending with these figures. rhd_presc23_1, whose keeper devices are 0.30 um too, gave 3633 and 2353 MHz on the schematic with the 1.24 um devices, against rows of 3000 and 1800 MHz; it has no fmax deck of its own.
+   * - KR4
+     - The cost was stated at 0.005 ns edges only. At 0.45 ns the Q rise of rhd_div2_1 grows from 95.2 to 124.9 ps at ff, through the fight of XN3 and XN4 with XP5 while CLK crosses.
+     - low
+     - The Liberty carries the cost, and ``doc/characterisation.md`` gives the tables' figures beside those of the cell without the keeper.
+   * - KR5
+     - The longest low phase at ff and 125 C with 20 ps edges falls from 611 to 354 ns for rhd_div2_1, and to 451 and 253 ns for rhd_presc23_1, because XP6 leaks into a low QB and the keeper completes the flip.
+     - low
+     - Stated. ``hold.sp`` on the extracted rhd_div2_1 holds 200 ns in each phase (500 ns fails), against rows of 20 ns.
+   * - KR6
+     - A strike that lifts K while QB is low flips rhd_div2_1 at 6.63 fC, as QB does, and K shares XP5's diffusion with QB, so the pair K and QB could not hold RH.CS.a if it were listed.
+     - low
+     - Open: K, K1 and K2 are stack nodes and are not in ``hardening.toml``, so no bench strikes them. The qcrit rows of the dividers are stretch rows, not measured in CI.
+
+Three findings are not from the review. They came from the layout work and from signoff runs on the extracted cells.
+
+- The first prescaler layout ran the A2 track beside the S1 track, and A2 rising in the low phase lifted a floating low S1 to 0.14 V at tt, over the ratio bench's held band. The N2 track now lies between them, and S1 stays at 0.06 V.
+- The states bench at ss found a high pulse 5% above rhd_div2_1's stated width that left Q mid-rail for 0.57 ns. The characteriser now also bounds the time Q spends mid-rail after a pulse.
+- The ratio bench stops at ss in the prescaler's case up_11_1, where MC crosses 1/8 of a period after the edge that enters state 11 and S2 has not yet moved by 10% of VDD. Open, rows of ``signoff/pending``.

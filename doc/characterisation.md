@@ -97,26 +97,26 @@ A bisection whose pass end fails or whose fail end passes has no edge in its bra
 
 `char/divider.py` characterises a divide-by-2 without reset from the start state that its `[[cell]]` entry in `signoff/rhd.toml` declares to signoff, which Liberty takes as state 0, set with `.ic` in every transient.
 
-- **Tables in continuous operation.** Each grid run first clocks the cell through one whole cycle of the divider (two clock cycles at the run's slew and phase). The next rising edge moves Q to state 1 and the one after moves it back, so one run gives the Q rise and the Q fall at each grid point. The lead-in matters on slow edges: on each falling CLK edge XP2 precharges B while XN3 still conducts, so the third stage pulls QB below VDD before XN3 turns off, and the next Q rise starts from there and not from the VDD that `.ic` sets. At ff, 0.45 ns and 0.045 pF the first Q rise from the start takes 199.3 ps and every later one 186.7 ps, with an 8 ns and with a 20 ns clock. Q is read before each measured edge and at the end, and a Q that misses a toggle stops the run.
+- **Tables in continuous operation.** Each grid run first clocks the cell through one whole cycle of the divider (two clock cycles at the run's slew and phase). The next rising edge moves Q to state 1 and the one after moves it back, so one run gives the Q rise and the Q fall at each grid point. On each falling CLK edge XP2 starts to precharge B while XN3 still conducts, so the third stage pulls a high QB part way down, and the keeper (XP5, XP6) lifts it back to VDD in the low phase. The first Q rise after `.ic` and every later one then agree (215.4 and 214.9 ps at ff, 0.45 ns and 0.045 pF, in the states bench's run of the tree that became commit 28fd9f2), and the lead-in guards the state only. Q is read before each measured edge and at the end, and a Q that misses a toggle stops the run.
 - **Pulse widths from every state of the cycle.** A high pulse is bisected in the low phase before the first full edge and after one full edge, so that it acts on each state. A low pulse is bisected in the high phase after one full edge and after two, so that its rising edge acts on each state. The two states need different widths: from the start state a high pulse only has to discharge QB through XN3 and XN4 with B already high. From the other state it must first discharge B and then lift QB through XP3, which is the CLK to B to QB path. Liberty states the greatest width over the states.
-- **When a pulse trial passes.** Q must sit within 10% of its rail before the pulse (the lead-in reached its state), at the end of each phase after the pulse, and after the next full rising edge, because a marginal pulse can leave Q mid-rail. A low pulse that leaves B part way precharged lets XP3 lift the floating QB once CLK falls, so Q sags in the low phase after the pulse, and Q is read at the end of that phase too.
+- **When a pulse trial passes.** Q must sit within 10% of its rail before the pulse (the lead-in reached its state), at the end of each phase after the pulse, and after the next full rising edge, because a marginal pulse can leave Q mid-rail. From the pulse to the end of the trial Q may also spend no more than 0.5 ns in all between 20% and 80% of VDD, the states bench's bound on a single stretch, so that a pulse that leaves Q lingering before it settles is not stated. A low pulse that leaves B part way precharged lets XP3 lift the floating QB once CLK falls, so Q sags in the low phase after the pulse, and Q is read at the end of that phase too.
 - **Widths below zero.** A width below zero (a clock dip that never reaches 50% and still toggles the cell) is stated as zero.
 - **Time step.** The divider runs at a largest time step of 2 ps, because at 10 ps signoff's arcs check found the ff slew of Q rising 11% slow.
-- **Leakage and energy.** Leakage is the DC operating point with the clock stopped at each level. With CLK stopped high, node B of the TSPC stage floats to about 0.63 V at tt and the third stage then draws 16.7 uW, which Liberty states. The charge that holds a state through one clock phase costs far less (0.3 to 40 nW on the schematic at tt). The CLK pin carries only its falling-edge energy, since every rising edge moves Q.
+- **Leakage and energy.** Leakage is the DC operating point with the clock stopped at each level. With CLK stopped high, node B of the TSPC stage floats to about 0.63 V at tt and the third stage then draws 16.7 uW, which Liberty states. The charge that holds a state through one clock phase costs far less (0.3 to 40 nW on the schematic at tt, a run on the cell before the keeper). The CLK pin carries only its falling-edge energy, since every rising edge moves Q.
 
-The bench `states` (`benches/states.py`) judges both claims of the Liberty under signoff, at every corner. It tries each min_pulse_width 5% or 2 ps above it, whichever is more, from each state of the cycle, with the pulse in the middle of a phase of an 8 ns clock. A trial fails where Q, read before each later CLK rise, is not within 10% of its rail, or where Q stays between 20% and 80% of VDD for more than 0.5 ns after the pulse. The bench also reads Q's edges at the greatest slew, at each load, on every edge after one full cycle and sets them beside the tables. Last, it clocks each cell with unequal edges, the greatest slew of the tables rising and the least falling and the other way round, at the least and the greatest load, and counts the delays more than 5% or 2 ps from the table at the rising edge's slew. At ff both dividers miss there, because the Q rise follows the falling edge before it (rows `div2_delay_edge_pairs` and `presc23_delay_edge_pairs` of `signoff/pending`). signoff's arcs check times the first edge after the declared start, and its item rhd_div2_1/ff/delay/CLK-Q/rise/bend3 (0.45 ns, 0.5 fF) reads 109.3 ps there against the table's 94.9 ps. That is the steady delay of a clock that falls in 0.07 ns or less, so the item is the same miss of the cell.
+The bench `states` (`benches/states.py`) judges both claims of the Liberty under signoff, at every corner. It tries each min_pulse_width 5% or 2 ps above it, whichever is more, from each state of the cycle, with the pulse in the middle of a phase of an 8 ns clock. A trial fails where Q, read before each later CLK rise, is not within 10% of its rail, or where Q stays between 20% and 80% of VDD for more than 0.5 ns after the pulse. The bench also reads Q's edges at the greatest slew, at each load, on every edge after one full cycle and sets them beside the tables. Last, it clocks each cell with unequal edges, the greatest slew of the tables rising and the least falling and the other way round, at the least and the greatest load, and counts the delays more than 5% or 2 ps from the table at the rising edge's slew. Without the keepers both dividers missed there at ff, by up to 16.8%. With them no delay misses at any corner, and the worst lies 0.4% from the table for rhd_div2_1 and 1.3% for rhd_presc23_1 (tt), in `signoff sim signoff/rhd.toml states` at tt, ss and ff on the tree that became commit 28fd9f2.
 
-The bench's continuous delay was set once beside a second simulation, its own delay deck with a 20 ns clock in place of 8 ns, run from a script outside the repository with the bench of commit a3b54e7. At ff, 0.45 ns and 0.045 pF both clocks gave 186.7 ps for every Q rise after the first and 247.9 ps for every fall, and 199.3 ps for the first rise after the declared start, which is the edge that signoff's arcs check times.
+The unequal-edge delays were set once beside a second simulation, a deck written apart from the bench, with an ideal clock of 5 ns period, Q on 0.5 fF and its own reading of the crossings, on the same extracted netlists at ff. It gave 129.4 ps for the Q rise of rhd_div2_1 with a 0.45 ns rise and a 0.005 ns fall and 49.9 ps the other way round, against the bench's 129.5 and 49.9 ps, and 182.9 and 69.2 ps for rhd_presc23_1 with MC low, against 186.2 and 69.7 ps.
 
 The Verilog writer gives a divider a behavioural state register with a parameter START, whose default is the declared start state, and Q toggles on every rising CLK edge. `tests/test_div2_char.py` simulates the shipped model with iverilog from both values of START and checks the ratio and phase.
 
 | corner | CLK-to-Q rise / fall at 0.025 ns, 0.008 pF (ps) | pulse high at 0.005 / 0.07 / 0.45 ns slew, greatest over the states (ps) | pulse low (ps) | leakage, CLK high / low |
 |---|---|---|---|---|
-| tt | 94.8 / 142.2 | 65.2 / 97.1 / 209.6 | 23.9 / 64.4 / 101.9 | 16.7 uW / 164 nW |
-| ss | 146.6 / 224.7 | 105.1 / 131.7 / 306.7 | 39.0 / 86.2 / 198.8 | 6.93 uW / 3.62 nW |
-| ff | 66.7 / 96.8 | 45.3 / 71.8 / 146.8 | 15.1 / 44.3 / 0 | 41.1 uW / 17.0 uW |
+| tt | 104.2 / 163.7 | 72.5 / 107.0 / 232.0 | 27.8 / 75.6 / 125.6 | 16.7 uW / 225 pW |
+| ss | 161.4 / 260.0 | 125.0 / 151.6 / 326.6 | 42.9 / 98.6 / 223.6 | 6.93 uW / 1.43 nW |
+| ff | 73.1 / 111.0 | 48.7 / 77.9 / 165.4 | 18.5 / 50.4 / 12.9 | 41.1 uW / 455 pW |
 
-These figures are from `python -m char.run` on the working tree that became commit 87c0e2d, whose Liberty that commit holds.
+These figures are from `python -m char.run` on the working tree that became commit 28fd9f2, whose Liberty that commit holds. The cell without the keeper gave 94.8 / 142.2 ps at tt. The keeper slows Q through its load on CLK, QB and Q, and slows the Q rise on slow clock edges most, where XN3 and XN4 fight XP5 while CLK crosses. With CLK stopped low the keeper holds a high QB, so the cell no longer draws the 17.0 uW of a part-way QB at ff.
 
 ## Prescaler
 
@@ -127,17 +127,17 @@ MC acts only in state 00, where it chooses between 11 (MC low) and 01 (MC high),
 - A mode edge inside the hold window leaves A1 part way up, and the second stage then discharges B1 slowly for as long as CLK stays high. A hold run therefore keeps CLK high 2.5 ns longer.
 - MC may move the other way and back before the edge that the hold is measured against. That swings A1 and the stack nodes P1 and P2 of the merged stage, and their coupling leaves the floating S1 about 0.2 V below ground, so XP2 conducts harder and A1 rises sooner. A hold run therefore starts with MC at its new level, moves it to the old one 0.5 ns before the window, and then back.
 
-The MC pin capacitance and energy come from MC edges with CLK held low in state 00, where each MC edge moves A1. Leakage is the DC operating point at each level of CLK and MC, as for the divider. With CLK stopped high, the dynamic nodes B1 and B2 float part way and the third stages draw current: 24.8 uW with MC low and 40.4 uW with MC high at tt on the extracted cell, and 37 uW with CLK stopped low at ff, where S1 and S2 float part way too. The operating point with CLK high needs source stepping at ff, so `run_deck` accepts the two gmin stepping warnings of a prescaler run where ngspice reports that source stepping completed.
+The MC pin capacitance and energy come from MC edges with CLK held low in state 00, where each MC edge moves A1. Leakage is the DC operating point at each level of CLK and MC, as for the divider. With CLK stopped high, the dynamic nodes B1 and B2 float part way and the third stages draw current: 24.8 uW with MC low and 40.4 uW with MC high at tt on the extracted cell, and 1.04 nW with CLK stopped low at ff, where the keepers hold a high S1 and S2. The operating point with CLK high needs source stepping at ff, so `run_deck` accepts the two gmin stepping warnings of a prescaler run where ngspice reports that source stepping completed.
 
 The Verilog writer reads the statetable into a `case` over MC, IS1 and IS2 on each rising CLK edge, with a parameter START for the power-up state. signoff is told one start state, so START defaults to it (2'b00). signoff's logic check simulates the model from its default and needs a known start there. `tests/test_presc23_char.py` simulates the shipped model with iverilog from all four states in both modes and sets the samples beside the sequence worked by hand from the state table.
 
 | corner | CLK-to-Q rise / fall at 0.025 ns, 0.008 pF (ps) | MC setup, rise / fall, 0.07 ns both slews (ps) | MC hold, rise / fall (ps) | pulse high / low at 0.005 ns, greatest over the states (ps) | leakage, CLK high, MC low / high |
 |---|---|---|---|---|---|
-| tt | 124.5 / 186.9 | -16.7 / 183.9 | 50.2 / -105.2 | 101.2 / 44.3 | 24.8 / 40.4 uW |
-| ss | 194.5 / 298.5 | -22.0 / 262.7 | 81.4 / -151.9 | 164.9 / 75.9 | 18.0 / 13.7 uW |
-| ff | 87.4 / 125.0 | -1.4 / 129.2 | 39.1 / -74.1 | 68.1 / 25.8 | 59.8 / 107.9 uW |
+| tt | 137.9 / 187.7 | 13.1 / 172.5 | 32.7 / -92.2 | 91.0 / 52.1 | 24.8 / 40.4 uW |
+| ss | 215.5 / 298.5 | 18.1 / 257.0 | 39.1 / -128.4 | 154.2 / 90.0 | 18.0 / 13.7 uW |
+| ff | 97.1 / 125.6 | 12.3 / 121.4 | 29.8 / -63.1 | 58.9 / 29.7 | 59.8 / 107.9 uW |
 
-A falling MC must come 184 ps before the edge at tt, because A1 then rises through three PMOS in series, while a rising MC may come 17 ps after it, because the short NMOS path pulls A1 down within the high phase before B1 has discharged. The window of each edge (setup plus hold) is 34 ps for MC rising and 79 ps for MC falling at tt, so the cell takes MC in a window about one tenth of a 500 MHz period. These figures are from `python -m char.run` on the working tree that became commit 87c0e2d, whose Liberty that commit holds.
+A falling MC must come 172.5 ps before the edge at tt, because A1 then rises through three PMOS in series, and a rising MC 13.1 ps before it. The window of each edge (setup plus hold) is 45.8 ps for MC rising and 80.3 ps for MC falling at tt, well under a tenth of a 500 MHz period. These figures are from `python -m char.run` on the working tree that became commit 28fd9f2, whose Liberty that commit holds. The keepers on S1 and S2 (XP12 to XP15) hold a high state bit while CLK is low.
 
 ## Beside the kit
 

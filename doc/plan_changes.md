@@ -19,6 +19,11 @@ The plan of the library is the architecture note that the project started from. 
 - **Columns stand 0.40 um apart in a flip-flop.** Contact centre to gate centre is 0.40 um, in place of the 0.255 um that Cnt.f allows, so a Metal1 wire or a Via1 pad fits on every column beside any other. The NMOS and PMOS rows line up column for column, each row as a few diffusion strips of one finger width.
 - **Inner straps sit on supply columns.** A cell wider than 11.04 um takes its inner strap on a VSS and VDD diffusion column, whose Metal1 already runs to the rail, extended to the stripe and contacted there.
 
+## Circuits
+
+- **The TSPC cells keep a high state bit in the low phase.** Each third-stage output of the two TSPC cells carries a clocked keeper, a PMOS gated by CLK in series with a 0.30 um PMOS gated by the inverse of that node, from the node to VDD: XP5 and XP6 on QB in rhd_div2_1 (gated by CLK and Q), XP12 and XP13 on S1 (CLK and Q) and XP14 and XP15 on S2 (CLK and N2) in rhd_presc23_1. While CLK falls, the second stage starts to precharge before the third stage's CLK NMOS has turned off, so a high output sags, and without the keeper it floats at that level through the low phase. The next clock-to-Q then follows the slew of the falling edge, which an arc indexed by the rising edge cannot state. The keeper brings the node back to VDD before the next rising edge. A low output still floats for the low phase, so the cells stay dynamic and keep their longest high and low times. Every keeper device is 0.30 um wide, because a 1.24 um CLK device cost rhd_div2_1 its fmax margin at tt and loaded the CLK pin of rhd_presc23_1. In rhd_presc23_1 the device gated by the inverse sits at the state bit, so that the stack node, charged to VDD in every low phase, never shares charge onto a low bit. In rhd_div2_1 the CLK device sits at QB.
+- **A row may step down to a narrow gate.** A keeper device that takes a full 1.24 um PMOS row loads its gate net too much, so `layout/columns.py` lets a single gate be narrower than its row. The Activ steps down at the contacted diffusion beside it, which keeps its contacts over the full width, and the narrow part is bottom-aligned in the PMOS zone.
+
 ## Hardening checks
 
 These decisions were taken when the hardening deck, the spacing script and the pair search were built, and were put to a fresh reviewer with the requirements (third table of `doc/design_review.rst`).

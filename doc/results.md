@@ -9,9 +9,9 @@ These are the figures of rhd_dfftg_1 beside the kit's sg13g2_dfrbpq_1, and of th
 | rhd_dfftg_1 | 23 of 0.48 um, 5.04 um high | 55.64 |
 | sg13g2_dfrbpq_1 | 27 of 0.48 um, 3.78 um high | 48.99 |
 | rhd_div2_1 | 15 of 0.48 um, 5.04 um high | 36.29 |
-| rhd_presc23_1 | 29 of 0.48 um, 5.04 um high | 70.16 |
+| rhd_presc23_1 | 32 of 0.48 um, 5.04 um high | 77.41 |
 
-The kit has no divider, and a divide-by-2 built from its cells needs at least sg13g2_dfrbpq_1, so rhd_div2_1 takes 0.74 of that area. A divide-by-2/3 needs two of them and a gate, so rhd_presc23_1 takes at most 0.72 of that.
+The kit has no divider, and a divide-by-2 built from its cells needs at least sg13g2_dfrbpq_1, so rhd_div2_1 takes 0.74 of that area. A divide-by-2/3 needs two of them and a gate, so rhd_presc23_1 takes at most 0.79 of that. Both dividers carry a clocked keeper on each state bit ("Changes to the plan", section Circuits), which took three more sites in rhd_presc23_1 and none in rhd_div2_1.
 
 ## D-Q delay
 
