@@ -1,5 +1,7 @@
 """Column placement for cells whose NMOS and PMOS rows line up, column for column."""
 
+import math
+
 from tech import template as T
 from tech.sg13g2_rhd import RULES as R
 
@@ -72,6 +74,18 @@ def _row_span(strip, position, number, row):
     if strip[first][0] != "d" or strip[last][0] != "d":
         raise ColumnError(f"strip {number} must begin and end its {row}MOS row with a diffusion")
     return first, last
+
+
+def stretch_for_area(segments, grid=0.005):
+    """Stretch each Metal1 column wire of SEGMENTS, {(strip, column, row): [net, low, high]}, that is too short
+    for M1.d at Cnt.a wide: a PMOS wire upward and any other downward, away from its track, on the GRID."""
+    least = R["M1.d"] / R["Cnt.a"]
+    for (_, _, row), segment in segments.items():
+        short = least - (segment[2] - segment[1])
+        if short > 0 and row == "p":
+            segment[2] = math.ceil((segment[2] + short) / grid - 1e-6) * grid
+        elif short > 0:
+            segment[1] = math.floor((segment[1] - short) / grid + 1e-6) * grid
 
 
 def rows():

@@ -10,7 +10,7 @@ import pytest
 from benches.qcrit import load_nodes
 from char.spice import parse_records, run_deck
 from layout.cells import load_cell
-from layout.columns import ColumnError, place
+from layout.columns import ColumnError, place, stretch_for_area
 from layout.draw import build
 from layout.geometry import layer, nm, read_cell, region
 from tech import template as T
@@ -73,6 +73,17 @@ def test_broken_rows_fail(strip, wording):
 def test_width_count_must_match_the_strips():
     with pytest.raises(ColumnError, match="2 widths given for 1 strips"):
         place([STRIP], start=0.16, n_width=None, p_width=None, widths=[(0.88, 1.24), (0.88, 1.24)])
+
+
+@pytest.mark.parametrize("row, before, after", [
+    ("p", (3.34, 3.60), (3.34, 3.905)),    # under M1.d at Cnt.a wide: a PMOS wire grows upward, on the grid
+    ("n", (0.88, 1.14), (0.575, 1.14)),    # any other wire grows downward
+    ("p", (3.34, 3.91), (3.34, 3.91)),     # long enough: left as it is
+])
+def test_a_wire_too_short_for_its_area_is_stretched_away_from_its_track(row, before, after):
+    segments = {(0, 1, row): ["K", *before]}
+    stretch_for_area(segments)
+    assert segments[(0, 1, row)][1:] == pytest.approx(list(after))
 
 
 def test_a_narrow_gate_gives_its_stack_a_width_list():

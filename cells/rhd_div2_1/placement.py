@@ -3,9 +3,8 @@
 # column carries vertical Metal1, one wire where both rows share a net, else one wire a row. Joins
 # between columns run on horizontal Metal2 tracks, none above y = 3.73, with a Via1 on each member,
 # so that both pins take a Via1 at y = 4.20 over the top of the cell Metal2.
-import math
 
-from layout.columns import place
+from layout.columns import place, stretch_for_area
 from tech import template as T
 from tech.sg13g2_rhd import RULES as R
 
@@ -89,14 +88,8 @@ for net, y, members in TRACKS:
         segment[1] = min(segment[1], y - VIA_REACH)
         segment[2] = max(segment[2], y + VIA_REACH)
 
-# M1.d, a stub too short for its area stretched away from its track, on the 5 nm grid
-LEAST = R["M1.d"] / R["Cnt.a"]
-for (strip, index, row), segment in SEGMENTS.items():
-    short = LEAST - (segment[2] - segment[1])
-    if short > 0 and row == "p":
-        segment[2] = math.ceil((segment[2] + short) / 0.005 - 1e-6) * 0.005
-    elif short > 0:
-        segment[1] = math.floor((segment[1] - short) / 0.005 + 1e-6) * 0.005
+# M1.d, a stub too short for its area stretched away from its track
+stretch_for_area(SEGMENTS)
 
 # PIN REACH
 for net, member in PINS_AT.items():
