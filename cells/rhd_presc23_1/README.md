@@ -77,7 +77,7 @@ Every device is one finger with L = 0.13 um, within the template's zones (0.88 u
 
 ### Loop delay
 
-The deck `delays.sp` clocks the schematic at 1 GHz from state 00 in each mode and measures each stage from the 50% crossing of its input to that of its output (ps). The figures are from runs on commit 0664de1, in a folder set up as for rhd_div2_1 (`corner.inc` with `.lib cornerMOSlv.lib mos_tt`, `.temp 25`, `.param vd=1.2`, and the ss equivalents with 1.08 V and 125 C):
+The deck `delays.sp` clocks the schematic at 1 GHz from state 00 in each mode and measures each stage from the 50% crossing of its input to that of its output (ps). The figures are from runs on commit 0664de1, whose keeper CLK devices were 1.24 um wide and whose keepers had the CLK device at the state bit; they have not been rerun on the cell as it is now. The runs were made in a folder set up as for rhd_div2_1 (`corner.inc` with `.lib cornerMOSlv.lib mos_tt`, `.temp 25`, `.param vd=1.2`, and the ss equivalents with 1.08 V and 125 C):
 
 | stage | mode | tt | ss |
 |---|---|---|---|
