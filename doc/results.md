@@ -72,27 +72,29 @@ The same bench also strikes the clock node CLKB made inside rhd_dfftg_1, at both
 
 ## Divider
 
-rhd_div2_1 is clocked at 500 MHz through an rhd_inv_1 from 20 ps edges, with Q loaded by 7.8 fF, the input capacitance of two rhd_inv_1, from each of the eight states of its nodes A, B and QB (`benches/ratio.sp`, `benches/ratio.py`). After a lock window of four output periods, Q is sampled in the middle of 64 input periods and the samples are set against divide-by-2 at its best phase. The figures are from the CI run of commit ee3965f, the first with the capacitor in place of two rhd_inv_1 instances. The CI run of commit 04a1be0, with the instances, gave the same figures.
+rhd_div2_1 is clocked at 500 MHz through an rhd_inv_1 from 20 ps edges, with Q loaded by 7.8 fF, the input capacitance of two rhd_inv_1, from each of the eight states of its nodes A, B and QB (`benches/ratio.sp`, `benches/ratio.py`). After a lock window of four output periods, Q is sampled in the middle of 64 input periods and the samples are set against divide-by-2 at its best phase. The figures are from `signoff sim signoff/rhd.toml ratio` at tt, ss and ff on commit 817822f, the cell with its keeper. At ss the bench stops in the prescaler's case up_11_1 (section Prescaler) and prints no figure of either cell.
 
 | corner | wrong samples, worst start | lock, output periods | breaches of the waveform | rising edges in the window (expected) |
 |---|---|---|---|---|
 | tt | 0 | 0 | 0 | 32 (32) |
-| ss | 0 | 0 | 0 | 32 (32) |
+| ss | not printed | not printed | not printed | not printed |
 | ff | 0 | 0 | 0 | 32 (32) |
 
-The locked rows div2_ratio (0 samples) and div2_lock (4 periods) and the project's row div2_glitches (0) are met. With the feedback gates cut from QB (the planted fault cut_div2_feedback), Q sticks from six of the eight start states at tt and the bench reads 32 wrong samples, so the row catches it. The fmax and leakage benches are not built yet. The cell's own decks on the extracted netlist gave 5.5 GHz at tt and 3.5 GHz at ss with full swing (locked rows 4 and 2.5 GHz, stretch goal 6 GHz), and held a 200 ns clock phase either way at ff and 125 C (rows of 20 ns); see the cell's README.
+The locked rows div2_ratio (0 samples) and div2_lock (4 periods) and the project's row div2_glitches (0) are met at tt and ff. At ss they are unmeasured and stand in `signoff/pending`. With the feedback gates cut from QB (the planted fault cut_div2_feedback, applied to a copy of commit 817822f and run with the same command), Q sticks from all eight start states at tt, ss and ff, with no rising edge in the window, and the bench reads 32 wrong samples at each corner. signoff's faults check does not judge that catch while div2_ratio is unmeasured at ss without the fault, so the fault stands in `signoff/pending` too. The fmax and leakage benches are not built yet. The cell's own decks on its extracted netlist, with the keeper, give 4.5 GHz at tt and 2.5 GHz at ss with full swing (locked rows 4 and 2.5 GHz, stretch goal 6 GHz); at 5.0 GHz at tt and 3.0 GHz at ss Q still toggles but no longer comes within 10% of both rails. They held a 200 ns clock phase either way at ff and 125 C (rows of 20 ns). The cell's README gives the runs.
 
 ## Prescaler
 
-rhd_presc23_1 runs on the same bench as rhd_div2_1: 500 MHz through an rhd_inv_1 from 20 ps edges, Q loaded by 7.8 fF, every solver point written with a 5 ps largest step (`benches/ratio_bench.py`, `benches/ratio_presc.py`). It powers up in each of its four states (S1, S2) in each mode, and after a lock window of four output periods Q is sampled in the middle of 36 input periods. MC is then stepped low to high in each state of the divide-by-2 cycle (00, 11) and high to low in each state of the divide-by-3 cycle (00, 01, 11), with its 50% crossing at k/8 of a period after a rising CLK edge for k = 0 to 7, 40 cases with one cell each. Each case runs one old-mode output period, then four new-mode periods of lock window and two sampled periods. The lock after a change is counted from the first rising edge after it, and the breaches from the end of its lock window. The figures are from the CI run of commit ee3965f. The run of `signoff run signoff/rhd.toml` on the working tree that became commit 16f1ca7, with two rhd_inv_1 instances on Q, gave the same figures. The bench runs the prescaler's decks only after rhd_div2_1 has divided right, so in a run where it does not, the prescaler's rows are not measured.
+rhd_presc23_1 runs on the same bench as rhd_div2_1: 500 MHz through an rhd_inv_1 from 20 ps edges, Q loaded by 7.8 fF, every solver point written with a 5 ps largest step (`benches/ratio_bench.py`, `benches/ratio_presc.py`). It powers up in each of its four states (S1, S2) in each mode, and after a lock window of four output periods Q is sampled in the middle of 36 input periods. MC is then stepped low to high in each state of the divide-by-2 cycle (00, 11) and high to low in each state of the divide-by-3 cycle (00, 01, 11), with its 50% crossing at k/8 of a period after a rising CLK edge for k = 0 to 7, 40 cases with one cell each. Each case runs one old-mode output period, then four new-mode periods of lock window and two sampled periods. The lock after a change is counted from the first rising edge after it, and the breaches from the end of its lock window. The figures are from the same runs on commit 817822f, the cell with its keepers. The bench runs the prescaler's decks only after rhd_div2_1 has divided right, so in a run where it does not, the prescaler's rows are not measured.
 
 | corner | wrong samples, MC low | wrong samples, MC high | lock, output periods, worst of power-up and 40 changes | breaches |
 |---|---|---|---|---|
 | tt | 0 | 0 | 0 | 0 |
-| ss | 0 | 0 | 0 | 0 |
+| ss | not printed | not printed | not printed | not printed |
 | ff | 0 | 0 | 0 | 0 |
 
-The locked rows presc23_ratio2 and presc23_ratio3 (0 samples) and presc23_lock (4 periods) and the project's row presc23_glitches (0) are met. Every one of the 40 changes read a lock of 0 output periods at each corner, so from the first edge after the change every sample matched the new ratio at its best phase. MC reaches the cell 17 to 44 ps before its intended offset in the runs of 16f1ca7 and ee3965f, because the inverter that drives CLK carries more load than the one that drives MC, and the script allows a quarter of the offset spacing (62.5 ps). The fmax, leakage and qcrit rows of the prescaler come with their benches (pending).
+The locked rows presc23_ratio2 and presc23_ratio3 (0 samples) and presc23_lock (4 periods) and the project's row presc23_glitches (0) are met at tt and ff. Every one of the 40 changes read a lock of 0 output periods there, so from the first edge after the change every sample matched the new ratio at its best phase. MC reaches the cell before its intended offset, 32 to 35 ps at tt, 49 to 52 ps at ss and 21 to 22 ps at ff, because the inverter that drives CLK carries more load than the one that drives MC (18.6 fF against 3.2 fF of pin capacitance in the ss Liberty); the script allows a quarter of the offset spacing (62.5 ps).
+
+At ss the bench stops in case up_11_1, where MC rises in state 11, in which it does not act. State 11 is entered from 00, so S1 and S2 both rise after the edge. MC crosses half VDD 199 ps after the rising edge at the CLK pin, and the bench reads the state 30 ps before that, when S2 has started to rise and is at 0.096 V, under 10% of VDD. It reads state 10 and ends. S2 crosses 10% of VDD 171 ps and half VDD 224 ps after the edge, inside the 0.99 ns high phase. These ss figures, and the skew of MC at ss above, were read from the records of the ss run by a script outside the repository that calls the bench's own readers, since the bench prints nothing at ss. No row asks S2 to have risen by the bench's reading instant, and the rows at ss stay open in `signoff/pending` until the bench reads the state where it has settled. The fmax, leakage and qcrit rows of the prescaler come with their benches (pending).
 
 ## Hardening rules
 

@@ -73,7 +73,7 @@ N2 and Q are static.
 | XP12, XP14 | keepers | K1, CLK, VDD and K2, CLK, VDD | 0.30 | restore the bit in the low phase; narrow to keep the load on CLK small |
 | XP13, XP15 | keepers | S1, Q, K1 and S2, N2, K2 | 0.30 | the least contacted Activ (Cnt.a + 2 Cnt.c), to keep the load on Q and N2 small |
 
-Every device is one finger with L = 0.13 um, within the template's zones (0.88 um NMOS, 1.24 um PMOS). The keepers take the sizes of rhd_div2_1's keeper. With them the extracted cell gave the same rise of Q (MC low) for every pair of 0.005 and 0.45 ns CLK edges at ff, and divided in both modes with 0.45 ns edges at ff and at ff and 125 C (runs of 2026-12-21, ideal clock, 5 ns period, Q on 0.5 fF). With XP12 and XP14 at 1.24 um, as first drawn, the ratio bench stopped at ss, where the slower CLK edge left S2 under the band in which the bench reads a level.
+Every device is one finger with L = 0.13 um, within the template's zones (0.88 um NMOS, 1.24 um PMOS). The keepers take the sizes of rhd_div2_1's keeper. With them the extracted cell gave the same rise of Q (MC low) for every pair of 0.005 and 0.45 ns CLK edges at ff, and divided in both modes with 0.45 ns edges at ff and at ff and 125 C (runs of 2026-12-21, ideal clock, 5 ns period, Q on 0.5 fF).
 
 ### Loop delay
 
@@ -145,4 +145,4 @@ The kit has no prescaler cell. A divide-by-2/3 from the kit takes two flip-flops
 
 ## Figures
 
-The ratio bench in both modes and across changes of MC is described in the library's Results note, section Prescaler, and the characterised timing in its Characterisation note, section Prescaler. Those figures are of the cell before the keepers were added, and neither bench has been run on this cell.
+The ratio bench, in both modes and across changes of MC, and its figures for this cell are in the library's Results note, section Prescaler: its rows are met at tt and ff, and at ss the bench stops because it reads S1 and S2 before S2 has risen (`signoff sim signoff/rhd.toml ratio` on commit 817822f). The characterised timing in the Characterisation note, section Prescaler, is of this cell (`python -m char.run` on the working tree that became commit 28fd9f2).
