@@ -27,8 +27,8 @@ WORDS = {"up": "low to high", "down": "high to low"}
 OFFSETS = 8                       # MC crossings at k/8 of a period after a rising CLK edge
 POWER_UP_SAMPLED = 36             # input periods after the lock window
 CHANGE_SAMPLED = 2                # new-mode output periods after the lock window
-# A quarter of the spacing of the offsets, so that each case keeps its own. MC reaches the cell about 20 ps early
-# at tt, because the inverter that drives CLK carries more gates than the one that drives MC.
+# A quarter of the spacing of the offsets, so that each case keeps its own. MC reaches the cell early, because the
+# inverter that drives CLK carries more load than the one that drives MC (Results note, section Prescaler).
 OFFSET_TOLERANCE = PERIOD / OFFSETS / 4
 READ_BEFORE = 30e-12              # s, S1 and S2 are read this long before the MC crossing
 MOVE_WINDOW = 20e-12              # s, a node between the rail bands is read by its move over this time
